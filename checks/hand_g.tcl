@@ -1,0 +1,155 @@
+# Quad conductance from the extracted netlist against uCox (W/L)(Va - Vb) with uCox from the kit bench
+
+namespace eval handg {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable tolerance 0.15
+    variable combined {
+        parameters_fet_tt.spice parameters_res_nom.spice parameters_cap_nom.spice models_global.spice
+        models_fet.spice models_bjt.spice models_diodes.spice models_resistors.spice models_capacitors.spice
+    }
+}
+
+# Tcl reads nan and inf as doubles, so numbers are matched by pattern
+proc handg::number {value} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value
+}
+
+# FIGURES PRINTED AS NAME = NUMBER
+proc handg::figures {text names} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            if {$name in $names} {
+                if {![number $value]} { error "figure $name is not a number: $value" }
+                dict set found $name $value
+            }
+        }
+    }
+    foreach name $names {
+        if {![dict exists $found $name]} { error "figure $name missing from the simulation output" }
+    }
+    return $found
+}
+
+# DEVICE SIZE FROM THE SCHEMATIC
+proc handg::size {schematic device} {
+    if {![file readable $schematic]} { error "schematic $schematic not readable" }
+    set channel [open $schematic]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[string toupper [lindex $line 0]] ne [string toupper $device]} { continue }
+        if {[regexp -nocase {\mW=([0-9.eE+-]+)} $line -> width] && [regexp -nocase {\mL=([0-9.eE+-]+)} $line -> length]} {
+            if {[number $width] && [number $length] && $length > 0} {
+                return [list $width $length]
+            }
+        }
+        error "device $device in $schematic has no readable W and L"
+    }
+    error "device $device not found in $schematic"
+}
+
+proc handg::compare {g_us hand_us {limit ""}} {
+    if {$limit eq ""} { set limit $handg::tolerance }
+    foreach value [list $g_us $hand_us] {
+        if {![number $value]} { error "not a number: $value" }
+    }
+    if {$hand_us <= 0} { error "hand conductance $hand_us is not positive" }
+    set ratio [expr {double($g_us) / $hand_us}]
+    return [list [expr {abs($ratio - 1.0) <= $limit}] $ratio]
+}
+
+# NGSPICE RUN
+proc handg::deck {bench netlist folder} {
+    variable combined
+    set pdk $::env(PDK_ROOT)/sky130A/libs.tech/combined
+    set lines [list "* [file tail $bench] at tt, 1.3 V, 27 C"]
+    foreach name {MC_MM_SWITCH MC_PR_SWITCH} { lappend lines ".param $name=0" }
+    foreach name {corner_factor process_mc_factor mismatch_factor} { lappend lines ".param $name=1" }
+    foreach file $combined { lappend lines ".include $pdk/continuous/$file" }
+    lappend lines ".include $pdk/corners/tt.spice" ".include $pdk/corners/tt/specialized_cells.spice"
+    lappend lines ".include $pdk/rescap/res_typical__cap_typical.spice"
+    lappend lines ".temp 27" ".param vdd=1.3"
+    if {$netlist ne ""} {
+        if {![file readable $netlist]} { error "netlist $netlist not readable" }
+        lappend lines ".include [file normalize $netlist]"
+    }
+    if {![file readable $bench]} { error "bench $bench not readable" }
+    set channel [open $bench]
+    set body [lrange [split [read $channel] \n] 1 end]
+    close $channel
+    set path [file join $folder [file rootname [file tail $bench]].sp]
+    set channel [open $path w]
+    puts $channel [join [concat $lines $body] \n]
+    close $channel
+    file copy -force [file join $handg::root benches spiceinit] [file join $folder .spiceinit]
+    return $path
+}
+
+proc handg::simulate {bench netlist folder names} {
+    file mkdir $folder
+    set deck [deck $bench $netlist $folder]
+    set status [catch {exec -ignorestderr sh -c "cd [list $folder] && ngspice -b [list [file tail $deck]] 2>&1"} output]
+    if {$status} { error "ngspice failed on $bench: [string range $output end-400 end]" }
+    return [figures $output $names]
+}
+
+proc handg::param {bench name} {
+    set channel [open $bench]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[regexp -nocase "^\\.param\\s.*\\m$name=(\\S+)" $line -> value] && [number $value]} {
+            return $value
+        }
+    }
+    error "parameter $name not found in $bench"
+}
+
+proc handg::run {netlist schematic folder} {
+    variable root
+    set vcm [param [file join $root benches quad.sp] vcm]
+    lassign [size $schematic XM1] width length
+    set kit [simulate [file join $root benches kit_nfet.sp] "" [file join $folder kit] {ucox_ua_v2 vt_v va_v vb_v}]
+    set quad [simulate [file join $root benches quad.sp] $netlist [file join $folder quad] {g_us r va_v vb_v}]
+    foreach name {va_v vb_v} {
+        if {abs([dict get $kit $name] - [dict get $quad $name]) > 1e-3} {
+            error "the two benches bias the gates differently: $name [dict get $kit $name] and [dict get $quad $name]"
+        }
+    }
+    set dv [expr {[dict get $quad va_v] - [dict get $quad vb_v]}]
+    set hand [expr {[dict get $kit ucox_ua_v2] * $width / $length * $dv}]
+    lassign [compare [dict get $quad g_us] $hand] pass ratio
+    puts [format "uCox %.1f uA/V2, VT %.3f V, W/L %g/%g, Va - Vb %.4f V" \
+        [dict get $kit ucox_ua_v2] [dict get $kit vt_v] $width $length $dv]
+    puts [format "quad G %.3f uS, hand %.3f uS, ratio %.4f, tolerance %.2f" \
+        [dict get $quad g_us] $hand $ratio $handg::tolerance]
+
+    # r = (Vov_a + Vov_b) / dV with both gates over the source at Vcm
+    set overdrive [expr {[dict get $quad va_v] + [dict get $quad vb_v] - 2 * ($vcm + [dict get $kit vt_v])}]
+    set r_hand [expr {$overdrive / $dv}]
+    lassign [compare [dict get $quad r] $r_hand] r_pass r_ratio
+    puts [format "quad r %.3f, hand %.3f, ratio %.4f, tolerance %.2f" \
+        [dict get $quad r] $r_hand $r_ratio $handg::tolerance]
+    return [expr {$pass && $r_pass}]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set netlist [file join $handg::root build extracted quad.spice]
+    set schematic [file join $handg::root cells quad.spice]
+    set folder [file join $handg::root build hand_g]
+    foreach {option value} $argv {
+        switch -- $option {
+            -netlist { set netlist $value }
+            -schematic { set schematic $value }
+            -folder { set folder $value }
+            default { puts "FAIL hand_g: unknown option $option"; exit 2 }
+        }
+    }
+    if {[catch {handg::run $netlist $schematic $folder} pass]} {
+        puts "FAIL hand_g: $pass"
+        exit 1
+    }
+    puts [expr {$pass ? "PASS hand_g" : "FAIL hand_g: quad G and the hand value differ by more than the tolerance"}]
+    exit [expr {!$pass}]
+}
