@@ -3,33 +3,8 @@
 namespace eval handg {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable tolerance 0.15
-    variable combined {
-        parameters_fet_tt.spice parameters_res_nom.spice parameters_cap_nom.spice models_global.spice
-        models_fet.spice models_bjt.spice models_diodes.spice models_resistors.spice models_capacitors.spice
-    }
 }
-
-# Tcl reads nan and inf as doubles, so numbers are matched by pattern
-proc handg::number {value} {
-    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value
-}
-
-# FIGURES PRINTED AS NAME = NUMBER
-proc handg::figures {text names} {
-    set found {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            if {$name in $names} {
-                if {![number $value]} { error "figure $name is not a number: $value" }
-                dict set found $name $value
-            }
-        }
-    }
-    foreach name $names {
-        if {![dict exists $found $name]} { error "figure $name missing from the simulation output" }
-    }
-    return $found
-}
+source [file join $handg::root sizing spice.tcl]
 
 # DEVICE SIZE FROM THE SCHEMATIC
 proc handg::size {schematic device} {
@@ -40,7 +15,7 @@ proc handg::size {schematic device} {
     foreach line [split $text \n] {
         if {[string toupper [lindex $line 0]] ne [string toupper $device]} { continue }
         if {[regexp -nocase {\mW=([0-9.eE+-]+)} $line -> width] && [regexp -nocase {\mL=([0-9.eE+-]+)} $line -> length]} {
-            if {[number $width] && [number $length] && $length > 0} {
+            if {[spice::number $width] && [spice::number $length] && $length > 0} {
                 return [list $width $length]
             }
         }
@@ -52,7 +27,7 @@ proc handg::size {schematic device} {
 proc handg::compare {g_us hand_us {limit ""}} {
     if {$limit eq ""} { set limit $handg::tolerance }
     foreach value [list $g_us $hand_us] {
-        if {![number $value]} { error "not a number: $value" }
+        if {![spice::number $value]} { error "not a number: $value" }
     }
     if {$hand_us <= 0} { error "hand conductance $hand_us is not positive" }
     set ratio [expr {double($g_us) / $hand_us}]
@@ -60,38 +35,10 @@ proc handg::compare {g_us hand_us {limit ""}} {
 }
 
 # NGSPICE RUN
-proc handg::deck {bench netlist folder} {
-    variable combined
-    set pdk $::env(PDK_ROOT)/sky130A/libs.tech/combined
-    set lines [list "* [file tail $bench] at tt, 1.3 V, 27 C"]
-    foreach name {MC_MM_SWITCH MC_PR_SWITCH} { lappend lines ".param $name=0" }
-    foreach name {corner_factor process_mc_factor mismatch_factor} { lappend lines ".param $name=1" }
-    foreach file $combined { lappend lines ".include $pdk/continuous/$file" }
-    lappend lines ".include $pdk/corners/tt.spice" ".include $pdk/corners/tt/specialized_cells.spice"
-    lappend lines ".include $pdk/rescap/res_typical__cap_typical.spice"
-    lappend lines ".temp 27" ".param vdd=1.3"
-    if {$netlist ne ""} {
-        if {![file readable $netlist]} { error "netlist $netlist not readable" }
-        lappend lines ".include [file normalize $netlist]"
-    }
-    if {![file readable $bench]} { error "bench $bench not readable" }
-    set channel [open $bench]
-    set body [lrange [split [read $channel] \n] 1 end]
-    close $channel
-    set path [file join $folder [file rootname [file tail $bench]].sp]
-    set channel [open $path w]
-    puts $channel [join [concat $lines $body] \n]
-    close $channel
-    file copy -force [file join $handg::root benches spiceinit] [file join $folder .spiceinit]
-    return $path
-}
-
 proc handg::simulate {bench netlist folder names} {
-    file mkdir $folder
-    set deck [deck $bench $netlist $folder]
-    set status [catch {exec -ignorestderr sh -c "cd [list $folder] && ngspice -b [list [file tail $deck]] 2>&1"} output]
-    if {$status} { error "ngspice failed on $bench: [string range $output end-400 end]" }
-    return [figures $output $names]
+    set netlists [expr {$netlist eq "" ? {} : [list $netlist]}]
+    set deck [spice::deck $folder [file rootname [file tail $bench]] [spice::corner tt] 27 $bench $netlists]
+    return [spice::figures [spice::run $deck] $names]
 }
 
 proc handg::param {bench name} {
@@ -99,7 +46,7 @@ proc handg::param {bench name} {
     set text [read $channel]
     close $channel
     foreach line [split $text \n] {
-        if {[regexp -nocase "^\\.param\\s.*\\m$name=(\\S+)" $line -> value] && [number $value]} {
+        if {[regexp -nocase "^\\.param\\s.*\\m$name=(\\S+)" $line -> value] && [spice::number $value]} {
             return $value
         }
     }

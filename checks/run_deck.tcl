@@ -1,18 +1,19 @@
-# Runs one study deck at tt, 27 C on a netlist and prints its figures
+# Runs one study deck on a netlist at a corner of the specification and prints its figures
 
-source [file join [file dirname [file normalize [info script]]] hand_g.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] sizing spice.tcl]
 
-if {[llength $argv] != 3} {
-    puts "usage: tclsh checks/run_deck.tcl DECK NETLIST FOLDER"
+if {[llength $argv] < 3 || [llength $argv] > 5} {
+    puts "usage: tclsh checks/run_deck.tcl DECK NETLIST FOLDER ?CORNER? ?TEMP?"
     exit 2
 }
-lassign $argv bench netlist folder
-file mkdir $folder
+lassign $argv bench netlist folder name temp
+if {$name eq ""} { set name tt }
 if {[catch {
-    set deck [handg::deck $bench $netlist $folder]
-    exec -ignorestderr sh -c "cd [list $folder] && ngspice -b [list [file tail $deck]] 2>&1"
+    set corner [spice::corner $name]
+    if {$temp eq ""} { set temp [dict get $corner temp] }
+    spice::run [spice::deck $folder [file rootname [file tail $bench]] $corner $temp $bench [list $netlist]]
 } output]} {
-    puts "FAIL [file tail $bench]: [string range $output end-400 end]"
+    puts "FAIL [file tail $bench]: $output"
     exit 1
 }
 foreach line [split $output \n] {

@@ -42,16 +42,16 @@ test hand_g-compare-zero-hand {a hand value of zero is an error} -body {
 
 # PRINTED FIGURES
 test hand_g-figures-read {figures are read by name} -body {
-    handg::figures "x\ng_us = 1.9e+01\nr = 2.4\n" {g_us r}
+    spice::figures "x\ng_us = 1.9e+01\nr = 2.4\n" {g_us r}
 } -result {g_us 1.9e+01 r 2.4}
 test hand_g-figures-missing {a missing figure is an error} -body {
-    handg::figures "g_us = 1.9e+01\n" {g_us r}
+    spice::figures "g_us = 1.9e+01\n" {g_us r}
 } -returnCodes error -match glob -result {figure r missing*}
 test hand_g-figures-garbled {a garbled figure is an error} -body {
-    handg::figures "g_us = 1.9e+0x1\nr = 2.4\n" {g_us r}
+    spice::figures "g_us = 1.9e+0x1\nr = 2.4\n" {g_us r}
 } -returnCodes error -match glob -result {figure g_us is not a number*}
 test hand_g-figures-nan {nan is not a figure} -body {
-    handg::figures "g_us = nan\nr = 2.4\n" {g_us r}
+    spice::figures "g_us = nan\nr = 2.4\n" {g_us r}
 } -returnCodes error -match glob -result {figure g_us is not a number*}
 
 # DEVICE SIZE
