@@ -78,12 +78,28 @@ proc spice::header {corner temp} {
     return $lines
 }
 
+# Sets values of the bench's own .param lines; a name that the bench does not define is an error
+proc spice::override {body params bench} {
+    foreach {key value} $params {
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $key]} { error "parameter name $key is garbled" }
+        if {![regexp {^[-+]?[0-9.]+([eE][-+]?[0-9]+)?[a-zA-Z]*$} $value]} { error "parameter $key has a garbled value $value" }
+        set found 0
+        set lines {}
+        foreach line $body {
+            if {[regexp -nocase {^\.param\s} $line] && [regsub "(\\s)$key=\\S+" $line "\\1$key=$value" line]} { set found 1 }
+            lappend lines $line
+        }
+        if {!$found} { error "[file tail $bench] has no parameter $key" }
+        set body $lines
+    }
+    return $body
+}
+
 # Writes FOLDER/NAME.sp from the header, the netlists and the bench without its title line
 proc spice::deck {folder name corner temp bench {netlists {}} {params {}}} {
     variable root
     file mkdir $folder
     set lines [header $corner $temp]
-    foreach {key value} $params { lappend lines ".param $key=$value" }
     foreach netlist $netlists {
         if {![file readable $netlist]} { error "netlist $netlist not readable" }
         lappend lines ".include [file normalize $netlist]"
@@ -92,6 +108,7 @@ proc spice::deck {folder name corner temp bench {netlists {}} {params {}}} {
     set channel [open $bench]
     set body [lrange [split [read $channel] \n] 1 end]
     close $channel
+    set body [override $body $params $bench]
     set path [file join $folder $name.sp]
     set channel [open $path w]
     puts $channel [join [concat $lines $body] \n]

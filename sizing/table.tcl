@@ -22,7 +22,7 @@ proc table::read {path {numeric {}}} {
     if {![file readable $path]} { error "table $path not readable" }
     set channel [open $path]
     set lines {}
-    foreach line [split [string trim [read $channel]] \n] {
+    foreach line [split [string trim [::read $channel]] \n] {
         if {![string match #* $line]} { lappend lines $line }
     }
     close $channel

@@ -1,0 +1,129 @@
+* KHN biquad of transistor Czarnul quads and ideal CDBAs, row 1 of Table 1
+
+.param vcm=0.25 ibias=0.2u vovb=0.10
+.param w_loop=2.95 l_loop=4 w_q=4.17 l_q=4 g2_m2_ratio=1 c=10p
+.param dv_f0=0.16 dv_q=0.16 dv_g4=0.16
+.param vos1=0 vos2=0 vos3=0 vos_test=0.9m
+.param tone=0.1 ftone=500k periods=20 samples=200 report=0
+.csparam report={report} vos_test={vos_test} vcm={vcm}
+.csparam tstep={1/(ftone*samples)} tstop={periods/ftone}
+
+* STUDY QUAD
+.subckt khn_quad inp inn xp xn va vb vss w=1 l=4 w2=1
+xm1 xp va inp vss sky130_fd_pr__nfet_01v8_lvt w={w} l={l}
+xm2 xn vb inp vss sky130_fd_pr__nfet_01v8_lvt w={w2} l={l}
+xm3 xp vb inn vss sky130_fd_pr__nfet_01v8_lvt w={w} l={l}
+xm4 xn va inn vss sky130_fd_pr__nfet_01v8_lvt w={w} l={l}
+.ends
+
+* REPLICA BIAS AND GATE CONTROLS
+vcm cm 0 {vcm}
+vsup vdd 0 {vdd}
+ibias 0 dg {ibias}
+xrep dg dg cm 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+eb gb cm dg cm 1
+vovb vb gb {vovb}
+vdvf vaf vb {dv_f0}
+vdvq vaq vb {dv_q}
+vdv4 va4 vb {dv_g4}
+
+* INPUT
+vin in cm dc 0 ac 1 sin(0 {tone} {ftone})
+
+* CDBA1, THE SUMMER
+* A 1 nS transconductance to Vcm stands in for Rz, because a VCCS adds no noise. Without the 1 fF
+* the summer node has no capacitance and the transient's time step collapses after a few microseconds.
+vos1 xp1 xo1 {vos1}
+vxp1 xo1 cm 0
+vxn1 xn1 cm 0
+fzp1 0 z1 vxp1 1
+fzn1 z1 0 vxn1 1
+grz1 z1 cm z1 cm 1n
+cz1 z1 0 1f
+ew1 hps 0 z1 0 1
+vw1 hps hp 0
+
+* CDBA2, FIRST INTEGRATOR
+vos2 xp2 xo2 {vos2}
+vxp2 xo2 cm 0
+vxn2 xn2 cm 0
+fzp2 0 z2 vxp2 1
+fzn2 z2 0 vxn2 1
+c1 z2 0 {c}
+ew2 bps 0 z2 0 1
+vw2 bps bp 0
+
+* CDBA3, SECOND INTEGRATOR
+vos3 xp3 xo3 {vos3}
+vxp3 xo3 cm 0
+vxn3 xn3 cm 0
+fzp3 0 z3 vxp3 1
+fzn3 z3 0 vxn3 1
+c2 z3 0 {c}
+ew3 lps 0 z3 0 1
+vw3 lps lp 0
+
+* CONDUCTANCES
+* A quad whose Va device feeds Xp adds G V to Z, one that feeds Xn subtracts it.
+xg1 in cm xp1 xn1 vaq vb 0 khn_quad w={w_q} l={l_q} w2={w_q}
+xg2 hp cm xp2 xn2 vaf vb 0 khn_quad w={w_loop} l={l_loop} w2={w_loop*g2_m2_ratio}
+xg3 bp cm xp3 xn3 vaf vb 0 khn_quad w={w_loop} l={l_loop} w2={w_loop}
+xg4 hp cm xn1 xp1 va4 vb 0 khn_quad w={w_loop} l={l_loop} w2={w_loop}
+xg5 bp cm xn1 xp1 vaq vb 0 khn_quad w={w_q} l={l_q} w2={w_q}
+xg6 lp cm xn1 xp1 vaf vb 0 khn_quad w={w_loop} l={l_loop} w2={w_loop}
+
+* The integrator Z nodes have no DC path of their own, so the first operating point starts at Vcm
+.nodeset v(z1)={vcm} v(z2)={vcm} v(z3)={vcm} v(hp)={vcm} v(bp)={vcm} v(lp)={vcm}
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+
+* BIAS AND AC RESPONSE OF BP
+op
+let vb_v = v(vb)
+print vb_v
+ac dec 200 10k 10meg
+let bp_real = real(v(bp))
+let bp_imag = imag(v(bp))
+wrdata khn_loop_ac.txt bp_real bp_imag
+
+if report > 0
+  * NOISE AT BP
+  noise v(bp) vin dec 50 10k 10meg
+  setplot noise2
+  let noise_uvrms = onoise_total * 1e6
+  print noise_uvrms
+
+  * TONE AT F0
+  option reltol=1e-5
+  tran $&tstep $&tstop 0 $&tstep
+  linearize
+  let hp_v = v(hp)
+  let bp_v = v(bp)
+  let lp_v = v(lp)
+  let xp1_a = i(vxp1)
+  let xn1_a = i(vxn1)
+  let out1_a = i(vw1)
+  let xp2_a = i(vxp2)
+  let xn2_a = i(vxn2)
+  let out2_a = i(vw2)
+  let xp3_a = i(vxp3)
+  let xn3_a = i(vxn3)
+  let out3_a = i(vw3)
+  wrdata khn_loop_tran.txt hp_v bp_v lp_v xp1_a xn1_a out1_a xp2_a xn2_a out2_a xp3_a xn3_a out3_a
+
+  * DC LEVELS WITH XP ABOVE XN IN EVERY CDBA
+  alter vos1 dc = $&vos_test
+  alter vos2 dc = $&vos_test
+  alter vos3 dc = $&vos_test
+  op
+  let hp_offset_mv = (v(hp) - vcm) * 1e3
+  let bp_offset_mv = (v(bp) - vcm) * 1e3
+  let lp_offset_mv = (v(lp) - vcm) * 1e3
+  print hp_offset_mv bp_offset_mv lp_offset_mv
+end
+quit
+.endc
+.end

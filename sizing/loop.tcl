@@ -1,0 +1,505 @@
+source [file join [file dirname [file normalize [info script]]] spice.tcl]
+source [file join [file dirname [file normalize [info script]]] table.tcl]
+
+namespace eval loop {
+    variable bench [file join $spice::root benches khn_loop.sp]
+    variable kit [file join $spice::root sizing tables kit.csv]
+    variable folder [file join $spice::root build sizing loop]
+    variable settable {vcm ibias vovb w_loop l_loop w_q l_q g2_m2_ratio c dv_g4}
+    variable temperatures {-40 27 85}
+    variable f0_target 500e3
+    variable q_target 0.707
+    variable f0_tolerance 1e-3
+    variable q_tolerance 5e-3
+    variable bp_peak 0.1
+    variable peak_tolerance 0.02
+    variable periods 20
+    variable settle_periods 10
+    variable samples 200
+    variable offset 0.9e-3
+    variable runs 0
+    variable last {}
+    variable columns {
+        corner process vdd temp c_pf dv_g4_v dv_f0_v dv_q_v va_f0_v r_f0 f0_hz q
+        tone_mv bp_mv hd2_dbc hd3_dbc noise_uvrms hp_swing_mv lp_swing_mv
+        hp_dc_mv bp_dc_mv lp_dc_mv
+        xp1_ua xn1_ua out1_ua xp2_ua xn2_ua out2_ua xp3_ua xn3_ua out3_ua runs
+    }
+}
+
+# NUMBERS WITH SPICE SCALE SUFFIXES
+proc loop::value {text} {
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12}
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)(meg|[fpnumkgt])?$} $text -> number suffix]} {
+        error "$text is not a number"
+    }
+    if {$suffix eq ""} { return $number }
+    return [expr {$number * [dict get $scales [string tolower $suffix]]}]
+}
+
+# BENCH DEFAULTS
+proc loop::defaults {{bench ""}} {
+    if {$bench eq ""} { set bench $loop::bench }
+    if {![file readable $bench]} { error "bench $bench not readable" }
+    set channel [open $bench]
+    set lines [split [read $channel] \n]
+    close $channel
+    set values {}
+    foreach line $lines {
+        if {![regexp -nocase {^\.param\s+(.*)$} $line -> body]} { continue }
+        foreach pair $body {
+            if {![regexp {^(\w+)=(\S+)$} $pair -> name value]} { error "unreadable parameter $pair in $bench" }
+            if {[catch {value $value} number]} { error "parameter $name in $bench: $number" }
+            dict set values $name $number
+        }
+    }
+    return $values
+}
+
+proc loop::parameter {text} {
+    variable settable
+    if {![regexp {^(\w+)=(.*)$} $text -> name value]} { error "parameter $text is not name=value" }
+    if {$name ni $settable} { error "parameter $name cannot be set, only: $settable" }
+    if {[catch {value $value} number]} { error "parameter $name: $number" }
+    return [list $name $number]
+}
+
+# KIT ROW
+proc loop::kit_row {corner temp} {
+    variable kit
+    set rows [table::read $kit {temp ucox_ua_v2 vt_v c_unit_pf}]
+    set nominal ""
+    set found ""
+    foreach row $rows {
+        if {[dict get $row corner] eq "tt" && [dict get $row temp] == 27} { set nominal [dict get $row c_unit_pf] }
+        if {[dict get $row corner] eq $corner && [dict get $row temp] == $temp} { set found $row }
+    }
+    if {$nominal eq ""} { error "kit table $kit has no tt 27 C row" }
+    if {$found eq ""} { error "kit table $kit has no row for $corner at $temp C" }
+    dict set found c_ratio [expr {[dict get $found c_unit_pf] / $nominal}]
+    return $found
+}
+
+# DECK AND RUN
+# spice::deck writes its parameters ahead of the bench, whose own defaults would then win because
+# ngspice keeps the last .param of a name. The overrides therefore go just before the final .end.
+proc loop::deck {folder name corner temp params} {
+    variable bench
+    set path [spice::deck $folder $name $corner $temp $bench]
+    set channel [open $path]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    if {[string tolower [string trim [lindex $lines end]]] ne ".end"} { error "deck $path does not close with .end" }
+    set overrides {}
+    dict for {key value} $params {
+        if {![spice::number $value]} { error "deck parameter $key: $value is not a number" }
+        lappend overrides [format ".param %s=%.10g" $key $value]
+    }
+    set channel [open $path w]
+    puts $channel [join [concat [lrange $lines 0 end-1] $overrides {.end}] \n]
+    close $channel
+    return $path
+}
+
+proc loop::check_output {output} {
+    foreach line [split $output \n] {
+        if {[regexp -nocase {simulation\(s\) aborted|timestep too small|singular matrix|no convergence} $line]} {
+            error "ngspice: [string trim $line]"
+        }
+    }
+    return $output
+}
+
+proc loop::simulate {folder name corner temp params} {
+    variable runs
+    incr runs
+    set deck [deck $folder $name $corner $temp $params]
+    foreach file {khn_loop_ac.txt khn_loop_tran.txt} { file delete [file join $folder $file] }
+    return [check_output [spice::run $deck]]
+}
+
+# DATA WRITTEN BY WRDATA
+proc loop::columns {path names} {
+    if {![file readable $path]} { error "data file $path not readable" }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set header [lindex $lines 0]
+    foreach name $names {
+        if {$name ni $header} { error "data file $path has no column $name" }
+    }
+    set data {}
+    foreach name $header { dict set data $name {} }
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {[llength $line] != [llength $header]} { error "$path line $number: [llength $line] fields, expected [llength $header]" }
+        foreach name $header value $line {
+            if {![spice::number $value]} { error "$path line $number: $name is not a number: $value" }
+            dict lappend data $name $value
+        }
+    }
+    if {$number < 3} { error "data file $path holds fewer than two rows" }
+    return $data
+}
+
+# BANDPASS RESPONSE
+proc loop::between {x0 y0 x1 y1 y} {
+    return [expr {$x0 + ($y - $y0) * ($x1 - $x0) / ($y1 - $y0)}]
+}
+
+# f0 is the phase zero and Q comes from the half-power points around it, both interpolated in log frequency
+proc loop::response {frequency real imag} {
+    set phase {}
+    set level {}
+    foreach x $real y $imag {
+        if {$x == 0 && $y == 0} { error "bandpass response is zero" }
+        lappend phase [expr {atan2($y, $x)}]
+        lappend level [expr {10 * log10($x * $x + $y * $y)}]
+    }
+    set lnf {}
+    foreach f $frequency { lappend lnf [expr {log($f)}] }
+    set count [llength $frequency]
+
+    set centre -1
+    for {set i 0} {$i < $count - 1} {incr i} {
+        set p0 [lindex $phase $i]
+        set p1 [lindex $phase [expr {$i + 1}]]
+        if {$p0 > 0 && $p1 <= 0 && $p0 < acos(-1) / 2 && $p1 > -acos(-1) / 2} {
+            if {$centre >= 0} { error "bandpass phase crosses zero more than once" }
+            set centre $i
+        }
+    }
+    if {$centre < 0} { error "bandpass phase does not cross zero in the sweep" }
+    set i $centre
+    set j [expr {$i + 1}]
+    set x [between [lindex $lnf $i] [lindex $phase $i] [lindex $lnf $j] [lindex $phase $j] 0.0]
+    set peak [expr {[lindex $level $i] + ($x - [lindex $lnf $i]) * ([lindex $level $j] - [lindex $level $i]) / ([lindex $lnf $j] - [lindex $lnf $i])}]
+    set half [expr {$peak - 10 * log10(2.0)}]
+
+    set low ""
+    for {set k $i} {$k > 0} {incr k -1} {
+        if {[lindex $level [expr {$k - 1}]] < $half && [lindex $level $k] >= $half} {
+            set low [between [lindex $lnf [expr {$k - 1}]] [lindex $level [expr {$k - 1}]] [lindex $lnf $k] [lindex $level $k] $half]
+            break
+        }
+    }
+    set high ""
+    for {set k $j} {$k < $count - 1} {incr k} {
+        if {[lindex $level $k] >= $half && [lindex $level [expr {$k + 1}]] < $half} {
+            set high [between [lindex $lnf $k] [lindex $level $k] [lindex $lnf [expr {$k + 1}]] [lindex $level [expr {$k + 1}]] $half]
+            break
+        }
+    }
+    if {$low eq "" || $high eq ""} { error "a half-power point of the bandpass lies outside the sweep" }
+    set f0 [expr {exp($x)}]
+    return [dict create f0_hz $f0 gain [expr {pow(10, $peak / 20)}] q [expr {$f0 / (exp($high) - exp($low))}]]
+}
+
+# COHERENT DFT
+# values must hold exactly whole periods of the fundamental
+proc loop::harmonic {values cycles} {
+    set count [llength $values]
+    set step [expr {2 * acos(-1) * $cycles / $count}]
+    set a 0.0
+    set b 0.0
+    set i 0
+    foreach value $values {
+        set a [expr {$a + $value * sin($step * $i)}]
+        set b [expr {$b + $value * cos($step * $i)}]
+        incr i
+    }
+    return [expr {2 * hypot($a, $b) / $count}]
+}
+
+proc loop::distortion {values periods} {
+    set fundamental [harmonic $values $periods]
+    if {$fundamental <= 0} { error "no fundamental in the waveform" }
+    set second [harmonic $values [expr {2 * $periods}]]
+    set third [harmonic $values [expr {3 * $periods}]]
+    foreach value [list $second $third] {
+        if {$value <= 0} { error "a harmonic of exactly zero cannot be expressed in dBc" }
+    }
+    return [dict create fundamental $fundamental \
+        hd2_dbc [expr {20 * log10($second / $fundamental)}] \
+        hd3_dbc [expr {20 * log10($third / $fundamental)}]]
+}
+
+proc loop::peak {values {centre 0.0}} {
+    if {![llength $values]} { error "no values for a peak" }
+    set largest 0.0
+    foreach value $values {
+        set largest [expr {max($largest, abs($value - $centre))}]
+    }
+    return $largest
+}
+
+# SECANT SEARCH
+# Searches ln(x) for measure(x) = target; steps are held to a factor of two either way.
+proc loop::solve {measure x0 x1 target tolerance {limit 12}} {
+    set history {}
+    set points {}
+    foreach x [list $x0 $x1] {
+        set value [{*}$measure $x]
+        lappend history $x $value
+        if {abs($value / $target - 1) <= $tolerance} { return [dict create x $x value $value history $history] }
+        lappend points [expr {log($x)}] [expr {log($value / $target)}]
+    }
+    while {[llength $history] / 2 < $limit} {
+        lassign [lrange $points end-3 end] u0 e0 u1 e1
+        if {$e1 == $e0} { error "search stalled at $x1: the measured value does not move" }
+        set step [expr {-$e1 * ($u1 - $u0) / ($e1 - $e0)}]
+        set step [expr {max(-log(2.0), min(log(2.0), $step))}]
+        set x [expr {exp($u1 + $step)}]
+        set value [{*}$measure $x]
+        lappend history $x $value
+        if {abs($value / $target - 1) <= $tolerance} { return [dict create x $x value $value history $history] }
+        lappend points [expr {log($x)}] [expr {log($value / $target)}]
+    }
+    error "search did not converge to $target within $tolerance in $limit runs: $history"
+}
+
+# TUNING
+proc loop::place {corner temp} {
+    variable folder
+    return [file join $folder [dict get $corner name]$temp]
+}
+
+proc loop::measure_ac {corner temp params} {
+    set place [place $corner $temp]
+    set output [simulate $place khn_tune $corner $temp $params]
+    set data [columns [file join $place khn_loop_ac.txt] {frequency bp_real bp_imag}]
+    set result [response [dict get $data frequency] [dict get $data bp_real] [dict get $data bp_imag]]
+    return [dict merge $result [spice::figures $output vb_v]]
+}
+
+proc loop::f0_at {corner temp params tied dv} {
+    variable last
+    dict set params dv_f0 $dv
+    if {$tied} { dict set params dv_g4 $dv }
+    set last [measure_ac $corner $temp $params]
+    return [dict get $last f0_hz]
+}
+
+proc loop::q_at {corner temp params dv} {
+    variable last
+    dict set params dv_q $dv
+    set last [measure_ac $corner $temp $params]
+    return [dict get $last q]
+}
+
+# Tunes dV_f0 to the phase zero at 500 kHz, then dV_Q to Q = 0.707, and repeats while f0 has moved.
+# With tied set, G4 follows the f0 quads, as at the nominal point where G4's dV is fixed.
+proc loop::calibrate {corner temp params {tied 0}} {
+    variable f0_target
+    variable q_target
+    variable f0_tolerance
+    variable q_tolerance
+    variable last
+    set kit [kit_row [dict get $corner name] $temp]
+    set ucox [expr {[dict get $kit ucox_ua_v2] * 1e-6}]
+    set c [dict get $params c]
+    set omega [expr {2 * acos(-1) * $f0_target}]
+    set slope [expr {$ucox * [dict get $params w_loop] / [dict get $params l_loop]}]
+    if {$tied} {
+        set g [expr {$omega * $c}]
+    } else {
+        set g [expr {pow($omega * $omega * $slope * [dict get $params dv_g4] * $c * $c, 1.0 / 3)}]
+    }
+    set dv_f0 [expr {$g / $slope}]
+    set g4 [expr {$tied ? $g : $slope * [dict get $params dv_g4]}]
+    set dv_q [expr {sqrt($g * $g4) / $q_target / ($ucox * [dict get $params w_q] / [dict get $params l_q])}]
+
+    for {set round 1} {$round <= 3} {incr round} {
+        dict set params dv_q $dv_q
+        set found [solve [list loop::f0_at $corner $temp $params $tied] $dv_f0 [expr {$dv_f0 * 1.05}] $f0_target $f0_tolerance]
+        set dv_f0 [dict get $found x]
+        dict set params dv_f0 $dv_f0
+        if {$tied} { dict set params dv_g4 $dv_f0 }
+        set found [solve [list loop::q_at $corner $temp $params] $dv_q [expr {$dv_q * 1.05}] $q_target $q_tolerance]
+        set dv_q [dict get $found x]
+        dict set params dv_q $dv_q
+        if {abs([dict get $last f0_hz] / $f0_target - 1) <= $f0_tolerance} { return $params }
+    }
+    error "f0 and Q did not settle together in three rounds"
+}
+
+# REPORT RUN
+proc loop::report {corner temp params check} {
+    variable bp_peak
+    variable peak_tolerance
+    variable periods
+    variable settle_periods
+    variable samples
+    variable offset
+    set place [place $corner $temp]
+    set f0 [dict get $check f0_hz]
+    dict set params ftone $f0
+    dict set params tone [expr {$bp_peak / [dict get $check gain]}]
+    dict set params periods $periods
+    dict set params samples $samples
+    dict set params vos_test $offset
+    dict set params report 1
+    set output [simulate $place khn_report $corner $temp $params]
+    set figures [spice::figures $output {vb_v noise_uvrms hp_offset_mv bp_offset_mv lp_offset_mv}]
+    set ac [columns [file join $place khn_loop_ac.txt] {frequency bp_real bp_imag}]
+    set response [response [dict get $ac frequency] [dict get $ac bp_real] [dict get $ac bp_imag]]
+
+    set names {time hp_v bp_v lp_v xp1_a xn1_a out1_a xp2_a xn2_a out2_a xp3_a xn3_a out3_a}
+    set tran [columns [file join $place khn_loop_tran.txt] $names]
+    set first [expr {$settle_periods * $samples}]
+    set last [expr {$periods * $samples - 1}]
+    set times [dict get $tran time]
+    if {[llength $times] < $last + 1} { error "transient holds [llength $times] samples, expected [expr {$last + 1}]" }
+    set expected [expr {$last / ($f0 * $samples)}]
+    if {abs([lindex $times $last] - $expected) > 1e-3 / ($f0 * $samples)} {
+        error "transient samples are not on the grid: [lindex $times $last] s at sample $last"
+    }
+    set window {}
+    foreach name $names { dict set window $name [lrange [dict get $tran $name] $first $last] }
+    set harmonics [distortion [dict get $window bp_v] [expr {$periods - $settle_periods}]]
+    set fundamental [dict get $harmonics fundamental]
+    if {abs($fundamental / $bp_peak - 1) > $peak_tolerance} {
+        error [format "BP fundamental %.2f mV is not within 2%% of %.0f mV" [expr {$fundamental * 1e3}] [expr {$bp_peak * 1e3}]]
+    }
+
+    set vcm [dict get $params vcm]
+    set row [dict create f0_hz [dict get $response f0_hz] q [dict get $response q] \
+        tone_mv [expr {[dict get $params tone] * 1e3}] bp_mv [expr {$fundamental * 1e3}] \
+        hd2_dbc [dict get $harmonics hd2_dbc] hd3_dbc [dict get $harmonics hd3_dbc] \
+        noise_uvrms [dict get $figures noise_uvrms] vb_v [dict get $figures vb_v] \
+        hp_swing_mv [expr {[peak [dict get $window hp_v] $vcm] * 1e3}] \
+        lp_swing_mv [expr {[peak [dict get $window lp_v] $vcm] * 1e3}] \
+        hp_dc_mv [dict get $figures hp_offset_mv] bp_dc_mv [dict get $figures bp_offset_mv] \
+        lp_dc_mv [dict get $figures lp_offset_mv]]
+    foreach cdba {1 2 3} {
+        foreach terminal {xp xn out} {
+            dict set row $terminal${cdba}_ua [expr {[peak [dict get $window $terminal${cdba}_a]] * 1e6}]
+        }
+    }
+    return $row
+}
+
+# ONE POINT
+# Without dv_g4 among the parameters, G4 takes the f0 quads' dV calibrated at tt, 27 C with the fault ratio at 1.
+proc loop::nominal_g4 {params} {
+    dict set params g2_m2_ratio 1
+    set calibrated [calibrate [spice::corner tt] 27 $params 1]
+    return [dict get $calibrated dv_f0]
+}
+
+proc loop::point {name temp params} {
+    variable runs
+    set corner [spice::corner $name]
+    set kit [kit_row $name $temp]
+    set start $runs
+    set params [dict merge [defaults] $params]
+    if {![dict exists $params dv_g4_given]} {
+        dict set params dv_g4 [nominal_g4 $params]
+    }
+    dict unset params dv_g4_given
+    set design [dict get $params c]
+    dict set params c [expr {$design * [dict get $kit c_ratio]}]
+    set params [calibrate $corner $temp $params]
+    set row [report $corner $temp $params $loop::last]
+
+    set dv [dict get $params dv_f0]
+    set vov_b [expr {[dict get $row vb_v] - [dict get $params vcm] - [dict get $kit vt_v]}]
+    dict set row r_f0 [expr {(2 * $vov_b + $dv) / $dv}]
+    dict set row va_f0_v [expr {[dict get $row vb_v] + $dv}]
+    dict unset row vb_v
+    foreach key {process vdd} { dict set row $key [dict get $corner $key] }
+    dict set row corner $name
+    dict set row temp $temp
+    dict set row c_pf [expr {[dict get $params c] * 1e12}]
+    dict set row dv_g4_v [dict get $params dv_g4]
+    dict set row dv_f0_v $dv
+    dict set row dv_q_v [dict get $params dv_q]
+    dict set row runs [expr {$runs - $start}]
+    return $row
+}
+
+# COMMAND LINE
+proc loop::options {arguments} {
+    set options [dict create corner tt temp 27 params {} out "" all 0]
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments option]
+        switch -- $option {
+            -corner - -temp - -out {
+                if {![llength $arguments]} { error "option $option needs a value" }
+                set arguments [lassign $arguments value]
+                dict set options [string range $option 1 end] $value
+            }
+            -param {
+                if {![llength $arguments]} { error "option -param needs name=value" }
+                set arguments [lassign $arguments value]
+                lassign [parameter $value] name number
+                dict set options params $name $number
+                if {$name eq "dv_g4"} { dict set options params dv_g4_given 1 }
+            }
+            -all { dict set options all 1 }
+            default { error "unknown option $option" }
+        }
+    }
+    if {![spice::number [dict get $options temp]]} { error "temperature [dict get $options temp] is not a number" }
+    return $options
+}
+
+proc loop::describe {params} {
+    set defaults [dict merge [defaults] $params]
+    set words {}
+    foreach name {vcm vovb w_loop l_loop w_q l_q c g2_m2_ratio} { lappend words "$name [dict get $defaults $name]" }
+    if {[dict exists $params dv_g4]} { lappend words "dv_g4 [dict get $params dv_g4]" }
+    return [join $words {, }]
+}
+
+proc loop::show {row} {
+    variable columns
+    foreach column $columns {
+        set value [dict get $row $column]
+        if {[spice::number $value] && ![string is integer $value]} { set value [format %.6g $value] }
+        puts [format "%-12s %s" $column $value]
+    }
+}
+
+proc loop::main {arguments} {
+    variable columns
+    variable temperatures
+    set options [options $arguments]
+    set params [dict get $options params]
+    if {[dict get $options all]} {
+        if {![dict exists $params dv_g4_given]} {
+            dict set params dv_g4 [nominal_g4 [dict merge [defaults] $params]]
+            dict set params dv_g4_given 1
+        }
+        set rows {}
+        foreach corner [spice::corners] {
+            foreach temp $temperatures {
+                set row [point [dict get $corner name] $temp $params]
+                puts [format "%-24s %4s C  f0 %.1f kHz  Q %.4f  HD3 %.1f dBc  HD2 %.1f dBc  noise %.1f uVrms" \
+                    [dict get $row corner] $temp [expr {[dict get $row f0_hz] / 1e3}] [dict get $row q] \
+                    [dict get $row hd3_dbc] [dict get $row hd2_dbc] [dict get $row noise_uvrms]]
+                lappend rows $row
+            }
+        }
+        set out [dict get $options out]
+        if {$out eq ""} { set out [file join $spice::root sizing tables loop.csv] }
+    } else {
+        set row [point [dict get $options corner] [dict get $options temp] $params]
+        show $row
+        set rows [list $row]
+        set out [dict get $options out]
+    }
+    if {$out ne ""} {
+        dict unset params dv_g4_given
+        table::write $out $columns $rows "sizing/loop.tcl from benches/khn_loop.sp at [describe $params]"
+        puts "wrote $out"
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {loop::main $argv} message]} {
+        puts "FAIL loop: $message"
+        exit 1
+    }
+}
