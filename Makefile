@@ -3,26 +3,34 @@ CONFIG = signoff/shaper.toml
 LEAVES = $(wildcard leaf/*.mag)
 TILERS = tiles/lib.tcl tiles/guard.tcl
 
-.PHONY: all layout extract checks test signoff lock clean swing
+.PHONY: all layout extract checks test signoff lock clean swing sizing
 
 all: checks
 	signoff sim $(CONFIG) quad --corner tt
 
-layout: build/mag/quad.mag
+QUADS = quad quad_q
 
-build/mag/quad.mag: tiles/quad.tcl $(TILERS) $(LEAVES)
+layout: $(QUADS:%=build/mag/%.mag)
+
+build/mag/%.mag: tiles/quad.tcl sizing/params.tcl $(TILERS) $(LEAVES)
 	mkdir -p build/mag
-	rm -f build/mag/quad.mag build/mag/quad_core.mag
-	MAG_OUT=build/mag $(MAGIC) tiles/quad.tcl > build/mag/quad.log 2>&1 || (tail -20 build/mag/quad.log; exit 1)
-	test -s build/mag/quad.mag
+	rm -f build/mag/$*.mag build/mag/$*_core.mag
+	QUAD_CELL=$* MAG_OUT=build/mag $(MAGIC) tiles/quad.tcl > build/mag/$*.log 2>&1 || (tail -20 build/mag/$*.log; exit 1)
+	test -s build/mag/$*.mag
 
-extract: build/extracted/quad.spice
+extract: $(QUADS:%=build/extracted/%.spice)
 
-build/extracted/quad.spice: build/mag/quad.mag cells/quad.spice
-	signoff extract $(CONFIG) quad
+build/extracted/%.spice: build/mag/%.mag cells/%.spice
+	signoff extract $(CONFIG) $*
+
+# Study tables, parameter file and quad schematics; minutes of simulation, run by hand
+sizing:
+	tclsh sizing/kit.tcl
+	tclsh sizing/quad.tcl
+	tclsh sizing/cells.tcl
 
 checks: layout extract
-	tclsh checks/layout_check.tcl quad
+	tclsh checks/layout_check.tcl $(QUADS)
 	tclsh checks/hand_g.tcl
 
 test: layout extract

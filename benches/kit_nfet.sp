@@ -1,6 +1,6 @@
 * nfet_01v8_lvt transconductance parameter and threshold in deep triode, source at Vcm
 
-.param vcm=0.25 ibias=0.2u vovb=0.10 dv=0.16 vds=5m wf=1 lf=4
+.param vcm=0.25 ibias=0.2u vovb=0.08 dv=0.145 vds=5m wf=1 lf=4
 .csparam dv={dv} vds={vds} wf={wf} lf={lf}
 
 * REPLICA BIAS AS IN THE QUAD BENCH

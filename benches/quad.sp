@@ -1,6 +1,6 @@
 * Czarnul quad with Xp and Xn held at Vcm: conductance, common-mode ratio and open-loop distortion
 
-.param vcm=0.25 ibias=0.2u vovb=0.10 dv=0.16 vstep=10m vpeak=0.1 ftone=1k
+.param vcm=0.25 ibias=0.2u vovb=0.08 dv=0.145 vstep=10m vpeak=0.1 ftone=1k
 .csparam vstep={vstep} ftone={ftone}
 
 * REPLICA BIAS

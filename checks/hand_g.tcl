@@ -6,22 +6,26 @@ namespace eval handg {
 }
 source [file join $handg::root sizing spice.tcl]
 
-# DEVICE SIZE FROM THE SCHEMATIC
+# DEVICE SIZE FROM THE SCHEMATIC: fingers XM1_0, XM1_1 ... add up; a lone XM1 counts too
 proc handg::size {schematic device} {
     if {![file readable $schematic]} { error "schematic $schematic not readable" }
     set channel [open $schematic]
     set text [read $channel]
     close $channel
+    set width 0.0
+    set lengths {}
     foreach line [split $text \n] {
-        if {[string toupper [lindex $line 0]] ne [string toupper $device]} { continue }
-        if {[regexp -nocase {\mW=([0-9.eE+-]+)} $line -> width] && [regexp -nocase {\mL=([0-9.eE+-]+)} $line -> length]} {
-            if {[spice::number $width] && [spice::number $length] && $length > 0} {
-                return [list $width $length]
-            }
+        if {![regexp -nocase "^${device}(_\\d+)?\$" [lindex $line 0]]} { continue }
+        if {![regexp -nocase {\mW=([0-9.eE+-]+)} $line -> finger] || ![regexp -nocase {\mL=([0-9.eE+-]+)} $line -> length]
+            || ![spice::number $finger] || ![spice::number $length] || $length <= 0} {
+            error "device [lindex $line 0] in $schematic has no readable W and L"
         }
-        error "device $device in $schematic has no readable W and L"
+        set width [expr {$width + $finger}]
+        lappend lengths $length
     }
-    error "device $device not found in $schematic"
+    if {![llength $lengths]} { error "device $device not found in $schematic" }
+    if {[llength [lsort -unique -real $lengths]] > 1} { error "fingers of $device in $schematic differ in L" }
+    return [list [expr {$width == round($width) ? int($width) : $width}] [lindex $lengths 0]]
 }
 
 proc handg::compare {g_us hand_us {limit ""}} {

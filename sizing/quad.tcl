@@ -17,11 +17,11 @@ namespace eval quad {
 }
 
 # NETLIST WITH REPEATED FINGERS
-proc quad::netlist {path fingers length} {
-    set lines [list ".subckt quad INP INN XP XN VA VB VDD VSS"]
+proc quad::netlist {path fingers length {name quad}} {
+    set lines [list ".subckt $name INP INN XP XN VA VB VDD VSS"]
     foreach {device drain gate source} {M1 XP VA INP M2 XN VB INP M3 XP VB INN M4 XN VA INN} {
         for {set i 0} {$i < $fingers} {incr i} {
-            lappend lines "X$device$i $drain $gate $source VSS sky130_fd_pr__nfet_01v8_lvt W=$quad::finger_width L=$length"
+            lappend lines "X${device}_$i $drain $gate $source VSS sky130_fd_pr__nfet_01v8_lvt W=$quad::finger_width L=$length"
         }
     }
     lappend lines ".ends"
@@ -40,7 +40,7 @@ proc quad::interpolate {xs ys target} {
     if {$target < $y0} { error "target $target below the first sample $y0" }
     foreach x [lrange $xs 1 end] y [lrange $ys 1 end] {
         if {$y >= $target && $y0 <= $target && $y != $y0} {
-            return [expr {$x0 + ($target - $y0) * ($x - $x0) / ($y - $y0)}]
+            return [expr {$x0 + double($target - $y0) * ($x - $x0) / ($y - $y0)}]
         }
         set x0 $x
         set y0 $y
@@ -57,7 +57,7 @@ proc quad::at {xs ys x} {
         if {$x1 >= $x} {
             set x0 [lindex $xs [expr {$i - 1}]]
             set y0 [lindex $ys [expr {$i - 1}]]
-            return [expr {$y0 + ($x - $x0) * ([lindex $ys $i] - $y0) / ($x1 - $x0)}]
+            return [expr {$y0 + double($x - $x0) * ([lindex $ys $i] - $y0) / ($x1 - $x0)}]
         }
     }
 }

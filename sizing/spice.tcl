@@ -82,7 +82,7 @@ proc spice::header {corner temp} {
 proc spice::override {body params bench} {
     foreach {key value} $params {
         if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $key]} { error "parameter name $key is garbled" }
-        if {![regexp {^[-+]?[0-9.]+([eE][-+]?[0-9]+)?[a-zA-Z]*$} $value]} { error "parameter $key has a garbled value $value" }
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?[a-zA-Z]*$} $value]} { error "parameter $key has a garbled value $value" }
         set found 0
         set lines {}
         foreach line $body {

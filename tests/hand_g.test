@@ -55,9 +55,16 @@ test hand_g-figures-nan {nan is not a figure} -body {
 } -returnCodes error -match glob -result {figure g_us is not a number*}
 
 # DEVICE SIZE
-test hand_g-size-read {W and L of XM1} -body {
-    handg::size [file join $root cells quad.spice] XM1
+test hand_g-size-read {W and L of XM1 add up over its fingers} -body {
+    handg::size [write_file [file join $scratch fingers.spice] "XM1_0 a b c d n W=1 L=4\nXM1_1 a b c d n W=1.5 L=4\nXM10 a b c d n W=7 L=4\n"] XM1
+} -result {2.5 4}
+test hand_g-size-lone {a lone XM1 counts} -body {
+    handg::size [write_file [file join $scratch lone.spice] "XM1 a b c d n W=2 L=4\n"] XM1
 } -result {2 4}
+test hand_g-size-unequal-length {fingers of unequal L are an error, in both orders} -body {
+    list [catch {handg::size [write_file [file join $scratch l1.spice] "XM1_0 a b c d n W=1 L=4\nXM1_1 a b c d n W=1 L=2\n"] XM1}] \
+        [catch {handg::size [write_file [file join $scratch l2.spice] "XM1_0 a b c d n W=1 L=2\nXM1_1 a b c d n W=1 L=4\n"] XM1}]
+} -result {1 1}
 test hand_g-size-missing-device {an absent device is an error} -body {
     handg::size [write_file [file join $scratch nodevice.spice] "XM2 a b c d sky130_fd_pr__nfet_01v8_lvt W=2 L=4\n"] XM1
 } -returnCodes error -match glob -result {device XM1 not found*}
@@ -82,7 +89,7 @@ test hand_g-run-extracted {the extracted quad agrees with the hand value} -body 
     handg::run $netlist [file join $root cells quad.spice] [file join $scratch run]
 } -result 1 -output * -match glob
 test hand_g-run-half-width {a schematic that claims half the width is caught} -body {
-    set text [string map {W=2 W=1} [read [set channel [open [file join $root cells quad.spice]]]]]
+    set text [string map {W=1 W=0.5} [read [set channel [open [file join $root cells quad.spice]]]]]
     close $channel
     handg::run $netlist [write_file [file join $scratch half.spice] $text] [file join $scratch half]
 } -result 0 -output * -match glob

@@ -8,6 +8,8 @@ source $script
 set leaf [file join $root leaf]
 set built [file join $root build mag]
 set cases [file join $root tests cases]
+source [file join $root sizing params.tcl]
+set last_active [expr {4 * $sizing(fingers_g) - 1}]
 
 # HELPERS
 
@@ -139,12 +141,20 @@ test built-1.2 {built quad core has its dummies but no rings} -body {
     verdict [file join $built quad_core.mag]
 } -result {FAIL quad_core: no guard_ptap segments; no guard_ntap segments}
 
-test built-1.3 {built quad has one row of ten fingers with absolute boxes} -body {
+test built-1.3 {built quad has one row of fingers with absolute boxes} -body {
     layout::check [file join $built quad.mag]
     set cell [layout::cell [file join $built quad.mag]]
     set rows [layout::rows [layout::fingers $cell]]
     list [llength $rows] [lmap finger [lindex $rows 0] { lrange $finger 0 2 }] [lrange [lindex $rows 0 end] 2 end]
-} -result {1 {{dummy quad_core_0/nfet_dummy_0 0} {active quad_core_0/nfet_finger_0 1000} {active quad_core_0/nfet_finger_1 2000} {active quad_core_0/nfet_finger_2 3000} {active quad_core_0/nfet_finger_3 4000} {active quad_core_0/nfet_finger_4 5000} {active quad_core_0/nfet_finger_5 6000} {active quad_core_0/nfet_finger_6 7000} {active quad_core_0/nfet_finger_7 8000} {dummy quad_core_0/nfet_dummy_1 9000}} {9000 -26 9920 290}}
+} -result [apply {{count} {
+    set fingers [list [list dummy quad_core_0/nfet_dummy_0 0]]
+    for {set i 0} {$i < $count} {incr i} {
+        lappend fingers [list active quad_core_0/nfet_finger_$i [expr {($i + 1) * 1000}]]
+    }
+    set last [expr {($count + 1) * 1000}]
+    lappend fingers [list dummy quad_core_0/nfet_dummy_1 $last]
+    list 1 $fingers [list $last -26 [expr {$last + 920}] 290]
+}} [expr {4 * $sizing(fingers_g)}]]
 
 # GUARD RINGS
 
@@ -225,7 +235,7 @@ test dummy-3.2 {quad core without its right dummy fails} -body {
     set removed [pick [lines_of $source] nfet_dummy last]
     copy_without $source [file join $folder quad_core.mag] $removed
     verdict [file join $folder quad.mag] $folder
-} -result {FAIL quad: row at y -0.130..1.450 um ends with active finger quad_core_0/nfet_finger_7}
+} -result "FAIL quad: row at y -0.130..1.450 um ends with active finger quad_core_0/nfet_finger_$last_active"
 
 test dummy-3.3 {quad core without both dummies fails at both ends} -body {
     set folder [scratch dummy-3.3]
@@ -233,7 +243,7 @@ test dummy-3.3 {quad core without both dummies fails at both ends} -body {
     set source [file join $built quad_core.mag]
     copy_without $source [file join $folder quad_core.mag] [instances [lines_of $source] nfet_dummy]
     verdict [file join $folder quad.mag] $folder
-} -result {FAIL quad: row at y -0.130..1.450 um starts with active finger quad_core_0/nfet_finger_0; row at y -0.130..1.450 um ends with active finger quad_core_0/nfet_finger_7}
+} -result "FAIL quad: row at y -0.130..1.450 um starts with active finger quad_core_0/nfet_finger_0; row at y -0.130..1.450 um ends with active finger quad_core_0/nfet_finger_$last_active"
 
 test dummy-3.4 {rotated row ending in an active finger fails} -body {
     set folder [scratch dummy-3.4]

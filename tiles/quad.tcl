@@ -6,8 +6,13 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here lib.tcl]
 source [file join $here guard.tcl]
 
+source [file join $here .. sizing params.tcl]
 set out [expr {[info exists env(MAG_OUT)] ? $env(MAG_OUT) : "build/mag"}]
-set fingers [expr {[info exists env(QUAD_FINGERS)] ? $env(QUAD_FINGERS) : 2}]
+set cell [expr {[info exists env(QUAD_CELL)] ? $env(QUAD_CELL) : "quad"}]
+set fingers [dict get [dict create quad $sizing(fingers_g) quad_q $sizing(fingers_q)] $cell]
+if {$sizing(length) != 4 || $sizing(finger_width) != 1} {
+    error "quad: the finger leaf is W = 1 um, L = 4 um, the sizing asks for W = $sizing(finger_width), L = $sizing(length)"
+}
 file mkdir $out
 addpath [file join $here .. leaf]
 addpath $out
@@ -37,7 +42,7 @@ set count [llength $row]
 set row_width [expr {($count - 1) * $tile::pitch + $finger_width}]
 
 # CORE
-tile::open quad_core
+tile::open ${cell}_core
 set slot 0
 foreach name $row {
     set x [expr {$slot * $tile::pitch}]
@@ -70,10 +75,10 @@ foreach name $row {
 dict for {net y} $bus_y {
     tile::rect metal2 0 [expr {$y - $bus_half}] $row_width [expr {$y + $bus_half}]
 }
-tile::write quad_core $out
+tile::write ${cell}_core $out
 
 # RING, DUMMY TIES AND PINS
-lassign [guard::wrap quad quad_core] pring nring
+lassign [guard::wrap $cell ${cell}_core] pring nring
 lassign $pring px1 py1 px2 py2
 lassign $nring nx1 ny1 nx2 ny2
 tile::rect metal1 $px1 60 6 140
@@ -86,5 +91,5 @@ dict for {net y} $bus_y {
 }
 tile::pin VSS metal1 [expr {$px1 - $guard::segment}] 0 $px1 100
 tile::pin VDD metal1 [expr {$nx1 - $guard::segment}] 0 $nx1 100
-tile::write quad $out
+tile::write $cell $out
 quit -noprompt
