@@ -504,7 +504,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts "usage: tclsh sizing/dac.tcl ?all|res|tables? ?-dv volts? ?-vb volts? ?-vdd volts?"
         exit 2
     }
-    set options [dict create -dv 0.16 -vb 0.87 -vdd 1.3]
+    source [file join $spice::root sizing params.tcl]
+    set options [dict create -dv $sizing(dv_cal) -vb $sizing(vb) -vdd 1.3]
     foreach {key value} $argv {
         if {![dict exists $options $key] || ![spice::number $value]} {
             puts "unknown option or value: $key $value"

@@ -7,3 +7,5 @@ set sizing(fingers_g) 4 ;# G2, G3, G4, G6
 set sizing(fingers_q) 6 ;# G1, G5
 set sizing(c_pf) 11.157 ;# C1 = C2 before the Cz trim
 set sizing(reach_target) 1.7
+set sizing(dv_cal) 0.1448 ;# Va - Vb of the G quads at tt, 27 C
+set sizing(vb) 0.8444 ;# Vb at tt, 27 C

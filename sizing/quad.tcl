@@ -231,7 +231,7 @@ proc quad::study {folder kit_rows} {
 }
 
 # PARAMETER FILE
-proc quad::write_params {path choice} {
+proc quad::write_params {path choice nominal} {
     set fingers [dict get $choice fingers]
     set q_fingers [expr {2 * round(sqrt(2) * $fingers / 2.0)}]
     set c_pf [dict get $choice c_pf]
@@ -245,6 +245,8 @@ proc quad::write_params {path choice} {
     puts $channel "set sizing(fingers_q) $q_fingers ;# G1, G5"
     puts $channel "set sizing(c_pf) $c_pf ;# C1 = C2 before the Cz trim"
     puts $channel "set sizing(reach_target) $quad::reach_target"
+    puts $channel "set sizing(dv_cal) [format %.4f [dict get $nominal dv_cal]] ;# Va - Vb of the G quads at tt, 27 C"
+    puts $channel "set sizing(vb) [format %.4f [dict get $nominal vb_v]] ;# Vb at tt, 27 C"
     close $channel
 }
 
@@ -268,7 +270,12 @@ proc quad::decide {root} {
     }
     if {![llength $rows]} { error "quad_points.csv has no rows of the chosen candidate" }
     table::write [file join $tables quad.csv] $quad::point_columns $rows "sizing/quad.tcl from sizing/tables/quad_points.csv"
-    write_params [file join $root sizing params.tcl] $choice
+    set nominal ""
+    foreach row $rows {
+        if {[dict get $row corner] eq "tt" && [dict get $row temp] == 27} { set nominal $row }
+    }
+    if {$nominal eq ""} { error "the chosen candidate has no tt, 27 C point" }
+    write_params [file join $root sizing params.tcl] $choice $nominal
     return $choice
 }
 
