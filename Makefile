@@ -3,7 +3,7 @@ CONFIG = signoff/shaper.toml
 LEAVES = $(wildcard leaf/*.mag)
 TILERS = tiles/lib.tcl tiles/guard.tcl
 
-.PHONY: all layout extract checks test signoff lock clean swing sizing
+.PHONY: all layout extract checks test signoff lock clean swing sizing resistor-tc
 
 all: checks
 	signoff sim $(CONFIG) quad --corner tt
@@ -28,6 +28,11 @@ sizing:
 	tclsh sizing/kit.tcl
 	tclsh sizing/quad.tcl
 	tclsh sizing/cells.tcl
+	tclsh sizing/dac.tcl tables
+
+# Fails today: ngspice drops the temperature coefficients of the res_xhigh_po body
+resistor-tc:
+	tclsh sizing/dac.tcl res
 
 checks: layout extract
 	tclsh checks/layout_check.tcl $(QUADS)

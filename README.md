@@ -6,17 +6,24 @@ Every layout is tiled by Magic Tcl scripts from a few hand-drawn leaf cells, so 
 
 ## State
 
-The first signed-off cell is the Czarnul quad, W = 2 um and L = 4 um per device, in one common-centroid row with a dummy at each end, inside a p+ ring and an n-well ring. It is clean in DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction. Everything else of the plan is listed in `signoff/pending`.
+The sizing study (`doc/sizing.md`) chose Vcm = 0.25 V, Vov_b = 0.08 V, L = 4 um and C1 = C2 = 11.16 pF. Its parameter file `sizing/params.tcl` drives the tiler and the schematics. The signed-off cells are the two Czarnul quads of that choice, each in one common-centroid row with a dummy at each end, inside a p+ ring and an n-well ring. They are clean in DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction.
 
-Quad figures at tt, 1.3 V, 27 C on the extracted netlist (`benches/quad.sp`, outputs held at Vcm = 0.25 V, Vb 0.10 V above a 0.2 uA replica, Va - Vb = 0.16 V):
+| Cell | Use | Fingers a device (W = 1 um, L = 4 um) |
+|---|---|---|
+| quad | G2, G3, G4, G6 | 4 |
+| quad_q | G1, G5 | 6 |
+
+Everything else of the plan is listed in `signoff/pending`.
+
+Figures of `quad` at tt, 1.3 V, 27 C on the extracted netlist (`benches/quad.sp` in `signoff run`, and `checks/hand_g.tcl`), with the outputs held at Vcm, Vb 0.08 V above a 0.2 uA replica and Va - Vb = 0.145 V, the calibrated point of the sizing at tt, 27 C:
 
 | Figure | Value |
 |---|---|
-| conductance G | 19.66 uS |
-| hand value uCox (W/L)(Va - Vb), uCox = 246.1 uA/V2 from `benches/kit_nfet.sp` | 19.69 uS |
-| common-mode ratio r | 2.39 |
-| open-loop HD3, 100 mV peak at 1 kHz | -41.6 dBc |
-| open-loop HD2, same tone | -36.1 dBc |
+| conductance G | 35.06 uS |
+| hand value uCox (W/L)(Va - Vb), uCox = 242.1 uA/V2 from `benches/kit_nfet.sp` | 35.11 uS |
+| common-mode ratio r | 2.30 (hand value 2.30) |
+| open-loop HD3, 100 mV peak at 1 kHz | -40.0 dBc |
+| open-loop HD2, same tone | -31.8 dBc |
 
 ## Setting up
 
@@ -25,6 +32,7 @@ The project needs the sky130A PDK under `$PDK_ROOT`, Magic, Netgen, KLayout, ngs
     make        # builds every layout and netlist from source, extracts, runs the project's checks and the quad bench
     make test   # builds what the tests need and runs the tcltest suite (tests/all.tcl)
 
+`make sizing` reruns the sizing study (a few minutes of ngspice) and rewrites the committed tables, the parameter file and the quad schematics.
 `signoff run signoff/shaper.toml` signs off what was built. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is a row of `signoff/pending` with its reason. CI (`.ci/run`) runs the tests, the build and the whole sign-off on a clean clone.
 
 The specification is `signoff/shaper.limits.toml`, a locked copy that `make lock` refreshes and that is never edited.
@@ -34,12 +42,13 @@ The specification is `signoff/shaper.limits.toml`, a locked copy that `make lock
 | Folder | Contents |
 |---|---|
 | leaf/ | hand-drawn leaf cells (.mag) with a SPICE netlist beside each |
-| tiles/ | Magic Tcl tilers: `quad`, `guard` |
-| cells/ | SPICE schematics of the signed-off cells |
+| tiles/ | Magic Tcl tilers: `quad` (reads `sizing/params.tcl`), `guard` |
+| cells/ | SPICE schematics of the signed-off cells, written by `sizing/cells.tcl` |
+| sizing/ | sizing scripts (Tcl), their tables and the generated parameter file |
 | benches/ | ngspice decks |
 | checks/ | the Tcl layout check and the hand comparison of the quad conductance |
 | signoff/ | configuration, locked limits and the pending list |
-| doc/ | design review table |
+| doc/ | sizing notes and the design review table |
 | tests/ | tcltest suite, cases/ and fixtures/ |
 
 ## Leaf cells
@@ -66,4 +75,4 @@ The leaf cells and tilers use a finger pitch of 5 um. Tile coordinates are Magic
 | VSS | metal 1 | p+ ring, substrate and dummies |
 | VDD | metal 1 | n-well ring |
 
-M1 runs from INP to XP and M4 from INN to XN with gate VA. M2 runs from INP to XN and M3 from INN to XP with gate VB. The row is A B C D D C B A between two dummies, with the right half mirrored.
+M1 runs from INP to XP and M4 from INN to XN with gate VA. M2 runs from INP to XN and M3 from INN to XP with gate VB. Each half of the row holds the fingers of M1, M2, M3 and M4 in turn, the right half mirrors the left, and a dummy closes each end.
