@@ -1,19 +1,20 @@
 * KHN biquad of transistor Czarnul quads and ideal CDBAs, row 1 of Table 1
 
-.param vcm=0.25 ibias=0.2u vovb=0.10
-.param w_loop=2.95 l_loop=4 w_q=4.17 l_q=4 g2_m2_ratio=1 c=10p
-.param dv_f0=0.16 dv_q=0.16 dv_g4=0.16
+.param vcm=0.25 ibias=0.2u vovb=0.08
+.param w_loop=4 l_loop=4 nf_loop=4 w_q=6 l_q=4 nf_q=6 g2_m2_ratio=1 c=11.157p
+.param dv_f0=0.1448 dv_q=0.12 dv_g4=0.1448
 .param vos1=0 vos2=0 vos3=0 vos_test=0.9m
 .param tone=0.1 ftone=500k periods=20 samples=200 report=0
 .csparam report={report} vos_test={vos_test} vcm={vcm}
 .csparam tstep={1/(ftone*samples)} tstop={periods/ftone}
 
 * STUDY QUAD
-.subckt khn_quad inp inn xp xn va vb vss w=1 l=4 w2=1
-xm1 xp va inp vss sky130_fd_pr__nfet_01v8_lvt w={w} l={l}
-xm2 xn vb inp vss sky130_fd_pr__nfet_01v8_lvt w={w2} l={l}
-xm3 xp vb inn vss sky130_fd_pr__nfet_01v8_lvt w={w} l={l}
-xm4 xn va inn vss sky130_fd_pr__nfet_01v8_lvt w={w} l={l}
+* W is the width of a device summed over its nf fingers, as in the cells' rows of 1 um fingers.
+.subckt khn_quad inp inn xp xn va vb vss w=1 l=4 nf=1 w2=1
+xm1 xp va inp vss sky130_fd_pr__nfet_01v8_lvt w={w} l={l} nf={nf}
+xm2 xn vb inp vss sky130_fd_pr__nfet_01v8_lvt w={w2} l={l} nf={nf}
+xm3 xp vb inn vss sky130_fd_pr__nfet_01v8_lvt w={w} l={l} nf={nf}
+xm4 xn va inn vss sky130_fd_pr__nfet_01v8_lvt w={w} l={l} nf={nf}
 .ends
 
 * REPLICA BIAS AND GATE CONTROLS
@@ -27,19 +28,22 @@ vdvf vaf vb {dv_f0}
 vdvq vaq vb {dv_q}
 vdv4 va4 vb {dv_g4}
 
-* INPUT
-vin in cm dc 0 ac 1 sin(0 {tone} {ftone})
+* INPUT, WITH A STEP SOURCE THAT THE REPORT RUN SWITCHES ON
+vin source cm dc 0 ac 1 sin(0 {tone} {ftone})
+vstep in source dc 0 pulse(0 0 1n 10p 10p 1 2)
 
 * CDBA1, THE SUMMER
-* A 1 nS transconductance to Vcm stands in for Rz, because a VCCS adds no noise. Without the 1 fF
-* the summer node has no capacitance and the transient's time step collapses after a few microseconds.
+* A 1 nS transconductance to Vcm stands in for Rz, because a VCCS adds no noise. The quads' channel
+* transcapacitances from HP into Xp and Xn act as a negative capacitance of a few fF at Z1. With 2 fF
+* there the loop runs away after an input step, and 4 fF settles, so 20 fF leaves a margin of five and
+* puts the summer pole near 250 MHz. The report run checks the step at every point.
 vos1 xp1 xo1 {vos1}
 vxp1 xo1 cm 0
 vxn1 xn1 cm 0
 fzp1 0 z1 vxp1 1
 fzn1 z1 0 vxn1 1
 grz1 z1 cm z1 cm 1n
-cz1 z1 0 1f
+cz1 z1 0 20f
 ew1 hps 0 z1 0 1
 vw1 hps hp 0
 
@@ -65,14 +69,14 @@ vw3 lps lp 0
 
 * CONDUCTANCES
 * A quad whose Va device feeds Xp adds G V to Z, one that feeds Xn subtracts it.
-xg1 in cm xp1 xn1 vaq vb 0 khn_quad w={w_q} l={l_q} w2={w_q}
-xg2 hp cm xp2 xn2 vaf vb 0 khn_quad w={w_loop} l={l_loop} w2={w_loop*g2_m2_ratio}
-xg3 bp cm xp3 xn3 vaf vb 0 khn_quad w={w_loop} l={l_loop} w2={w_loop}
-xg4 hp cm xn1 xp1 va4 vb 0 khn_quad w={w_loop} l={l_loop} w2={w_loop}
-xg5 bp cm xn1 xp1 vaq vb 0 khn_quad w={w_q} l={l_q} w2={w_q}
-xg6 lp cm xn1 xp1 vaf vb 0 khn_quad w={w_loop} l={l_loop} w2={w_loop}
+xg1 in cm xp1 xn1 vaq vb 0 khn_quad w={w_q} l={l_q} nf={nf_q} w2={w_q}
+xg2 hp cm xp2 xn2 vaf vb 0 khn_quad w={w_loop} l={l_loop} nf={nf_loop} w2={w_loop*g2_m2_ratio}
+xg3 bp cm xp3 xn3 vaf vb 0 khn_quad w={w_loop} l={l_loop} nf={nf_loop} w2={w_loop}
+xg4 hp cm xn1 xp1 va4 vb 0 khn_quad w={w_loop} l={l_loop} nf={nf_loop} w2={w_loop}
+xg5 bp cm xn1 xp1 vaq vb 0 khn_quad w={w_q} l={l_q} nf={nf_q} w2={w_q}
+xg6 lp cm xn1 xp1 vaf vb 0 khn_quad w={w_loop} l={l_loop} nf={nf_loop} w2={w_loop}
 
-* The integrator Z nodes have no DC path of their own, so the first operating point starts at Vcm
+* The integrator Z nodes have no DC path of their own, so the first operating point starts at Vcm.
 .nodeset v(z1)={vcm} v(z2)={vcm} v(z3)={vcm} v(hp)={vcm} v(bp)={vcm} v(lp)={vcm}
 
 .control
@@ -97,7 +101,9 @@ if report > 0
   print noise_uvrms
 
   * TONE AT F0
-  option reltol=1e-5
+  * Gear, because the summer pole near 250 MHz is stiff at 10 ns steps. Trapezoidal integration rang
+  * on it with a 1 fF Cz.
+  option reltol=1e-5 method=gear
   tran $&tstep $&tstop 0 $&tstep
   linearize
   let hp_v = v(hp)
@@ -113,6 +119,18 @@ if report > 0
   let xn3_a = i(vxn3)
   let out3_a = i(vw3)
   wrdata khn_loop_tran.txt hp_v bp_v lp_v xp1_a xn1_a out1_a xp2_a xn2_a out2_a xp3_a xn3_a out3_a
+
+  * SUMMER STEP
+  * AC cannot show an unstable summer, so HP must hold still from 6 to 11 ns after a 10 mV step.
+  alter @vin[sin] = [ 0 0 1k ]
+  alter @vstep[pulse] = [ 0 10m 1n 10p 10p 1 2 ]
+  option method=trap reltol=1e-3
+  tran 2p 12n 0 2p
+  meas tran hp_high max v(hp) from=7n to=12n
+  meas tran hp_low min v(hp) from=7n to=12n
+  let settle_mv = (hp_high - hp_low) * 1e3
+  print settle_mv
+  alter @vstep[pulse] = [ 0 0 1n 10p 10p 1 2 ]
 
   * DC LEVELS WITH XP ABOVE XN IN EVERY CDBA
   alter vos1 dc = $&vos_test

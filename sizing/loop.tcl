@@ -4,8 +4,9 @@ source [file join [file dirname [file normalize [info script]]] table.tcl]
 namespace eval loop {
     variable bench [file join $spice::root benches khn_loop.sp]
     variable kit [file join $spice::root sizing tables kit.csv]
+    variable sizing [file join $spice::root sizing params.tcl]
     variable folder [file join $spice::root build sizing loop]
-    variable settable {vcm ibias vovb w_loop l_loop w_q l_q g2_m2_ratio c dv_g4}
+    variable settable {vcm ibias vovb w_loop l_loop nf_loop w_q l_q nf_q g2_m2_ratio c dv_g4}
     variable temperatures {-40 27 85}
     variable f0_target 500e3
     variable q_target 0.707
@@ -17,11 +18,12 @@ namespace eval loop {
     variable settle_periods 10
     variable samples 200
     variable offset 0.9e-3
+    variable settle_limit 2.0
     variable runs 0
     variable last {}
     variable columns {
         corner process vdd temp c_pf dv_g4_v dv_f0_v dv_q_v va_f0_v r_f0 f0_hz q
-        tone_mv bp_mv hd2_dbc hd3_dbc noise_uvrms hp_swing_mv lp_swing_mv
+        tone_mv bp_mv hd2_dbc hd3_dbc noise_uvrms settle_mv hp_swing_mv lp_swing_mv
         hp_dc_mv bp_dc_mv lp_dc_mv
         xp1_ua xn1_ua out1_ua xp2_ua xn2_ua out2_ua xp3_ua xn3_ua out3_ua runs
     }
@@ -56,18 +58,42 @@ proc loop::defaults {{bench ""}} {
     return $values
 }
 
+# SIZING CHOICE
+proc loop::chosen {{path ""}} {
+    if {$path eq ""} { set path $loop::sizing }
+    if {![file readable $path]} { error "parameter file $path not readable" }
+    set reader [interp create -safe]
+    $reader invokehidden source $path
+    set values [$reader eval {array get sizing}]
+    interp delete $reader
+    foreach key {vcm vovb length finger_width fingers_g fingers_q c_pf} {
+        if {![dict exists $values $key] || ![spice::number [dict get $values $key]]} {
+            error "parameter file $path has no number for $key"
+        }
+    }
+    set width [dict get $values finger_width]
+    return [dict create vcm [dict get $values vcm] vovb [dict get $values vovb] \
+        l_loop [dict get $values length] l_q [dict get $values length] \
+        nf_loop [dict get $values fingers_g] w_loop [expr {[dict get $values fingers_g] * $width}] \
+        nf_q [dict get $values fingers_q] w_q [expr {[dict get $values fingers_q] * $width}] \
+        c [expr {[dict get $values c_pf] * 1e-12}]]
+}
+
 proc loop::parameter {text} {
     variable settable
     if {![regexp {^(\w+)=(.*)$} $text -> name value]} { error "parameter $text is not name=value" }
     if {$name ni $settable} { error "parameter $name cannot be set, only: $settable" }
     if {[catch {value $value} number]} { error "parameter $name: $number" }
+    if {$name in {nf_loop nf_q} && (![string is integer -strict $number] || $number < 1)} {
+        error "parameter $name: $number is not a whole number of fingers"
+    }
     return [list $name $number]
 }
 
 # KIT ROW
 proc loop::kit_row {corner temp} {
     variable kit
-    set rows [table::read $kit {temp ucox_ua_v2 vt_v c_unit_pf}]
+    set rows [table::read $kit {temp ucox_ua_v2 c_unit_pf}]
     set nominal ""
     set found ""
     foreach row $rows {
@@ -81,33 +107,14 @@ proc loop::kit_row {corner temp} {
 }
 
 # DECK AND RUN
-# spice::deck writes its parameters ahead of the bench, whose own defaults would then win because
-# ngspice keeps the last .param of a name. The overrides therefore go just before the final .end.
 proc loop::deck {folder name corner temp params} {
     variable bench
-    set path [spice::deck $folder $name $corner $temp $bench]
-    set channel [open $path]
-    set lines [split [string trimright [read $channel] \n] \n]
-    close $channel
-    if {[string tolower [string trim [lindex $lines end]]] ne ".end"} { error "deck $path does not close with .end" }
-    set overrides {}
+    set values {}
     dict for {key value} $params {
         if {![spice::number $value]} { error "deck parameter $key: $value is not a number" }
-        lappend overrides [format ".param %s=%.10g" $key $value]
+        lappend values $key [format %.10g $value]
     }
-    set channel [open $path w]
-    puts $channel [join [concat [lrange $lines 0 end-1] $overrides {.end}] \n]
-    close $channel
-    return $path
-}
-
-proc loop::check_output {output} {
-    foreach line [split $output \n] {
-        if {[regexp -nocase {simulation\(s\) aborted|timestep too small|singular matrix|no convergence} $line]} {
-            error "ngspice: [string trim $line]"
-        }
-    }
-    return $output
+    return [spice::deck $folder $name $corner $temp $bench {} $values]
 }
 
 proc loop::simulate {folder name corner temp params} {
@@ -115,7 +122,7 @@ proc loop::simulate {folder name corner temp params} {
     incr runs
     set deck [deck $folder $name $corner $temp $params]
     foreach file {khn_loop_ac.txt khn_loop_tran.txt} { file delete [file join $folder $file] }
-    return [check_output [spice::run $deck]]
+    return [spice::run $deck]
 }
 
 # DATA WRITTEN BY WRDATA
@@ -197,7 +204,7 @@ proc loop::response {frequency real imag} {
 }
 
 # COHERENT DFT
-# values must hold exactly whole periods of the fundamental
+# The values must span whole periods of the fundamental, or its leakage lands in the harmonics.
 proc loop::harmonic {values cycles} {
     set count [llength $values]
     set step [expr {2 * acos(-1) * $cycles / $count}]
@@ -214,7 +221,7 @@ proc loop::harmonic {values cycles} {
 
 proc loop::distortion {values periods} {
     set fundamental [harmonic $values $periods]
-    if {$fundamental <= 0} { error "no fundamental in the waveform" }
+    if {$fundamental <= 1e-9 * [peak $values]} { error "no fundamental in the waveform" }
     set second [harmonic $values [expr {2 * $periods}]]
     set third [harmonic $values [expr {3 * $periods}]]
     foreach value [list $second $third] {
@@ -223,6 +230,18 @@ proc loop::distortion {values periods} {
     return [dict create fundamental $fundamental \
         hd2_dbc [expr {20 * log10($second / $fundamental)}] \
         hd3_dbc [expr {20 * log10($third / $fundamental)}]]
+}
+
+proc loop::bandpass_distortion {values periods} {
+    variable bp_peak
+    variable peak_tolerance
+    set harmonics [distortion $values $periods]
+    set fundamental [dict get $harmonics fundamental]
+    if {abs($fundamental / $bp_peak - 1) > $peak_tolerance} {
+        error [format "BP fundamental %.2f mV is not within %g%% of %g mV" \
+            [expr {$fundamental * 1e3}] [expr {$peak_tolerance * 100}] [expr {$bp_peak * 1e3}]]
+    }
+    return $harmonics
 }
 
 proc loop::peak {values {centre 0.0}} {
@@ -247,7 +266,7 @@ proc loop::solve {measure x0 x1 target tolerance {limit 12}} {
     }
     while {[llength $history] / 2 < $limit} {
         lassign [lrange $points end-3 end] u0 e0 u1 e1
-        if {$e1 == $e0} { error "search stalled at $x1: the measured value does not move" }
+        if {$e1 == $e0} { error "search stalled at [expr {exp($u1)}]: the measured value does not move" }
         set step [expr {-$e1 * ($u1 - $u0) / ($e1 - $e0)}]
         set step [expr {max(-log(2.0), min(log(2.0), $step))}]
         set x [expr {exp($u1 + $step)}]
@@ -265,12 +284,15 @@ proc loop::place {corner temp} {
     return [file join $folder [dict get $corner name]$temp]
 }
 
-proc loop::measure_ac {corner temp params} {
-    set place [place $corner $temp]
-    set output [simulate $place khn_tune $corner $temp $params]
+proc loop::read_ac {place output} {
     set data [columns [file join $place khn_loop_ac.txt] {frequency bp_real bp_imag}]
     set result [response [dict get $data frequency] [dict get $data bp_real] [dict get $data bp_imag]]
     return [dict merge $result [spice::figures $output vb_v]]
+}
+
+proc loop::measure_ac {corner temp params} {
+    set place [place $corner $temp]
+    return [read_ac $place [simulate $place khn_tune $corner $temp $params]]
 }
 
 proc loop::f0_at {corner temp params tied dv} {
@@ -289,7 +311,7 @@ proc loop::q_at {corner temp params dv} {
 }
 
 # Tunes dV_f0 to the phase zero at 500 kHz, then dV_Q to Q = 0.707, and repeats while f0 has moved.
-# With tied set, G4 follows the f0 quads, as at the nominal point where G4's dV is fixed.
+# With tied set, G4 takes the f0 quads' dV at every step, which is how its fixed dV is found at tt, 27 C.
 proc loop::calibrate {corner temp params {tied 0}} {
     variable f0_target
     variable q_target
@@ -327,13 +349,16 @@ proc loop::calibrate {corner temp params {tied 0}} {
 # REPORT RUN
 proc loop::report {corner temp params check} {
     variable bp_peak
-    variable peak_tolerance
     variable periods
     variable settle_periods
     variable samples
     variable offset
     set place [place $corner $temp]
-    set f0 [dict get $check f0_hz]
+
+    # The control script substitutes the time step with six digits, so the tone moves by a few ppm at
+    # most to a frequency whose step has six digits, and the samples stay on whole periods.
+    set step [format %.6g [expr {1.0 / ([dict get $check f0_hz] * $samples)}]]
+    set f0 [expr {1.0 / ($step * $samples)}]
     dict set params ftone $f0
     dict set params tone [expr {$bp_peak / [dict get $check gain]}]
     dict set params periods $periods
@@ -341,9 +366,11 @@ proc loop::report {corner temp params check} {
     dict set params vos_test $offset
     dict set params report 1
     set output [simulate $place khn_report $corner $temp $params]
-    set figures [spice::figures $output {vb_v noise_uvrms hp_offset_mv bp_offset_mv lp_offset_mv}]
-    set ac [columns [file join $place khn_loop_ac.txt] {frequency bp_real bp_imag}]
-    set response [response [dict get $ac frequency] [dict get $ac bp_real] [dict get $ac bp_imag]]
+    set figures [spice::figures $output {noise_uvrms settle_mv hp_offset_mv bp_offset_mv lp_offset_mv}]
+    if {[dict get $figures settle_mv] > $loop::settle_limit} {
+        error [format "the summer does not settle: HP moves by %.3g mV from 6 to 11 ns after a 10 mV input step" [dict get $figures settle_mv]]
+    }
+    set response [read_ac $place $output]
 
     set names {time hp_v bp_v lp_v xp1_a xn1_a out1_a xp2_a xn2_a out2_a xp3_a xn3_a out3_a}
     set tran [columns [file join $place khn_loop_tran.txt] $names]
@@ -351,23 +378,19 @@ proc loop::report {corner temp params check} {
     set last [expr {$periods * $samples - 1}]
     set times [dict get $tran time]
     if {[llength $times] < $last + 1} { error "transient holds [llength $times] samples, expected [expr {$last + 1}]" }
-    set expected [expr {$last / ($f0 * $samples)}]
-    if {abs([lindex $times $last] - $expected) > 1e-3 / ($f0 * $samples)} {
+    if {abs([lindex $times $last] - $last * $step) > 1e-3 * $step} {
         error "transient samples are not on the grid: [lindex $times $last] s at sample $last"
     }
     set window {}
     foreach name $names { dict set window $name [lrange [dict get $tran $name] $first $last] }
-    set harmonics [distortion [dict get $window bp_v] [expr {$periods - $settle_periods}]]
+    set harmonics [bandpass_distortion [dict get $window bp_v] [expr {$periods - $settle_periods}]]
     set fundamental [dict get $harmonics fundamental]
-    if {abs($fundamental / $bp_peak - 1) > $peak_tolerance} {
-        error [format "BP fundamental %.2f mV is not within 2%% of %.0f mV" [expr {$fundamental * 1e3}] [expr {$bp_peak * 1e3}]]
-    }
 
     set vcm [dict get $params vcm]
     set row [dict create f0_hz [dict get $response f0_hz] q [dict get $response q] \
         tone_mv [expr {[dict get $params tone] * 1e3}] bp_mv [expr {$fundamental * 1e3}] \
         hd2_dbc [dict get $harmonics hd2_dbc] hd3_dbc [dict get $harmonics hd3_dbc] \
-        noise_uvrms [dict get $figures noise_uvrms] vb_v [dict get $figures vb_v] \
+        noise_uvrms [dict get $figures noise_uvrms] settle_mv [dict get $figures settle_mv] vb_v [dict get $response vb_v] \
         hp_swing_mv [expr {[peak [dict get $window hp_v] $vcm] * 1e3}] \
         lp_swing_mv [expr {[peak [dict get $window lp_v] $vcm] * 1e3}] \
         hp_dc_mv [dict get $figures hp_offset_mv] bp_dc_mv [dict get $figures bp_offset_mv] \
@@ -388,25 +411,27 @@ proc loop::nominal_g4 {params} {
     return [dict get $calibrated dv_f0]
 }
 
-proc loop::point {name temp params} {
+# With tied set, G4 follows the f0 quads at this point instead, as in a loop without the servo tap.
+proc loop::point {name temp params {tied 0}} {
     variable runs
     set corner [spice::corner $name]
     set kit [kit_row $name $temp]
     set start $runs
-    set params [dict merge [defaults] $params]
-    if {![dict exists $params dv_g4_given]} {
+    set params [dict merge [defaults] [chosen] $params]
+    if {!$tied && ![dict exists $params dv_g4_given]} {
         dict set params dv_g4 [nominal_g4 $params]
     }
     dict unset params dv_g4_given
     set design [dict get $params c]
     dict set params c [expr {$design * [dict get $kit c_ratio]}]
-    set params [calibrate $corner $temp $params]
+    set params [calibrate $corner $temp $params $tied]
     set row [report $corner $temp $params $loop::last]
 
     set dv [dict get $params dv_f0]
-    set vov_b [expr {[dict get $row vb_v] - [dict get $params vcm] - [dict get $kit vt_v]}]
-    dict set row r_f0 [expr {(2 * $vov_b + $dv) / $dv}]
     dict set row va_f0_v [expr {[dict get $row vb_v] + $dv}]
+
+    # CDBA3 balances the G3 quad's r G e with G times the BP shift, so that shift is r e
+    dict set row r_f0 [expr {[dict get $row bp_dc_mv] * 1e-3 / $loop::offset}]
     dict unset row vb_v
     foreach key {process vdd} { dict set row $key [dict get $corner $key] }
     dict set row corner $name
@@ -421,7 +446,7 @@ proc loop::point {name temp params} {
 
 # COMMAND LINE
 proc loop::options {arguments} {
-    set options [dict create corner tt temp 27 params {} out "" all 0]
+    set options [dict create corner tt temp 27 params {} out "" all 0 tied 0]
     while {[llength $arguments]} {
         set arguments [lassign $arguments option]
         switch -- $option {
@@ -438,19 +463,25 @@ proc loop::options {arguments} {
                 if {$name eq "dv_g4"} { dict set options params dv_g4_given 1 }
             }
             -all { dict set options all 1 }
+            -tied { dict set options tied 1 }
             default { error "unknown option $option" }
         }
     }
     if {![spice::number [dict get $options temp]]} { error "temperature [dict get $options temp] is not a number" }
+    if {[dict get $options tied] && [dict exists $options params dv_g4]} { error "-tied and a given dv_g4 exclude each other" }
     return $options
 }
 
-proc loop::describe {params} {
-    set defaults [dict merge [defaults] $params]
+proc loop::describe {params tied} {
+    set values [dict merge [defaults] [chosen] $params]
     set words {}
-    foreach name {vcm vovb w_loop l_loop w_q l_q c g2_m2_ratio} { lappend words "$name [dict get $defaults $name]" }
-    if {[dict exists $params dv_g4]} { lappend words "dv_g4 [dict get $params dv_g4]" }
-    return [join $words {, }]
+    foreach name {vcm ibias vovb w_loop l_loop nf_loop w_q l_q nf_q c g2_m2_ratio} { lappend words [format %s=%g $name [dict get $values $name]] }
+    if {$tied} {
+        lappend words "with G4 tied to the f0 quads"
+    } else {
+        lappend words [format "dv_g4=%.6g" [dict get $values dv_g4]]
+    }
+    return [join $words " "]
 }
 
 proc loop::show {row} {
@@ -467,15 +498,16 @@ proc loop::main {arguments} {
     variable temperatures
     set options [options $arguments]
     set params [dict get $options params]
+    set tied [dict get $options tied]
     if {[dict get $options all]} {
-        if {![dict exists $params dv_g4_given]} {
-            dict set params dv_g4 [nominal_g4 [dict merge [defaults] $params]]
+        if {!$tied && ![dict exists $params dv_g4_given]} {
+            dict set params dv_g4 [nominal_g4 [dict merge [defaults] [chosen] $params]]
             dict set params dv_g4_given 1
         }
         set rows {}
         foreach corner [spice::corners] {
             foreach temp $temperatures {
-                set row [point [dict get $corner name] $temp $params]
+                set row [point [dict get $corner name] $temp $params $tied]
                 puts [format "%-24s %4s C  f0 %.1f kHz  Q %.4f  HD3 %.1f dBc  HD2 %.1f dBc  noise %.1f uVrms" \
                     [dict get $row corner] $temp [expr {[dict get $row f0_hz] / 1e3}] [dict get $row q] \
                     [dict get $row hd3_dbc] [dict get $row hd2_dbc] [dict get $row noise_uvrms]]
@@ -485,14 +517,15 @@ proc loop::main {arguments} {
         set out [dict get $options out]
         if {$out eq ""} { set out [file join $spice::root sizing tables loop.csv] }
     } else {
-        set row [point [dict get $options corner] [dict get $options temp] $params]
+        set row [point [dict get $options corner] [dict get $options temp] $params $tied]
         show $row
         set rows [list $row]
         set out [dict get $options out]
     }
     if {$out ne ""} {
         dict unset params dv_g4_given
-        table::write $out $columns $rows "sizing/loop.tcl from benches/khn_loop.sp at [describe $params]"
+        if {!$tied} { dict set params dv_g4 [dict get [lindex $rows 0] dv_g4_v] }
+        table::write $out $columns $rows "sizing/loop.tcl from benches/khn_loop.sp at [describe $params $tied]"
         puts "wrote $out"
     }
 }

@@ -121,8 +121,16 @@ proc spice::run {deck} {
     set folder [file dirname $deck]
     set status [catch {exec -ignorestderr sh -c "cd [list $folder] && ngspice -b [list [file tail $deck]] 2>&1"} output]
     if {$status} { error "ngspice failed on $deck: [string range $output end-400 end]" }
+    check $output $deck
+    return $output
+}
+
+# ngspice exits 0 after an aborted analysis, so its messages are read
+proc spice::check {output {deck ngspice}} {
     foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*(error|fatal)} $line]} { error "ngspice reported on $deck: $line" }
+        if {[regexp -nocase {^\s*(error|fatal)|simulation\(s\) aborted|timestep too small|singular matrix|no convergence} $line]} {
+            error "ngspice reported on $deck: [string trim $line]"
+        }
     }
     return $output
 }

@@ -1,0 +1,263 @@
+package require tcltest 2.5
+namespace import -force ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root sizing loop.tcl]
+set scratch [file join $root build test loop]
+file delete -force $scratch
+file mkdir $scratch
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# Bandpass of centre gain one sampled like the bench's sweep, as three columns
+proc bandpass {f0 q from to perdecade} {
+    set frequency {}
+    set real {}
+    set imag {}
+    set count [expr {int(round(log10($to / $from) * $perdecade))}]
+    for {set i 0} {$i <= $count} {incr i} {
+        set f [expr {$from * pow(10, double($i) / $perdecade)}]
+        set x [expr {$f / $f0}]
+        set a [expr {1.0 - $x * $x}]
+        set b [expr {$x / $q}]
+        set d [expr {$a * $a + $b * $b}]
+        lappend frequency $f
+        lappend real [expr {$b * $b / $d}]
+        lappend imag [expr {$b * $a / $d}]
+    }
+    return [list $frequency $real $imag]
+}
+
+# Whole periods of a fundamental with a second and a third harmonic at given levels
+proc tone {amplitude hd2 hd3 periods samples {offset 0.25}} {
+    set values {}
+    set pi [expr {acos(-1)}]
+    set a2 [expr {$amplitude * pow(10, $hd2 / 20.0)}]
+    set a3 [expr {$amplitude * pow(10, $hd3 / 20.0)}]
+    for {set i 0} {$i < $periods * $samples} {incr i} {
+        set phase [expr {2 * $pi * $i / $samples}]
+        lappend values [expr {$offset + $amplitude * sin($phase + 0.4) + $a2 * cos(2 * $phase + 1.1) + $a3 * sin(3 * $phase - 0.7)}]
+    }
+    return $values
+}
+
+# NUMBERS AND PARAMETERS
+test loop-value-suffix {SPICE scale suffixes are read} -body {
+    list [loop::value 10p] [loop::value 0.2u] [loop::value 1.5meg] [loop::value 4.17]
+} -result {1e-11 2e-7 1500000.0 4.17}
+test loop-value-garbled {a garbled number is an error} -body {
+    loop::value 1O.0
+} -returnCodes error -match glob -result {*not a number}
+test loop-value-unit {a unit after the suffix is an error} -body {
+    loop::value 10pF
+} -returnCodes error -match glob -result {*not a number}
+test loop-parameter-read {name=value gives the value in SI units} -body {
+    loop::parameter c=12p
+} -result {c 1.2e-11}
+test loop-parameter-unknown {a parameter the study does not set is an error} -body {
+    loop::parameter dv_f0=0.2
+} -returnCodes error -match glob -result {parameter dv_f0 cannot be set*}
+test loop-parameter-garbled {a garbled value is an error} -body {
+    loop::parameter vovb=0.1O
+} -returnCodes error -match glob -result {parameter vovb: *not a number}
+test loop-parameter-fingers {a finger count that is not whole is an error} -body {
+    loop::parameter nf_loop=2.5
+} -returnCodes error -match glob -result {*not a whole number of fingers}
+test loop-parameter-form {a parameter without = is an error} -body {
+    loop::parameter vovb
+} -returnCodes error -match glob -result {*not name=value}
+test loop-options-garbled {a garbled -param stops the command line} -body {
+    loop::options {-corner tt -param w_loop=2,95}
+} -returnCodes error -match glob -result {parameter w_loop: *}
+test loop-options-unknown {an unknown option is an error} -body {
+    loop::options {-corners tt}
+} -returnCodes error -result {unknown option -corners}
+test loop-options-temperature {a temperature that is no number is an error} -body {
+    loop::options {-temp hot}
+} -returnCodes error -match glob -result {temperature hot*}
+test loop-options-tied {-tied with a given dv_g4 is an error} -body {
+    loop::options {-tied -param dv_g4=0.15}
+} -returnCodes error -match glob -result {*exclude each other}
+test loop-bench-defaults {the bench holds every settable parameter as a number} -body {
+    set defaults [loop::defaults]
+    set missing {}
+    foreach name $loop::settable {
+        if {![dict exists $defaults $name] || ![spice::number [dict get $defaults $name]]} { lappend missing $name }
+    }
+    list $missing [near [dict get $defaults ibias] 0.2e-6 1e-15] [dict get $defaults vos1]
+} -result {{} 1 0}
+test loop-bench-unreadable {a bench parameter that is not name=value is an error} -body {
+    loop::defaults [write_file [file join $scratch bad.sp] "* bench\n.param vcm=0.25 vovb\n"]
+} -returnCodes error -match glob -result {unreadable parameter vovb*}
+
+# SIZING CHOICE
+test loop-chosen-read {the default point is the sizing choice} -body {
+    source [file join $root sizing params.tcl]
+    set point [loop::chosen]
+    list [expr {[dict get $point vovb] == $sizing(vovb)}] \
+        [expr {[dict get $point nf_loop] == $sizing(fingers_g) && [dict get $point nf_q] == $sizing(fingers_q)}] \
+        [expr {[dict get $point w_loop] == $sizing(fingers_g) * $sizing(finger_width)}] \
+        [near [dict get $point c] [expr {$sizing(c_pf) * 1e-12}] 1e-18]
+} -result {1 1 1 1}
+test loop-chosen-missing {a parameter file without C is an error} -body {
+    loop::chosen [write_file [file join $scratch params.tcl] "set sizing(vcm) 0.25\nset sizing(vovb) 0.08\nset sizing(length) 4\nset sizing(finger_width) 1\nset sizing(fingers_g) 4\nset sizing(fingers_q) 6\n"]
+} -returnCodes error -match glob -result {*no number for c_pf}
+test loop-chosen-absent {a missing parameter file is an error} -body {
+    loop::chosen [file join $scratch absent.tcl]
+} -returnCodes error -match glob -result {*not readable}
+
+# DECK
+test loop-deck-overrides {values replace the bench's own defaults} -body {
+    set path [loop::deck [file join $scratch deck] khn [spice::corner tt] 27 {vovb 0.12 c 1.2e-11}]
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    list [lsearch -all -inline -regexp $lines {^\.param .*\mvovb=}] [llength [lsearch -all -regexp $lines {^\.param .*\mc=1.2e-11}]]
+} -result {{{.param vcm=0.25 ibias=0.2u vovb=0.12}} 1}
+test loop-deck-unknown {a value for a parameter the bench lacks is an error} -body {
+    loop::deck [file join $scratch deck] khn [spice::corner tt] 27 {vovc 0.12}
+} -returnCodes error -match glob -result {*has no parameter vovc}
+
+# RUN OUTPUT
+test loop-output-aborted {an aborted transient is an error} -body {
+    spice::check "No. of Data Rows : 601\ndoAnalyses: TRAN:  Timestep too small; time = 4e-06\ntran simulation(s) aborted\n"
+} -returnCodes error -match glob -result {ngspice reported on ngspice: *}
+test loop-output-singular {a singular matrix is an error} -body {
+    spice::check "Warning: singular matrix:  check node z3\n"
+} -returnCodes error -match glob -result {ngspice reported on ngspice: Warning: singular matrix*}
+test loop-output-clean {a clean output passes through} -body {
+    spice::check "vb_v = 8.6e-01\n"
+} -result "vb_v = 8.6e-01\n"
+test loop-read-missing-figure {a missing figure is an error} -body {
+    set place [file join $scratch figure]
+    file mkdir $place
+    lassign [bandpass 500e3 0.707 10e3 10e6 200] frequency real imag
+    set lines [list "frequency bp_real bp_imag"]
+    foreach f $frequency x $real y $imag { lappend lines "$f $x $y" }
+    write_file [file join $place khn_loop_ac.txt] [join $lines \n]
+    loop::read_ac $place "noise_uvrms = 90\n"
+} -returnCodes error -match glob -result {figure vb_v missing*}
+test loop-read-missing-data {a missing data file is an error} -body {
+    set place [file join $scratch nodata]
+    file mkdir $place
+    loop::read_ac $place "vb_v = 0.86\n"
+} -returnCodes error -match glob -result {data file * not readable}
+test loop-columns-garbled {a row that is no number is an error} -body {
+    loop::columns [write_file [file join $scratch garbled.txt] "frequency bp_real bp_imag\n1e4 1 0\n2e4 nan 0\n"] {frequency}
+} -returnCodes error -match glob -result {*line 3: bp_real is not a number: nan}
+test loop-columns-short {a short row is an error} -body {
+    loop::columns [write_file [file join $scratch short.txt] "frequency bp_real bp_imag\n1e4 1 0\n2e4 1\n"] {frequency}
+} -returnCodes error -match glob -result {*line 3: 2 fields, expected 3}
+test loop-columns-absent {a missing column is an error} -body {
+    loop::columns [write_file [file join $scratch absent.txt] "frequency bp_real\n1e4 1\n2e4 1\n"] {frequency bp_imag}
+} -returnCodes error -match glob -result {*has no column bp_imag}
+test loop-run-failed {a run that ngspice cannot finish is an error} -body {
+    set bench $loop::bench
+    set loop::bench [write_file [file join $scratch broken.sp] "* broken\nx1 a 0 no_such_cell\n.control\nop\nquit\n.endc\n.end\n"]
+    loop::simulate [file join $scratch broken] broken [spice::corner tt] 27 {}
+} -cleanup {
+    set loop::bench $bench
+} -returnCodes error -match glob -result {ngspice *}
+
+# BANDPASS RESPONSE
+test loop-response-f0 {f0 and Q of a hand-computed second-order bandpass} -body {
+    lassign [bandpass 487.3e3 0.707 10e3 10e6 200] frequency real imag
+    set result [loop::response $frequency $real $imag]
+    list [near [dict get $result f0_hz] 487.3e3 10.0] [near [dict get $result q] 0.707 1e-3] [near [dict get $result gain] 1.0 1e-3]
+} -result {1 1 1}
+test loop-response-high-q {a Q of 3 is read as well} -body {
+    lassign [bandpass 512e3 3.0 10e3 10e6 200] frequency real imag
+    set result [loop::response $frequency $real $imag]
+    list [near [dict get $result f0_hz] 512e3 10.0] [near [dict get $result q] 3.0 3e-3]
+} -result {1 1}
+test loop-response-step {a 0.2% shift of f0 is resolved} -body {
+    lassign [bandpass 500e3 0.707 10e3 10e6 200] frequency real imag
+    set low [dict get [loop::response $frequency $real $imag] f0_hz]
+    lassign [bandpass 501e3 0.707 10e3 10e6 200] frequency real imag
+    set high [dict get [loop::response $frequency $real $imag] f0_hz]
+    near [expr {$high / $low}] 1.002 1e-4
+} -result 1
+test loop-response-no-crossing {a phase that never crosses zero is an error} -body {
+    lassign [bandpass 5e6 0.707 10e3 1e6 200] frequency real imag
+    loop::response $frequency $real $imag
+} -returnCodes error -match glob -result {*does not cross zero*}
+test loop-response-narrow {a half-power point outside the sweep is an error} -body {
+    lassign [bandpass 500e3 0.707 300e3 10e6 200] frequency real imag
+    loop::response $frequency $real $imag
+} -returnCodes error -match glob -result {a half-power point*}
+
+# DISTORTION
+test loop-distortion-hd3 {a sine with a third harmonic at -60 dBc} -body {
+    set result [loop::distortion [tone 0.1 -45.0 -60.0 10 200] 10]
+    list [near [dict get $result hd3_dbc] -60.0 0.1] [near [dict get $result hd2_dbc] -45.0 0.1] [near [dict get $result fundamental] 0.1 1e-6]
+} -result {1 1 1}
+test loop-distortion-deep {a third harmonic at -75 dBc next to a second at -35 dBc} -body {
+    set result [loop::distortion [tone 0.1 -35.0 -75.0 10 200] 10]
+    list [near [dict get $result hd3_dbc] -75.0 0.1] [near [dict get $result hd2_dbc] -35.0 0.1]
+} -result {1 1}
+test loop-distortion-fundamental {a BP fundamental 3% short of 100 mV is an error} -body {
+    loop::bandpass_distortion [tone 0.097 -45.0 -60.0 10 200] 10
+} -returnCodes error -match glob -result {BP fundamental 97.00 mV is not within 2% of 100 mV}
+test loop-distortion-pure {a pure sine has no harmonic to express in dBc} -body {
+    loop::distortion [lrepeat 400 0.25] 2
+} -returnCodes error -result {no fundamental in the waveform}
+
+# PEAKS
+test loop-peak-positive {the positive excursion is the larger} -body {
+    loop::peak {0.25 0.37 0.20 0.25} 0.25
+} -result 0.12
+test loop-peak-negative {the negative excursion is the larger} -body {
+    loop::peak {0.25 0.30 0.11 0.25} 0.25
+} -result 0.14
+test loop-peak-empty {no values is an error} -body {
+    loop::peak {}
+} -returnCodes error -result {no values for a peak}
+
+# SECANT SEARCH
+proc power_law {scale exponent x} {
+    incr ::evaluations
+    return [expr {$scale * pow($x / 0.15, $exponent)}]
+}
+proc stuck {x} { return 400e3 }
+proc crooked {x} { return [expr {500e3 * (1 + 0.01 * sin(1e3 * $x)) * ($x > 0.2 ? 1.2 : 0.8)}] }
+
+test loop-solve-f0 {f0 following dV to the power 1.5 converges within 0.1%} -body {
+    set ::evaluations 0
+    set found [loop::solve {power_law 430e3 1.5} 0.15 0.1575 500e3 1e-3]
+    list [near [dict get $found value] 500e3 500.0] [expr {$::evaluations <= 6}] [expr {[llength [dict get $found history]] / 2 == $::evaluations}]
+} -result {1 1 1}
+test loop-solve-q {Q falling as 1/dV converges within 0.5%} -body {
+    set found [loop::solve {power_law 0.9 -1.0} 0.15 0.1575 0.707 5e-3]
+    near [dict get $found value] 0.707 3.5e-3
+} -result 1
+test loop-solve-first {a first guess within tolerance needs one evaluation} -body {
+    set ::evaluations 0
+    loop::solve {power_law 500.2e3 1.5} 0.15 0.1575 500e3 1e-3
+    set ::evaluations
+} -result 1
+test loop-solve-stalled {a figure that does not move is an error} -body {
+    loop::solve stuck 0.15 0.1575 500e3 1e-3
+} -returnCodes error -match glob -result {search stalled*}
+test loop-solve-limit {a search that cannot reach the target is an error} -body {
+    loop::solve crooked 0.15 0.1575 500e3 1e-3 8
+} -returnCodes error -match glob -result {search did not converge*}
+
+# ONE REAL POINT AT TT, 27 C
+test loop-point-tt {the calibrated loop at tt, 27 C} -body {
+    set row [loop::point tt 27 {}]
+    list [near [dict get $row f0_hz] 500e3 500.0] [near [dict get $row q] 0.707 3.5e-3] \
+        [near [dict get $row bp_mv] 100.0 2.0] [expr {[dict get $row hd3_dbc] < -50}] \
+        [expr {[dict get $row noise_uvrms] > 50 && [dict get $row noise_uvrms] < 150}] \
+        [near [dict get $row dv_g4_v] [dict get $row dv_f0_v] 0.001]
+} -result {1 1 1 1 1 1}
+
+cleanupTests

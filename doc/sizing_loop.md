@@ -1,0 +1,143 @@
+# Loop study of the quads
+
+The quads of the sizing choice are simulated at transistor level in the KHN biquad of "Voltage Mode Kerwin-Huelsman-Newcomb Circuit Using CDBAs" (Section 2, eqs. 3 to 8), with ideal CDBAs, at the 15 corner and temperature points of the specification. `sizing/loop.tcl` calibrates f0 and Q at each point in AC and then reports the closed-loop distortion, noise, DC levels under offset, swings and terminal currents. The bench is `benches/khn_loop.sp`.
+
+## The bench
+
+The biquad follows the architecture's table: G1 from Vin, G4 from HP, G5 from BP and G6 from LP into CDBA1, G2 from HP into CDBA2 and G3 from BP into CDBA3, with C1 at Z2 and C2 at Z3 to ground. Each quad's second input is at Vcm. We use row 1 of Table 1 (HP, BP and LP all in phase with Vin), so the Va devices of G1, G2 and G3 feed Xp and those of G4, G5 and G6 feed Xn. An AC check at tt, 27 C gives LP at 1 kHz at −0.003 rad and HP at 50 MHz at −0.19 rad, so both are non-inverting.
+
+Each ideal CDBA is made of controlled sources:
+
+| Part | Model |
+|---|---|
+| Xp, Xn | zero-volt sources to Vcm that read the currents, with an offset source in series with Xp (`vos1` to `vos3`, 0 by default) |
+| Z | two CCCS that copy Ip into Z and pull In out of it |
+| W | unity VCVS of V(Z), with a zero-volt source that reads the output current |
+| Z1 | 1 nS VCCS to Vcm in place of Rz, and 20 fF to ground |
+
+The 1 nS is a VCCS because a resistor would add its own noise. The 20 fF at Z1 is needed. The quads' channel transcapacitances from HP into Xp and Xn act as a few fF of negative capacitance at Z1. At the plan's probe sizes the transient stops on a collapsed time step with nothing there and runs away with 1 fF. At the chosen point a 10 mV input step runs away with 2 fF in a trapezoidal transient of 1 to 2 ps steps, at tt, 27 C and at ss, 85 C, and 4 fF settles. At 20 fF the summer pole is near 250 MHz. The AC calibration cannot see this, so the report run applies the 10 mV step at every point and fails if HP moves by more than 2 mV from 6 to 11 ns after it (`settle_mv`, 0.24 to 0.36 mV in every run below).
+
+The study quad has four nfet_01v8_lvt devices with parameters W, L and nf, where W is the width of a device summed over its fingers. The cells are rows of W = 1 um fingers, and a single W = 4 um device gives a quad G 12% above that of four 1 um fingers at tt, 27 C, while W = 4 um with nf = 4 matches the fingers exactly. The parameter `g2_m2_ratio` scales the W of M2 of the G2 quad for the planted fault. The replica bias is that of `benches/quad.sp`, and the gate controls are Va = Vb + dV_f0 for G2, G3 and G6, Vb + dV_Q for G1 and G5 and Vb + dV_G4 for G4.
+
+The default point is the sizing choice read from `sizing/params.tcl`: Vcm = 0.25 V, Vov_b = 0.08 V, L = 4 um, 4 fingers for G2, G3, G4 and G6, 6 fingers for G1 and G5, and C = 11.157 pF. C1 and C2 are ideal capacitors scaled by the MiM unit of the corner in `sizing/tables/kit.csv` (12.67 pF at ss with high RC, 9.74 pF at ff with low RC).
+
+## Method
+
+- The f0 search varies dV_f0 and finds the BP phase zero on a 200 point a decade AC sweep from 10 kHz to 10 MHz, interpolated in log frequency. A secant in ln dV, with steps held to a factor of two, stops within 0.1% of 500 kHz. The Q search then varies dV_Q, with Q as f0 over the bandwidth between the half-power points (3.01 dB below the gain at f0), and stops within 0.5% of 0.707. If f0 has moved past 0.1% by then, both searches run again, and three rounds without agreement are an error.
+- G4 takes one of two models of the servo's fixed tap. With `-tied`, G4 has the f0 quads' dV at each point. The servo holds the master conductance constant over temperature, and at nominal RC the calibration then puts the f0 quads at the same conductance, so this is our baseline (`sizing/tables/loop.csv`). Without it, G4 keeps the dV calibrated at tt, 27 C (0.14477 V at the chosen point, against 0.1448 V from the quad study) at every point, which lets G4 follow uCox over temperature and is a harsher bound (`sizing/tables/loop_fixed_g4.csv`).
+- The report run repeats the AC sweep, integrates `.noise` at BP from 10 kHz to 10 MHz, and runs one transient with the tone at the calibrated f0 and its amplitude set from the AC gain for 100 mV at BP. The transient has 20 periods of 200 samples (Gear, reltol 1e-5). A coherent DFT over the last 10 periods gives HD2 and HD3, and the BP fundamental must be within 2% of 100 mV. Peaks of HP and LP about Vcm and of every CDBA terminal current are taken over the same 10 periods. Since the quads are at transistor level, these currents carry the common-mode part and are r-weighted.
+- The DC levels come from an operating point with Xp 0.9 mV above Xn in all three CDBAs. The BP shift equals r e of the G3 quad, because CDBA3 balances G3's injected r G e with G times the shift, and that gives the `r` column.
+- Tightening reltol to 1e-6, or doubling the samples a period, moves HD3 by 0.03 dB or less at ff, 1.365 V, −40 C. At the probe sizes at tt, 27 C the last 5 periods give the same HD3 as the last 10.
+
+A point takes 3 to 7 ngspice runs and about 2 s after the nominal calibration of G4, and `tclsh sizing/loop.tcl -all` takes under 40 s for the 15 points.
+
+## Results at the chosen point
+
+This section gives the harsher bound first, from `tclsh sizing/loop.tcl -all -out sizing/tables/loop_fixed_g4.csv`, with G4 at dV = 0.14477 V everywhere. The baseline with G4 tied follows in the next section.
+
+| Corner | T (C) | C (pF) | dV_f0 (V) | dV_Q (V) | Va_f0 (V) | r | f0 (kHz) | Q | HD3 (dBc) | HD2 (dBc) | Noise (uVrms) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | −40 | 11.16 | 0.1125 | 0.1205 | 1.001 | 2.54 | 500.0 | 0.7070 | −50.6 | −35.3 | 69.3 |
+| tt | 27 | 11.16 | 0.1448 | 0.1365 | 0.989 | 2.29 | 500.4 | 0.7076 | −58.0 | −38.1 | 84.1 |
+| tt | 85 | 11.16 | 0.1716 | 0.1490 | 0.982 | 2.14 | 499.9 | 0.7048 | −65.7 | −39.7 | 96.6 |
+| ss, 1.235 V, high RC | −40 | 12.67 | 0.1262 | 0.1273 | 1.036 | 2.38 | 500.0 | 0.7089 | −53.4 | −36.4 | 66.4 |
+| ss, 1.235 V, high RC | 27 | 12.67 | 0.1628 | 0.1451 | 1.029 | 2.16 | 500.1 | 0.7051 | −63.9 | −38.8 | 81.1 |
+| ss, 1.235 V, high RC | 85 | 12.67 | 0.1936 | 0.1576 | 1.026 | 2.03 | 500.1 | 0.7070 | −79.8 | −39.9 | 93.9 |
+| ff, 1.365 V, low RC | −40 | 9.74 | 0.1000 | 0.1137 | 0.967 | 2.71 | 500.0 | 0.7070 | −48.1 | −34.0 | 73.0 |
+| ff, 1.365 V, low RC | 27 | 9.74 | 0.1284 | 0.1282 | 0.951 | 2.44 | 500.0 | 0.7101 | −54.5 | −37.1 | 87.8 |
+| ff, 1.365 V, low RC | 85 | 9.74 | 0.1520 | 0.1399 | 0.941 | 2.27 | 500.4 | 0.7076 | −59.4 | −39.1 | 100.4 |
+| sf | −40 | 11.16 | 0.1122 | 0.1204 | 0.972 | 2.52 | 500.0 | 0.7070 | −50.4 | −34.9 | 69.0 |
+| sf | 27 | 11.16 | 0.1441 | 0.1361 | 0.960 | 2.28 | 500.0 | 0.7085 | −57.8 | −37.7 | 83.8 |
+| sf | 85 | 11.16 | 0.1708 | 0.1485 | 0.953 | 2.13 | 500.0 | 0.7061 | −65.2 | −39.3 | 96.3 |
+| fs | −40 | 11.16 | 0.1128 | 0.1201 | 1.030 | 2.55 | 500.0 | 0.7102 | −50.7 | −35.6 | 69.7 |
+| fs | 27 | 11.16 | 0.1453 | 0.1370 | 1.018 | 2.30 | 500.0 | 0.7061 | −58.3 | −38.5 | 84.4 |
+| fs | 85 | 11.16 | 0.1726 | 0.1496 | 1.012 | 2.14 | 500.0 | 0.7038 | −66.1 | −40.1 | 97.0 |
+
+Swings, DC levels with 0.9 mV offsets and peak currents from the same runs. HP and BP move by the same amount, and Xp1 and Xn1 agree to 0.01 uA, so each pair shares a column.
+
+| Corner | T (C) | HP peak (mV) | LP peak (mV) | HP, BP DC (mV) | LP DC (mV) | Xp1, Xn1 (uA) | Out1 (uA) | Xp2 (uA) | Xn2 (uA) | Out2 (uA) | Xp3 (uA) | Xn3 (uA) | Out3 (uA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | −40 | 100.4 | 112.1 | +2.28 | −18.3 | 22.2 | 24.7 | 7.7 | 4.2 | 36.1 | 9.1 | 5.1 | 16.9 |
+| tt | 27 | 113.5 | 97.9 | +2.06 | −15.0 | 16.3 | 22.0 | 7.2 | 3.8 | 27.1 | 7.2 | 3.7 | 10.9 |
+| tt | 85 | 122.9 | 89.2 | +1.93 | −13.2 | 13.4 | 20.5 | 7.0 | 3.5 | 22.5 | 6.2 | 3.0 | 8.1 |
+| ss, 1.235 V, high RC | −40 | 106.9 | 105.4 | +2.15 | −16.5 | 21.5 | 26.1 | 8.4 | 4.4 | 35.4 | 9.2 | 4.9 | 15.4 |
+| ss, 1.235 V, high RC | 27 | 120.9 | 91.9 | +1.95 | −13.6 | 15.9 | 23.3 | 7.9 | 4.0 | 26.7 | 7.3 | 3.6 | 9.9 |
+| ss, 1.235 V, high RC | 85 | 130.9 | 83.5 | +1.82 | −11.9 | 13.0 | 21.8 | 7.7 | 3.7 | 22.1 | 6.3 | 2.9 | 7.4 |
+| ff, 1.365 V, low RC | −40 | 94.2 | 119.3 | +2.44 | −20.5 | 22.7 | 23.2 | 7.0 | 3.9 | 36.8 | 9.1 | 5.3 | 18.7 |
+| ff, 1.365 V, low RC | 27 | 106.4 | 104.6 | +2.19 | −16.7 | 16.7 | 20.7 | 6.6 | 3.5 | 27.6 | 7.1 | 3.9 | 11.9 |
+| ff, 1.365 V, low RC | 85 | 115.2 | 95.3 | +2.04 | −14.6 | 13.7 | 19.2 | 6.4 | 3.3 | 22.8 | 6.1 | 3.2 | 8.8 |
+| sf | −40 | 100.6 | 112.4 | +2.27 | −18.3 | 22.1 | 24.5 | 7.6 | 4.1 | 36.1 | 9.2 | 5.1 | 17.0 |
+| sf | 27 | 113.6 | 98.3 | +2.05 | −15.0 | 16.3 | 21.9 | 7.2 | 3.7 | 27.1 | 7.2 | 3.7 | 10.9 |
+| sf | 85 | 122.9 | 89.5 | +1.92 | −13.1 | 13.4 | 20.4 | 7.0 | 3.5 | 22.5 | 6.2 | 3.0 | 8.1 |
+| fs | −40 | 100.3 | 111.6 | +2.29 | −18.4 | 22.1 | 24.8 | 7.7 | 4.2 | 36.1 | 9.1 | 5.1 | 16.8 |
+| fs | 27 | 113.4 | 97.6 | +2.07 | −15.1 | 16.3 | 22.1 | 7.3 | 3.8 | 27.1 | 7.2 | 3.8 | 10.8 |
+| fs | 85 | 122.9 | 88.8 | +1.93 | −13.2 | 13.3 | 20.6 | 7.0 | 3.5 | 22.5 | 6.2 | 3.0 | 8.0 |
+
+Against the budgets of the architecture:
+
+- HD3 misses −50 dBc at ff, 1.365 V, −40 C with −48.1 dBc and is within 0.7 dB of it at tt, sf and fs at −40 C. The limit of −45 dBc holds everywhere. The −79.8 dBc at ss, 85 C is a null of cancelling terms and not a margin.
+- The quads' noise is 66 to 100 uVrms, which leaves at least 111 uVrms in quadrature for the CDBAs, servo and bias within 150 uVrms.
+- With 0.9 mV of offset in every CDBA, LP moves by −11.9 to −20.5 mV, past the 20 mV budget at ff, −40 C. HP and BP move by about 2 mV. The same-sign 3 sigma case in all three CDBAs is pessimistic, and we ran only Xp above Xn.
+- HP peaks at up to 131 mV (ss, 85 C) and LP at up to 119 mV (ff, −40 C), above the 120 mV of headroom at HP. The peaks include HP's own distortion, which is much larger than BP's.
+- The largest current at an output is 36.8 uA at BP, which drives G3 and the 6-finger G5, and the summer's Xp and Xn each carry up to 22.7 uA.
+
+## G4 tied to the f0 quads
+
+A fixed dV for G4 lets G4 follow uCox over temperature while the calibration moves the f0 quads the other way, so at −40 C G4 is about 1.5 times the conductance that a servo holding G constant would give. From `tclsh sizing/loop.tcl -all -tied` (`sizing/tables/loop.csv`), with G4 tied at each point:
+
+| Corner | T (C) | dV_f0 = dV_G4 (V) | r | HD3 (dBc) | HD2 (dBc) | Noise (uVrms) | HP peak (mV) | LP peak (mV) | LP DC (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | −40 | 0.0992 | 2.75 | −57.2 | −34.3 | 80.7 | 125.7 | 98.3 | −18.0 |
+| tt | 27 | 0.1448 | 2.29 | −58.0 | −38.1 | 84.1 | 113.5 | 97.9 | −15.0 |
+| tt | 85 | 0.1870 | 2.04 | −58.7 | −42.0 | 87.1 | 109.5 | 97.5 | −13.4 |
+| ss, 1.235 V, high RC | −40 | 0.1179 | 2.49 | −57.5 | −35.7 | 72.1 | 120.1 | 98.1 | −16.3 |
+| ss, 1.235 V, high RC | 27 | 0.1726 | 2.09 | −58.7 | −40.0 | 75.5 | 111.1 | 97.8 | −13.8 |
+| ss, 1.235 V, high RC | 85 | 0.2244 | 1.88 | −59.2 | −44.8 | 78.6 | 107.8 | 97.3 | −12.4 |
+| ff, 1.365 V, low RC | −40 | 0.0832 | 3.08 | −56.9 | −33.1 | 91.2 | 134.4 | 98.6 | −20.0 |
+| ff, 1.365 V, low RC | 27 | 0.1209 | 2.53 | −57.5 | −36.4 | 94.4 | 116.6 | 98.2 | −16.6 |
+| ff, 1.365 V, low RC | 85 | 0.1558 | 2.24 | −58.0 | −39.6 | 97.4 | 111.4 | 97.8 | −14.7 |
+| sf | −40 | 0.0989 | 2.74 | −57.0 | −34.0 | 80.5 | 126.7 | 98.5 | −17.9 |
+| sf | 27 | 0.1438 | 2.28 | −58.0 | −37.6 | 84.1 | 113.9 | 98.1 | −15.0 |
+| sf | 85 | 0.1856 | 2.04 | −58.6 | −41.4 | 86.8 | 109.7 | 97.7 | −13.4 |
+| fs | −40 | 0.0997 | 2.76 | −57.3 | −34.7 | 80.9 | 124.8 | 98.2 | −18.1 |
+| fs | 27 | 0.1456 | 2.29 | −58.2 | −38.5 | 84.0 | 113.1 | 97.8 | −15.1 |
+| fs | 85 | 0.1886 | 2.05 | −58.7 | −42.6 | 87.2 | 109.2 | 97.4 | −13.5 |
+
+HD3 is then −56.9 to −59.2 dBc at every point, so the shortfall at −40 C above comes from the fixed dV and not from the quads. Against the budgets, this baseline meets −50 dBc of HD3 everywhere, and its quads' noise of 72 to 97 uVrms leaves at least 114 uVrms in quadrature for the rest within 150 uVrms. Two budgets are still missed. LP moves by up to −20.0 mV with 0.9 mV offsets at ff, 1.365 V, −40 C (20 mV budget), and HP peaks at 134 mV there, past the 120 mV of headroom. That HP peak is 115 mV of amplitude, 7 mV of DC shift and the rest asymmetry from HD2 (read from the transient of that point). A servo that holds G4 constant over temperature but lets it follow the resistor corner lies between the two tables at the RC corners. The r of 3.08 at ff, −40 C is the largest at the chosen point and stays within 3.5.
+
+## Comparison with the plan's probe
+
+The plan's probe used W = 2.95 um (G2, G3, G4, G6) and 4.17 um (G1, G5) as single devices, Vov_b = 0.10 V and C = 10 pF. We ran that point with `PROBE="-param vovb=0.10 -param w_loop=2.95 -param nf_loop=1 -param w_q=4.17 -param nf_q=1 -param c=10p"`, once with the fixed G4 (`tclsh sizing/loop.tcl -all $PROBE -out build/sizing/loop/probe.csv`) and once tied (`tclsh sizing/loop.tcl -all -tied $PROBE -out build/sizing/loop/probe_tied.csv`). C is scaled by the MiM corner in both.
+
+| Corner | T (C) | HD3, fixed G4 (dBc) | HD3, tied G4 (dBc) | HD2, fixed G4 (dBc) | HD2, tied G4 (dBc) | Noise, fixed G4 (uVrms) | Noise, tied G4 (uVrms) |
+|---|---|---|---|---|---|---|---|
+| tt | 27 | −59.2 | −59.2 | −42.8 | −42.8 | 92.1 | 92.1 |
+| tt | −40 | −52.8 | −58.3 | −40.1 | −38.8 | 76.0 | 89.8 |
+| ss, 1.235 V, high RC | −40 | −54.8 | −58.6 | −41.6 | −40.5 | 72.5 | 80.8 |
+| ss, 1.235 V, high RC | 85 | −71.1 | −59.9 | −45.7 | −52.2 | 102.6 | 85.9 |
+| ff, 1.365 V, low RC | 85 | −61.0 | −59.2 | −44.4 | −45.5 | 110.8 | 105.2 |
+
+The plan gave HD3 of −58 to −60 dBc and HD2 of −39 to −50 dBc at these five points, and 86 to 93 uVrms at tt 27 C, tt −40 C and ss 85 C. With G4 tied we reproduce them: HD3 −58.3 to −59.9 dBc, HD2 −38.8 to −52.2 dBc (0.2 and 2.2 dB outside the plan's range at the two ends) and noise of 92.1, 89.8 and 85.9 uVrms. This suggests that the probe had G4 moving with the f0 quads. With G4 at a fixed dV, HD3 at −40 C is 3.8 to 5.5 dB worse than the probe, and the noise moves by −14 to +17 uVrms. Over all 15 points the probe's sizes with the fixed G4 give −50.8 to −71.1 dBc, and the worst is again ff, −40 C.
+
+The chosen point is 1.2 dB worse in HD3 and 4.7 dB worse in HD2 than the probe's sizes at tt, 27 C, and its noise is 8 uVrms lower, from the larger C and the lower r.
+
+## Planted fault of DR9
+
+M2 of the G2 quad at half its W, recalibrated at tt, 27 C, with G4 at the healthy nominal dV (`tclsh sizing/loop.tcl -param g2_m2_ratio=0.5 -out build/sizing/loop/fault.csv`, and the same with `$PROBE`):
+
+| Point | dV_f0 (V) | HD3 (dBc) | HD2 (dBc) | Noise (uVrms) | HP DC (mV) | BP DC (mV) |
+|---|---|---|---|---|---|---|
+| chosen, healthy | 0.1448 | −58.0 | −38.1 | 84.1 | +2.06 | +2.06 |
+| chosen, M2 of G2 at half W | 0.1302 | −58.6 | −32.6 | 97.2 | +1.58 | +2.19 |
+| probe sizes, healthy | 0.1577 | −59.2 | −42.8 | 92.1 | +2.19 | +2.19 |
+| probe sizes, M2 of G2 at half W | 0.1405 | −59.3 | −33.0 | 108.0 | +1.65 | +2.35 |
+
+Calibration converges under the fault (f0 500.2 kHz, Q 0.708 in both), but HD3 does not move. The uncancelled square term of the faulted quad is second order, so it shows in HD2 (5.4 dB and 9.8 dB worse) and not in HD3. The review's prediction of −36 to −47 dBc is not reproduced with ideal CDBAs. The hd3 row at −45 dBc would not catch this fault, and the limits have no HD2 row, so unless the real CDBAs turn the extra HD2 into HD3 the fault stays a listed miss. A project row on HD2 at tt, 27 C (−38 dBc healthy against −33 dBc faulted here) would catch it, with a margin of about 5 dB at the chosen point.
+
+## Limits of the study
+
+- The CDBAs are ideal, with only the 1 nS and 20 fF at Z1. Input and output resistance, Cz at the integrators, current gain errors, CDBA noise and the clipping of the class-A paths are all left out.
+- G4 at a fixed dV is harsher over temperature than the servo, and the tied G4 is gentler at the RC corners, so neither table is the product. The resistor corner's effect on G4 through the servo is not modelled.
+- C1 and C2 are ideal capacitors scaled by the MiM corner, without the MiM's voltage coefficient.
+- The DC levels were run with one sign of offset only, all three CDBAs alike, and without Monte Carlo.
+- Quantisation of the DAC codes is not modelled. dV_f0 and dV_Q are continuous.
