@@ -29,6 +29,8 @@ sizing:
 	tclsh sizing/quad.tcl
 	tclsh sizing/cells.tcl
 	tclsh sizing/dac.tcl tables
+	tclsh sizing/loop.tcl -all -tied
+	tclsh sizing/loop.tcl -all -out sizing/tables/loop_fixed_g4.csv
 
 # Fails today: ngspice drops the temperature coefficients of the res_xhigh_po body
 resistor-tc:

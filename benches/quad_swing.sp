@@ -1,6 +1,6 @@
 * Largest differential current of the quad against input swing, outputs at Vcm
 
-.param vcm=0.25 ibias=0.2u vovb=0.10 dv=0.16
+.param vcm=0.25 ibias=0.2u vovb=0.08 dv=0.145
 
 * REPLICA BIAS
 vcm cm 0 {vcm}

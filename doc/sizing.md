@@ -96,10 +96,26 @@ The worst reach is 1.75 at ss, 1.235 V, 85 C with high RC, and the worst r is 3.
 
 Two cross-checks tie the study to the signed-off cell. The extracted `quad` at the tt, 27 C point gives G = 35.06 uS, r = 2.30 and an open-loop HD3 of -39.98 dBc in `signoff run` (the `quad` bench), against 35.05 uS, 2.30 and -39.97 dBc from the study's schematic. `checks/hand_g.tcl` compares the same G with uCox (W/L)(Va - Vb) = 35.11 uS and r with (Vov_a + Vov_b)/dV = 2.30 from the kit bench.
 
+## In the loop
+
+`sizing/loop.tcl` puts these quads into the KHN biquad with ideal CDBAs, calibrates f0 and Q at each of the 15 points and reports the closed-loop figures (`doc/sizing_loop.md`). The baseline has G4 following the servo, so its conductance stays at the calibrated value over temperature. A second table holds G4 at a fixed dV as a harsher bound.
+
+## DAC tables
+
+`sizing/dac.tcl` writes the f0 and Q tap tables from the f0 law and the kit's spread at this point (`doc/sizing_dac.md`).
+
 ## Targets
 
 | Target | Result | Met |
 |---|---|---|
-| Reach of 1.7 or more at every point | 1.75 at ss, 1.235 V, 85 C | yes, by construction with 3% margin |
-| r of 3.5 or less at every point | 3.14 at ff, 1.365 V, -40 C | yes |
-| Open-loop HD3 | -37.0 to -41.3 dBc at 100 mV | not a target; the closed-loop figure is below |
+| Reach of 1.7 or more at every point | 1.75 at ss, 1.235 V, 85 C (`sizing/tables/quad.csv`) | yes, with 3% margin by construction |
+| r of 3.5 or less at every point | 3.14 at ff, 1.365 V, -40 C in the quad study, 3.08 in the loop | yes |
+| Closed-loop HD3 of -50 dBc or less | -56.9 to -59.2 dBc (`sizing/tables/loop.csv`); -48.1 dBc at ff, -40 C with G4 at a fixed dV (`sizing/tables/loop_fixed_g4.csv`) | yes in the baseline, with ideal CDBAs |
+| Quads' noise within 150 uVrms with the CDBA share | 72 to 97 uVrms from the quads; the CDBA share is in `doc/sizing_budget.md` | see the budget note |
+| DC levels within 20 mV of Vcm for 0.9 mV offsets in all CDBAs | LP at -20.0 mV at ff, 1.365 V, -40 C; HP and BP within 2.8 mV | no, by 0.01 mV at one point |
+| Headroom of 120 mV at HP and LP | HP peaks at 134 mV at ff, 1.365 V, -40 C | no |
+| DAC steps: f0 3% or less from 350 to 690 kHz, Q 5% or less near 0.707, ends at 133 kHz and 1.41 MHz | 2.77% to 2.98%, 4.08% to 4.20%, 132.5 kHz and VDD at code 31 | yes on the ideal law |
+
+The closed-loop HD3, r and reach hold in the baseline, and two figures miss. Both are worst at ff, 1.365 V, -40 C, where r is largest, and the LP shift is the r G e of the summer's quads over G6, as the plan describes. The fallbacks are recorded below.
+
+The open-loop HD3 of the quads is -37.0 to -41.3 dBc at 100 mV, which the loop suppresses by 16 to 20 dB.
