@@ -5,6 +5,7 @@
 .param dv_f0=0.1448 dv_q=0.12 dv_g4=0.1448
 .param vos1=0 vos2=0 vos3=0 vos_test=0.9m
 .param tone=0.1 ftone=500k periods=20 samples=200 report=0
+.param ac_z1=0 ac_z2=0 ac_z3=0 ac_out1=0 ac_out2=0 ac_out3=0
 .csparam report={report} vos_test={vos_test} vcm={vcm}
 .csparam tstep={1/(ftone*samples)} tstop={periods/ftone}
 
@@ -45,7 +46,7 @@ fzn1 z1 0 vxn1 1
 grz1 z1 cm z1 cm 1n
 cz1 z1 0 20f
 ew1 hps 0 z1 0 1
-vw1 hps hp 0
+vw1 hps hp 0 ac {ac_out1}
 
 * CDBA2, FIRST INTEGRATOR
 vos2 xp2 xo2 {vos2}
@@ -55,7 +56,7 @@ fzp2 0 z2 vxp2 1
 fzn2 z2 0 vxn2 1
 c1 z2 0 {c}
 ew2 bps 0 z2 0 1
-vw2 bps bp 0
+vw2 bps bp 0 ac {ac_out2}
 
 * CDBA3, SECOND INTEGRATOR
 vos3 xp3 xo3 {vos3}
@@ -65,7 +66,14 @@ fzp3 0 z3 vxp3 1
 fzn3 z3 0 vxn3 1
 c2 z3 0 {c}
 ew3 lps 0 z3 0 1
-vw3 lps lp 0
+vw3 lps lp 0 ac {ac_out3}
+
+* NOISE INJECTION
+* AC currents into the Z nodes and AC voltages in series with the buffer outputs carry the CDBA and
+* buffer noise to BP in the budget's runs. Their magnitudes are zero in every other run.
+iz1 0 z1 dc 0 ac {ac_z1}
+iz2 0 z2 dc 0 ac {ac_z2}
+iz3 0 z3 dc 0 ac {ac_z3}
 
 * CONDUCTANCES
 * A quad whose Va device feeds Xp adds G V to Z, one that feeds Xn subtracts it.
