@@ -3,7 +3,7 @@ CONFIG = signoff/shaper.toml
 LEAVES = $(wildcard leaf/*.mag)
 TILERS = tiles/lib.tcl tiles/guard.tcl
 
-.PHONY: all layout extract checks test signoff lock clean swing sizing resistor-tc
+.PHONY: all layout extract checks test signoff lock clean swing sizing resistor-tc budget
 
 all: checks
 	signoff sim $(CONFIG) quad --corner tt
@@ -31,6 +31,12 @@ sizing:
 	tclsh sizing/dac.tcl tables
 	tclsh sizing/loop.tcl -all -tied
 	tclsh sizing/loop.tcl -all -out sizing/tables/loop_fixed_g4.csv
+	tclsh sizing/loop.tcl -all -tied -param g2_scale=1.5 -param g4_scale=1.5 -param g3_scale=0.5 -param g6_scale=2 -out sizing/tables/loop_fallback_a.csv
+	tclsh sizing/loop.tcl -all -tied -param g2_scale=1.25 -param g4_scale=1.25 -param g3_scale=0.8 -param g6_scale=1.25 -out sizing/tables/loop_fallback_b.csv
+
+# Fails today: the noise budget with the assumed CDBA is over the limit at every point
+budget:
+	tclsh sizing/budget.tcl
 
 # Fails today: ngspice drops the temperature coefficients of the res_xhigh_po body
 resistor-tc:

@@ -2,6 +2,7 @@
 
 .param vcm=0.25 ibias=0.2u vovb=0.08
 .param w_loop=4 l_loop=4 nf_loop=4 w_q=6 l_q=4 nf_q=6 g2_m2_ratio=1 c=11.157p
+.param g2_scale=1 g3_scale=1 g4_scale=1 g6_scale=1
 .param dv_f0=0.1448 dv_q=0.12 dv_g4=0.1448
 .param vos1=0 vos2=0 vos3=0 vos_test=0.9m
 .param tone=0.1 ftone=500k periods=20 samples=200 report=0
@@ -76,13 +77,14 @@ iz2 0 z2 dc 0 ac {ac_z2}
 iz3 0 z3 dc 0 ac {ac_z3}
 
 * CONDUCTANCES
-* A quad whose Va device feeds Xp adds G V to Z, one that feeds Xn subtracts it.
+* A quad whose Va device feeds Xp adds G V to Z, one that feeds Xn subtracts it. The scales widen
+* single quads for the swing fallback, which raises G2 with G4 and splits G3 from G6.
 xg1 in cm xp1 xn1 vaq vb 0 khn_quad w={w_q} l={l_q} nf={nf_q} w2={w_q}
-xg2 hp cm xp2 xn2 vaf vb 0 khn_quad w={w_loop} l={l_loop} nf={nf_loop} w2={w_loop*g2_m2_ratio}
-xg3 bp cm xp3 xn3 vaf vb 0 khn_quad w={w_loop} l={l_loop} nf={nf_loop} w2={w_loop}
-xg4 hp cm xn1 xp1 va4 vb 0 khn_quad w={w_loop} l={l_loop} nf={nf_loop} w2={w_loop}
+xg2 hp cm xp2 xn2 vaf vb 0 khn_quad w={w_loop*g2_scale} l={l_loop} nf={nf_loop} w2={w_loop*g2_scale*g2_m2_ratio}
+xg3 bp cm xp3 xn3 vaf vb 0 khn_quad w={w_loop*g3_scale} l={l_loop} nf={nf_loop} w2={w_loop*g3_scale}
+xg4 hp cm xn1 xp1 va4 vb 0 khn_quad w={w_loop*g4_scale} l={l_loop} nf={nf_loop} w2={w_loop*g4_scale}
 xg5 bp cm xn1 xp1 vaq vb 0 khn_quad w={w_q} l={l_q} nf={nf_q} w2={w_q}
-xg6 lp cm xn1 xp1 vaf vb 0 khn_quad w={w_loop} l={l_loop} nf={nf_loop} w2={w_loop}
+xg6 lp cm xn1 xp1 vaf vb 0 khn_quad w={w_loop*g6_scale} l={l_loop} nf={nf_loop} w2={w_loop*g6_scale}
 
 * The integrator Z nodes have no DC path of their own, so the first operating point starts at Vcm.
 .nodeset v(z1)={vcm} v(z2)={vcm} v(z3)={vcm} v(hp)={vcm} v(bp)={vcm} v(lp)={vcm}

@@ -99,6 +99,12 @@ proc budget::read_loop {path mode} {
         }
         dict set params $name $value
     }
+    foreach name {g2_scale g3_scale g4_scale g6_scale} {
+        if {[regexp "(?:^|\\s)$name=(\\S+)" $text -> value]} {
+            if {![spice::number $value]} { error "generator line of $path has a garbled $name" }
+            dict set params $name $value
+        }
+    }
     set rows [table::read $path [lrange $loop_columns 1 end]]
     return [dict create mode $found params $params rows $rows]
 }
@@ -257,14 +263,15 @@ proc budget::current_rows {loop string} {
 
 # HAND CHECK OF ONE PEAK
 # CDBA2's Xp sees only the Va device of G2, whose conductance is gA = G (r + 1)/2, driven by HP.
-proc budget::hand_peak {rows corner temp} {
+# G is w0 C, times the swing fallback's scale of G2.
+proc budget::hand_peak {rows corner temp {scale 1}} {
     variable hand_tolerance
     set found ""
     foreach row $rows {
         if {[dict get $row corner] eq $corner && [dict get $row temp] == $temp} { set found $row }
     }
     if {$found eq ""} { error "loop table has no row for $corner at $temp C" }
-    set g [expr {2 * acos(-1) * [dict get $found f0_hz] * [dict get $found c_pf] * 1e-12}]
+    set g [expr {2 * acos(-1) * [dict get $found f0_hz] * [dict get $found c_pf] * 1e-12 * $scale}]
     set expected [expr {([dict get $found r_f0] + 1) / 2 * $g * [dict get $found hp_swing_mv] * 1e-3 * 1e6}]
     set simulated [dict get $found xp2_ua]
     set error [expr {$simulated / $expected - 1}]
@@ -570,7 +577,8 @@ proc budget::main {arguments} {
     # CURRENT
     set string [string_current $dac_f0 $dac_corners $kit_res]
     set current [current_rows $loop $string]
-    set checks [list [hand_peak $rows tt 27]]
+    set scale [expr {[dict exists $loop params g2_scale] ? [dict get $loop params g2_scale] : 1}]
+    set checks [list [hand_peak $rows tt 27 $scale]]
 
     # NOISE
     set reference [dict get [loop::defaults $kit_bench] current]

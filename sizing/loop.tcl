@@ -6,7 +6,7 @@ namespace eval loop {
     variable kit [file join $spice::root sizing tables kit.csv]
     variable sizing [file join $spice::root sizing params.tcl]
     variable folder [file join $spice::root build sizing loop]
-    variable settable {vcm ibias vovb w_loop l_loop nf_loop w_q l_q nf_q g2_m2_ratio c dv_g4}
+    variable settable {vcm ibias vovb w_loop l_loop nf_loop w_q l_q nf_q g2_m2_ratio c dv_g4 g2_scale g3_scale g4_scale g6_scale}
     variable temperatures {-40 27 85}
     variable f0_target 500e3
     variable q_target 0.707
@@ -475,7 +475,7 @@ proc loop::options {arguments} {
 proc loop::describe {params tied} {
     set values [dict merge [defaults] [chosen] $params]
     set words {}
-    foreach name {vcm ibias vovb w_loop l_loop nf_loop w_q l_q nf_q c g2_m2_ratio} { lappend words [format %s=%g $name [dict get $values $name]] }
+    foreach name {vcm ibias vovb w_loop l_loop nf_loop w_q l_q nf_q c g2_m2_ratio g2_scale g3_scale g4_scale g6_scale} { lappend words [format %s=%g $name [dict get $values $name]] }
     if {$tied} {
         lappend words "with G4 tied to the f0 quads"
     } else {
