@@ -542,11 +542,11 @@ proc budget::plain {rows} {
 
 # COMMAND LINE
 proc budget::options {arguments} {
-    set options [dict create loop $budget::loop_table mode tied out $budget::tables]
+    set options [dict create loop $budget::loop_table mode tied out $budget::tables work $budget::folder]
     while {[llength $arguments]} {
         set arguments [lassign $arguments option]
         switch -- $option {
-            -loop - -mode - -out {
+            -loop - -mode - -out - -work {
                 if {![llength $arguments]} { error "option $option needs a value" }
                 set arguments [lassign $arguments value]
                 dict set options [string range $option 1 end] $value
@@ -568,7 +568,10 @@ proc budget::main {arguments} {
     variable dac_corners
     variable kit_res
     variable kit_bench
+    variable folder
     set options [options $arguments]
+    # Each run has its own scratch folder, so that two runs at once do not share decks
+    set folder [file normalize [dict get $options work]]
     set path [dict get $options loop]
     set loop [read_loop $path [dict get $options mode]]
     set rows [dict get $loop rows]

@@ -86,7 +86,7 @@ One point was compared with `.noise`. The script writes a copy of the tt, 27 C d
 
 ## Tests
 
-`tests/budget.test` (34 cases, under a second) checks the integration rule against the one-pole and 1/f closed forms, totals just past 250 and 300 uA and 150 and 200 uVrms, the worst point and the whole current budget in both row orders and with a tie, the hand peak failing at twice and half its value, missing, garbled, short and wrong-mode loop tables and missing string tables, and the noise assembly, the injection difference and the `.noise` copy with mocked runs. `tclsh tests/all.tcl` gives 209 passed, 0 failed.
+`tests/budget.test` (40 cases, under a second) checks the integration rule against the one-pole and 1/f closed forms, totals just past 250 and 300 uA and 150 and 200 uVrms, the worst point and the whole current budget in both row orders and with a tie, the hand peak failing at twice and half its value, missing, garbled, short and wrong-mode loop tables and missing string tables, and the noise assembly, the injection difference the `.noise` copy with mocked runs, the scales of a fallback table, and the options. `tclsh tests/all.tcl` gives 215 passed, 0 failed (after `make test` has built the layouts).
 
 ## Limits of the budget
 
