@@ -15,15 +15,15 @@ The figures below name the run that made each. The signed-off cells are the size
      - State
    * - DR1
      - A large Vov_b gives r of 7 and more, and the r-weighted class-A current exceeds 300 uA.
-     - Sizing study (``make sizing``): r of 1.87 to 3.14 over the 15 points in ``sizing/tables/quad.csv`` and 1.88 to 3.08 in the loop (``sizing/tables/loop.csv``). The current budget is in ``doc/sizing_budget.md``. The ``idd`` and ``idd_mc`` rows wait for the shaper.
-     - open (r met in the study)
+     - Sizing study (``make sizing``): r of 1.87 to 3.14 over the 15 points in ``sizing/tables/quad.csv`` and 1.88 to 3.08 in the loop (``sizing/tables/loop.csv``). The current budget (``tclsh sizing/budget.tcl``, ``doc/sizing_budget.md``) on assumed CDBAs gives 390 uA with class A, past 300 uA, and 218 uA with class AB. The ``idd`` and ``idd_mc`` rows wait for the shaper.
+     - open (r met in the study; class A over the limit)
    * - DR2
      - A quad's noise current is 2r times a resistor's, so r near 7 breaks the noise budget.
-     - Noise factor of the chosen quads from ``.noise``, 3.3 to 5.4 against 2r of 3.7 to 6.3 (``sizing/tables/quad.csv``). Quads' BP noise in the loop with ideal CDBAs, 72 to 97 uVrms (``sizing/tables/loop.csv``). The ``noise`` and ``noise_mc`` rows wait for the shaper.
-     - open (quads within budget in the study)
+     - Noise factor of the chosen quads from ``.noise``, 3.3 to 5.4 against 2r of 3.7 to 6.3 (``sizing/tables/quad.csv``). Quads' BP noise in the loop with ideal CDBAs, 72 to 97 uVrms (``sizing/tables/loop.csv``). With the assumed CDBAs and buffers the total is 229 to 312 uVrms (``tclsh sizing/budget.tcl``), so the CDBAs, not the quads, break the budget. The ``noise`` and ``noise_mc`` rows wait for the shaper.
+     - open (quads within their share; total over the limit)
    * - DR3
      - An Xp to Xn offset injects r G e and moves LP by tens of millivolts.
-     - Loop study with 0.9 mV (3 sigma) offsets in all three CDBAs: LP moves by up to -20.0 mV at ff, 1.365 V, -40 C, HP and BP by 2.8 mV or less (``sizing/tables/loop.csv``). DC-level bench rows and ``hd3_mc`` wait for the shaper.
+     - Loop study with 0.9 mV (3 sigma) offsets in all three CDBAs: LP moves by up to -20.0 mV at ff, 1.365 V, -40 C, HP and BP by 2.8 mV or less (``sizing/tables/loop.csv``). Swing-scaling fallbacks A and B give -12.7 and -17.6 mV (``doc/sizing.md``, Fallbacks); the baseline is kept. DC-level bench rows and ``hd3_mc`` wait for the shaper.
      - open (LP at the 20 mV edge)
    * - DR4
      - CDBA input and output resistances of 200 and 100 ohm move f0 by 8 to 11% from the ideal-CDBA model.
@@ -55,7 +55,7 @@ The figures below name the run that made each. The signed-off cells are the size
      - open
    * - DR11
      - HP and LP swing up to 116 mV while BP is at 100 mV.
-     - Loop study: HP peaks at 134 mV from Vcm at ff, 1.365 V, -40 C with G4 following the servo (115 mV amplitude, 7 mV DC shift and HD2 asymmetry), 131 mV at ss, 85 C with G4 at a fixed dV. DC-level and ``hd3`` rows wait for the shaper.
+     - Loop study: HP peaks at 134 mV from Vcm at ff, 1.365 V, -40 C with G4 following the servo (115 mV amplitude, 7 mV DC shift and HD2 asymmetry), 131 mV at ss, 85 C with G4 at a fixed dV. Fallbacks A and B bring it to 72 and 91 mV at a cost in noise or in cells not yet drawn (``doc/sizing.md``, Fallbacks). DC-level and ``hd3`` rows wait for the shaper.
      - open (120 mV headroom missed in the study)
    * - SR1
      - A detector step that gives a 100 mV bandpass pulse needs LP 219 mV from Vcm, which G6 cannot carry.
