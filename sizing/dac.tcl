@@ -214,12 +214,7 @@ proc dac::check_f0 {f0s} {
     }
     if {[lindex $f0s 0] > $f0_code0_max} { lappend failures [format "f0 code 0 at %.1f kHz, above %.0f kHz" [expr {[lindex $f0s 0] / 1e3}] [expr {$f0_code0_max / 1e3}]] }
     if {[lindex $f0s 31] < $f0_code31_min} { lappend failures [format "f0 code 31 at %.1f kHz, below %.0f kHz" [expr {[lindex $f0s 31] / 1e3}] [expr {$f0_code31_min / 1e3}]] }
-    set first ""
-    set last ""
-    for {set code 0} {$code < 32} {incr code} {
-        if {[lindex $f0s $code] <= $f0_fine_low} { set first $code }
-        if {$last eq "" && [lindex $f0s $code] >= $f0_fine_high} { set last $code }
-    }
+    lassign [window $f0s $f0_fine_low $f0_fine_high 1] first last
     if {$first eq "" || $last eq ""} {
         lappend failures "no f0 codes around the fine window"
     } else {
@@ -227,6 +222,19 @@ proc dac::check_f0 {f0s} {
         if {$worst > $f0_step_max} { lappend failures [format "f0 step to code %d is %.3f%%, above %.1f%%" $code $worst $f0_step_max] }
     }
     return $failures
+}
+
+# The codes that bracket a fine window from low to high: the last code at or before its near end
+# and the first code at or past its far end, for a rising or a falling sequence; empty where none is
+proc dac::window {values low high rising} {
+    set first ""
+    set last ""
+    for {set code 0} {$code < 32} {incr code} {
+        set value [lindex $values $code]
+        if {$rising ? $value <= $low : $value >= $high} { set first $code }
+        if {$last eq "" && ($rising ? $value >= $high : $value <= $low)} { set last $code }
+    }
+    return [list $first $last]
 }
 
 # Q falls as the code rises, since the Q taps rise along the string like the f0 taps
@@ -242,12 +250,7 @@ proc dac::check_q {qs} {
     }
     if {[lindex $qs 0] < $q_code0_min} { lappend failures [format "Q code 0 at %.3f, below %.1f" [lindex $qs 0] $q_code0_min] }
     if {[lindex $qs 31] > $q_fine_low} { lappend failures [format "Q code 31 at %.4f, above %.4f" [lindex $qs 31] $q_fine_low] }
-    set first ""
-    set last ""
-    for {set code 0} {$code < 32} {incr code} {
-        if {[lindex $qs $code] >= $q_fine_high} { set first $code }
-        if {$last eq "" && [lindex $qs $code] <= $q_fine_low} { set last $code }
-    }
+    lassign [window $qs $q_fine_low $q_fine_high 0] first last
     if {$first eq "" || $last eq ""} {
         lappend failures "no Q codes around the fine window"
     } else {
