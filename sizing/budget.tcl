@@ -376,7 +376,7 @@ proc budget::kit_noise {corner temp place} {
     set result $figures
     dict set result reference $reference
     foreach device {n p} {
-        set data [loop::columns [file join $place kit_noise_$device.txt] [list frequency s$device]]
+        set data [ac::columns [file join $place kit_noise_$device.txt] [list frequency s$device]]
         set squares {}
         foreach value [dict get $data s$device] { lappend squares [expr {$value * $value}] }
         dict set result frequency_$device [dict get $data frequency]
@@ -398,10 +398,10 @@ proc budget::transfers {loop row place corner temp} {
         set deck [spice::deck $place budget_$name $corner $temp $bench {} [formatted $values]]
         file delete [file join $place khn_loop_ac.txt]
         run $deck
-        set data [loop::columns [file join $place khn_loop_ac.txt] {frequency bp_real bp_imag}]
+        set data [ac::columns [file join $place khn_loop_ac.txt] {frequency bp_real bp_imag}]
         dict set responses $name $data
         if {$name eq "base"} {
-            set shape [loop::response [dict get $data frequency] [dict get $data bp_real] [dict get $data bp_imag]]
+            set shape [ac::response [dict get $data frequency] [dict get $data bp_real] [dict get $data bp_imag]]
             set error [expr {[dict get $shape f0_hz] / [dict get $row f0_hz] - 1}]
             if {abs($error) > $f0_tolerance} {
                 error [format "%s: f0 of %.1f kHz from the budget's deck is %.2f%% off the loop table" \

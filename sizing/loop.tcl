@@ -1,5 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] spice.tcl]
 source [file join [file dirname [file normalize [info script]]] table.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] checks ac.tcl]
 
 namespace eval loop {
     variable bench [file join $spice::root benches khn_loop.sp]
@@ -125,84 +126,6 @@ proc loop::simulate {folder name corner temp params} {
     return [spice::run $deck]
 }
 
-# DATA WRITTEN BY WRDATA
-proc loop::columns {path names} {
-    if {![file readable $path]} { error "data file $path not readable" }
-    set channel [open $path]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    set header [lindex $lines 0]
-    foreach name $names {
-        if {$name ni $header} { error "data file $path has no column $name" }
-    }
-    set data {}
-    foreach name $header { dict set data $name {} }
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        if {[llength $line] != [llength $header]} { error "$path line $number: [llength $line] fields, expected [llength $header]" }
-        foreach name $header value $line {
-            if {![spice::number $value]} { error "$path line $number: $name is not a number: $value" }
-            dict lappend data $name $value
-        }
-    }
-    if {$number < 3} { error "data file $path holds fewer than two rows" }
-    return $data
-}
-
-# BANDPASS RESPONSE
-proc loop::between {x0 y0 x1 y1 y} {
-    return [expr {$x0 + ($y - $y0) * ($x1 - $x0) / ($y1 - $y0)}]
-}
-
-# f0 is the phase zero and Q comes from the half-power points around it, both interpolated in log frequency
-proc loop::response {frequency real imag} {
-    set phase {}
-    set level {}
-    foreach x $real y $imag {
-        if {$x == 0 && $y == 0} { error "bandpass response is zero" }
-        lappend phase [expr {atan2($y, $x)}]
-        lappend level [expr {10 * log10($x * $x + $y * $y)}]
-    }
-    set lnf {}
-    foreach f $frequency { lappend lnf [expr {log($f)}] }
-    set count [llength $frequency]
-
-    set centre -1
-    for {set i 0} {$i < $count - 1} {incr i} {
-        set p0 [lindex $phase $i]
-        set p1 [lindex $phase [expr {$i + 1}]]
-        if {$p0 > 0 && $p1 <= 0 && $p0 < acos(-1) / 2 && $p1 > -acos(-1) / 2} {
-            if {$centre >= 0} { error "bandpass phase crosses zero more than once" }
-            set centre $i
-        }
-    }
-    if {$centre < 0} { error "bandpass phase does not cross zero in the sweep" }
-    set i $centre
-    set j [expr {$i + 1}]
-    set x [between [lindex $lnf $i] [lindex $phase $i] [lindex $lnf $j] [lindex $phase $j] 0.0]
-    set peak [expr {[lindex $level $i] + ($x - [lindex $lnf $i]) * ([lindex $level $j] - [lindex $level $i]) / ([lindex $lnf $j] - [lindex $lnf $i])}]
-    set half [expr {$peak - 10 * log10(2.0)}]
-
-    set low ""
-    for {set k $i} {$k > 0} {incr k -1} {
-        if {[lindex $level [expr {$k - 1}]] < $half && [lindex $level $k] >= $half} {
-            set low [between [lindex $lnf [expr {$k - 1}]] [lindex $level [expr {$k - 1}]] [lindex $lnf $k] [lindex $level $k] $half]
-            break
-        }
-    }
-    set high ""
-    for {set k $j} {$k < $count - 1} {incr k} {
-        if {[lindex $level $k] >= $half && [lindex $level [expr {$k + 1}]] < $half} {
-            set high [between [lindex $lnf $k] [lindex $level $k] [lindex $lnf [expr {$k + 1}]] [lindex $level [expr {$k + 1}]] $half]
-            break
-        }
-    }
-    if {$low eq "" || $high eq ""} { error "a half-power point of the bandpass lies outside the sweep" }
-    set f0 [expr {exp($x)}]
-    return [dict create f0_hz $f0 gain [expr {pow(10, $peak / 20)}] q [expr {$f0 / (exp($high) - exp($low))}]]
-}
-
 # COHERENT DFT
 # The values must span whole periods of the fundamental, or its leakage lands in the harmonics.
 proc loop::harmonic {values cycles} {
@@ -285,8 +208,8 @@ proc loop::place {corner temp} {
 }
 
 proc loop::read_ac {place output} {
-    set data [columns [file join $place khn_loop_ac.txt] {frequency bp_real bp_imag}]
-    set result [response [dict get $data frequency] [dict get $data bp_real] [dict get $data bp_imag]]
+    set data [ac::columns [file join $place khn_loop_ac.txt] {frequency bp_real bp_imag}]
+    set result [ac::response [dict get $data frequency] [dict get $data bp_real] [dict get $data bp_imag]]
     return [dict merge $result [spice::figures $output vb_v]]
 }
 
@@ -373,7 +296,7 @@ proc loop::report {corner temp params check} {
     set response [read_ac $place $output]
 
     set names {time hp_v bp_v lp_v xp1_a xn1_a out1_a xp2_a xn2_a out2_a xp3_a xn3_a out3_a}
-    set tran [columns [file join $place khn_loop_tran.txt] $names]
+    set tran [ac::columns [file join $place khn_loop_tran.txt] $names]
     set first [expr {$settle_periods * $samples}]
     set last [expr {$periods * $samples - 1}]
     set times [dict get $tran time]

@@ -3,6 +3,7 @@ namespace import -force ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root sizing loop.tcl]
+source [file join $root tests bandpass.tcl]
 set scratch [file join $root build test loop]
 file delete -force $scratch
 file mkdir $scratch
@@ -16,25 +17,6 @@ proc write_file {path text} {
 
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
-}
-
-# Bandpass of centre gain one sampled like the bench's sweep, as three columns
-proc bandpass {f0 q from to perdecade} {
-    set frequency {}
-    set real {}
-    set imag {}
-    set count [expr {int(round(log10($to / $from) * $perdecade))}]
-    for {set i 0} {$i <= $count} {incr i} {
-        set f [expr {$from * pow(10, double($i) / $perdecade)}]
-        set x [expr {$f / $f0}]
-        set a [expr {1.0 - $x * $x}]
-        set b [expr {$x / $q}]
-        set d [expr {$a * $a + $b * $b}]
-        lappend frequency $f
-        lappend real [expr {$b * $b / $d}]
-        lappend imag [expr {$b * $a / $d}]
-    }
-    return [list $frequency $real $imag]
 }
 
 # Whole periods of a fundamental with a second and a third harmonic at given levels
@@ -151,15 +133,6 @@ test loop-read-missing-data {a missing data file is an error} -body {
     file mkdir $place
     loop::read_ac $place "vb_v = 0.86\n"
 } -returnCodes error -match glob -result {data file * not readable}
-test loop-columns-garbled {a row that is no number is an error} -body {
-    loop::columns [write_file [file join $scratch garbled.txt] "frequency bp_real bp_imag\n1e4 1 0\n2e4 nan 0\n"] {frequency}
-} -returnCodes error -match glob -result {*line 3: bp_real is not a number: nan}
-test loop-columns-short {a short row is an error} -body {
-    loop::columns [write_file [file join $scratch short.txt] "frequency bp_real bp_imag\n1e4 1 0\n2e4 1\n"] {frequency}
-} -returnCodes error -match glob -result {*line 3: 2 fields, expected 3}
-test loop-columns-absent {a missing column is an error} -body {
-    loop::columns [write_file [file join $scratch absent.txt] "frequency bp_real\n1e4 1\n2e4 1\n"] {frequency bp_imag}
-} -returnCodes error -match glob -result {*has no column bp_imag}
 test loop-run-failed {a run that ngspice cannot finish is an error} -body {
     set bench $loop::bench
     set loop::bench [write_file [file join $scratch broken.sp] "* broken\nx1 a 0 no_such_cell\n.control\nop\nquit\n.endc\n.end\n"]
@@ -167,33 +140,6 @@ test loop-run-failed {a run that ngspice cannot finish is an error} -body {
 } -cleanup {
     set loop::bench $bench
 } -returnCodes error -match glob -result {ngspice *}
-
-# BANDPASS RESPONSE
-test loop-response-f0 {f0 and Q of a hand-computed second-order bandpass} -body {
-    lassign [bandpass 487.3e3 0.707 10e3 10e6 200] frequency real imag
-    set result [loop::response $frequency $real $imag]
-    list [near [dict get $result f0_hz] 487.3e3 10.0] [near [dict get $result q] 0.707 1e-3] [near [dict get $result gain] 1.0 1e-3]
-} -result {1 1 1}
-test loop-response-high-q {a Q of 3 is read as well} -body {
-    lassign [bandpass 512e3 3.0 10e3 10e6 200] frequency real imag
-    set result [loop::response $frequency $real $imag]
-    list [near [dict get $result f0_hz] 512e3 10.0] [near [dict get $result q] 3.0 3e-3]
-} -result {1 1}
-test loop-response-step {a 0.2% shift of f0 is resolved} -body {
-    lassign [bandpass 500e3 0.707 10e3 10e6 200] frequency real imag
-    set low [dict get [loop::response $frequency $real $imag] f0_hz]
-    lassign [bandpass 501e3 0.707 10e3 10e6 200] frequency real imag
-    set high [dict get [loop::response $frequency $real $imag] f0_hz]
-    near [expr {$high / $low}] 1.002 1e-4
-} -result 1
-test loop-response-no-crossing {a phase that never crosses zero is an error} -body {
-    lassign [bandpass 5e6 0.707 10e3 1e6 200] frequency real imag
-    loop::response $frequency $real $imag
-} -returnCodes error -match glob -result {*does not cross zero*}
-test loop-response-narrow {a half-power point outside the sweep is an error} -body {
-    lassign [bandpass 500e3 0.707 300e3 10e6 200] frequency real imag
-    loop::response $frequency $real $imag
-} -returnCodes error -match glob -result {a half-power point*}
 
 # DISTORTION
 test loop-distortion-hd3 {a sine with a third harmonic at -60 dBc} -body {
