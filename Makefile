@@ -3,7 +3,12 @@ CONFIG = signoff/shaper.toml
 LEAVES = $(wildcard leaf/*.mag)
 TILERS = tiles/lib.tcl tiles/guard.tcl
 
-.PHONY: all layout extract checks test signoff lock clean swing sizing resistor-tc budget
+.PHONY: all layout extract checks test signoff lock clean swing sizing resistor-tc budget analysis
+
+# Hand analysis in its own environment; the checks call it through PYTHON
+VENV = build/venv
+PYTHON = $(VENV)/bin/python
+export PYTHON := $(abspath $(PYTHON))
 
 all: checks
 	signoff sim $(CONFIG) quad --corner tt
@@ -42,12 +47,27 @@ budget:
 resistor-tc:
 	tclsh sizing/dac.tcl res
 
-checks: layout extract
+$(VENV)/ready: requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+WORKED_SETS = tests/fixtures/worked_butterworth.sp tests/fixtures/worked_q10.sp tests/cases/agree_values.sp tests/cases/agree_signed.sp
+
+checks: layout extract $(VENV)/ready
 	tclsh checks/layout_check.tcl $(QUADS)
 	tclsh checks/hand_g.tcl
+	tclsh checks/polarity.tcl
+	for values in $(WORKED_SETS); do tclsh checks/agree.tcl -simulate $$values build/agree/$$(basename $$values .sp) || exit 1; done
 
-test: layout extract
+test: layout extract $(VENV)/ready
 	tclsh tests/all.tcl
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests/analysis
+
+# The paper's worked sets beside the hand analysis
+analysis: $(VENV)/ready
+	$(PYTHON) analysis/worked_sets.py
 
 signoff: layout extract
 	signoff run $(CONFIG)

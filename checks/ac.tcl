@@ -32,6 +32,15 @@ proc ac::between {x0 y0 x1 y1 y} {
     return [expr {$x0 + ($y - $y0) * ($x1 - $x0) / ($y1 - $y0)}]
 }
 
+# Lagrange parabola through three points, evaluated at x
+proc ac::parabola {xs ys x} {
+    lassign $xs x0 x1 x2
+    lassign $ys y0 y1 y2
+    return [expr {$y0 * ($x - $x1) * ($x - $x2) / (($x0 - $x1) * ($x0 - $x2)) \
+        + $y1 * ($x - $x0) * ($x - $x2) / (($x1 - $x0) * ($x1 - $x2)) \
+        + $y2 * ($x - $x0) * ($x - $x1) / (($x2 - $x0) * ($x2 - $x1))}]
+}
+
 # f0 is the phase zero and Q comes from the half-power points around it, both interpolated in log frequency
 proc ac::response {frequency real imag} {
     set phase {}
@@ -58,7 +67,11 @@ proc ac::response {frequency real imag} {
     set i $centre
     set j [expr {$i + 1}]
     set x [between [lindex $lnf $i] [lindex $phase $i] [lindex $lnf $j] [lindex $phase $j] 0.0]
-    set peak [expr {[lindex $level $i] + ($x - [lindex $lnf $i]) * ([lindex $level $j] - [lindex $level $i]) / ([lindex $lnf $j] - [lindex $lnf $i])}]
+    # A chord under a sharp peak reads it low and Q with it (2% at Q = 10 and 100 points a decade),
+    # so the peak level comes from a parabola through the nearest sample and its neighbours.
+    set near [expr {$x - [lindex $lnf $i] < [lindex $lnf $j] - $x ? $i : $j}]
+    if {$near < 1 || $near > $count - 2} { error "bandpass peak lies at the end of the sweep" }
+    set peak [parabola [lrange $lnf [expr {$near - 1}] [expr {$near + 1}]] [lrange $level [expr {$near - 1}] [expr {$near + 1}]] $x]
     set half [expr {$peak - 10 * log10(2.0)}]
 
     set low ""

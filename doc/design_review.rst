@@ -27,7 +27,7 @@ The figures below name the run that made each. The signed-off cells are the size
      - open (LP at the 20 mV edge)
    * - DR4
      - CDBA input and output resistances of 200 and 100 ohm move f0 by 8 to 11% from the ideal-CDBA model.
-     - CDBA bench rows and the 3% sympy agreement check at every corner.
+     - CDBA bench rows and the 3% agreement check (``checks/agree.tcl``) at every corner. The check exists and passes on ideal benches (``doc/analysis.md``); the CDBA's resistances are not in the model yet.
      - open
    * - DR5
      - Code 31 needs Va above the supply at ss, 1.235 V, 85 C, and the servo clips.
@@ -39,8 +39,8 @@ The figures below name the run that made each. The signed-off cells are the size
      - open
    * - DR7
      - The magnitude peak of a Q = 0.707 bandpass cannot resolve a 2% step of f0.
-     - Test of the phase-zero f0 measurement against a hand-computed second-order response.
-     - open
+     - ``ac::response`` (``checks/ac.tcl``) takes f0 at the BP phase zero. Against a hand-computed second-order response at Q = 0.707 it is within 0.1% at 20 and 100 points a decade (``tests/analysis/test_bandpass.py``), and it resolves a 0.2% step (``tests/ac.test``). The cal bench that will use it waits for the shaper.
+     - measurement tested; cal bench open
    * - DR8
      - Y = Cz removes the summer's dominant pole and the loop oscillates near 100 MHz.
      - Step and start-up benches at ss, 85 C, 1.235 V, low R, MiM high, with a ringing row.
@@ -67,5 +67,5 @@ The figures below name the run that made each. The signed-off cells are the size
      - fixed in the tap table; rows open
    * - SR3
      - An Rz of 100/(w0 C) at both integrators gives a bandpass gain of 0.80 at Q = 10.
-     - CDBA Rz target of 500/(w0 C) or more (``plan:cell:cdba``) and the ``q10_gain`` stretch row in the calibrated loop. Checked by arithmetic only: the two integrator losses add 0.02 w0 to a damping of 0.10 w0.
+     - CDBA Rz target of 500/(w0 C) or more (``plan:cell:cdba``) and the ``q10_gain`` stretch row in the calibrated loop. The sympy model gives a centre gain of 0.800 at 100/(w0 C) and 0.960 at 500/(w0 C) (``analysis/parasitics.py``, ``tests/analysis/test_parasitics.py``).
      - open, not built yet

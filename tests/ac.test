@@ -41,6 +41,19 @@ test ac-response-high-q {a Q of 3 is read as well} -body {
     set result [ac::response $frequency $real $imag]
     list [near [dict get $result f0_hz] 512e3 10.0] [near [dict get $result q] 3.0 3e-3]
 } -result {1 1}
+test ac-response-q10 {a Q of 10 at 100 points a decade is read within 0.3%} -body {
+    lassign [bandpass 500e3 10.0 10e3 10e6 100] frequency real imag
+    set result [ac::response $frequency $real $imag]
+    list [near [dict get $result f0_hz] 500e3 100.0] [near [dict get $result q] 10.0 0.03]
+} -result {1 1}
+test ac-response-peak-at-end {a peak at the last sample is an error} -body {
+    lassign [bandpass 500e3 0.707 10e3 10e6 100] frequency real imag
+    set last [expr {[lsearch -real -sorted -increasing -bisect $frequency 500e3] + 1}]
+    ac::response [lrange $frequency 0 $last] [lrange $real 0 $last] [lrange $imag 0 $last]
+} -returnCodes error -result {bandpass peak lies at the end of the sweep}
+test ac-parabola {the parabola meets its three points and a hand value between} -body {
+    lmap x {0 1.5 2} { format %.6f [ac::parabola {0 1 2} {1 0 1} $x] }
+} -result {1.000000 0.250000 1.000000}
 test ac-response-step {a 0.2% shift of f0 is resolved} -body {
     lassign [bandpass 500e3 0.707 10e3 10e6 200] frequency real imag
     set low [dict get [ac::response $frequency $real $imag] f0_hz]

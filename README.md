@@ -13,7 +13,7 @@ The sizing study (`doc/sizing.md`) chose Vcm = 0.25 V, Vov_b = 0.08 V, L = 4 um 
 | quad | G2, G3, G4, G6 | 4 |
 | quad_q | G1, G5 | 6 |
 
-Everything else of the plan is listed in `signoff/pending`.
+The independent hand analysis (`analysis/`, Python with sympy and lcapy) derives D(s) and the three outputs from the CDBA port relations, and `doc/analysis.md` gives its results beside the paper's. The polarity study (`doc/polarity.md`) rebuilds all eight rows of Table 1 in ngspice with ideal elements. Everything else of the plan is listed in `signoff/pending`.
 
 Figures of `quad` at tt, 1.3 V, 27 C on the extracted netlist (`benches/quad.sp` in `signoff run`, and `checks/hand_g.tcl`), with the outputs held at Vcm, Vb 0.08 V above a 0.2 uA replica and Va - Vb = 0.145 V, the calibrated point of the sizing at tt, 27 C:
 
@@ -27,12 +27,12 @@ Figures of `quad` at tt, 1.3 V, 27 C on the extracted netlist (`benches/quad.sp`
 
 ## Setting up
 
-The project needs the sky130A PDK under `$PDK_ROOT`, Magic, Netgen, KLayout, ngspice, tclsh with tcllib, and `signoff`, the sign-off command of this machine. Two commands set everything up and run it:
+The project needs the sky130A PDK under `$PDK_ROOT`, Magic, Netgen, KLayout, ngspice, tclsh with tcllib, Python 3 with its venv module, and `signoff`, the sign-off command of this machine. The Python packages of `requirements.txt` are installed by make into `build/venv`. Two commands set everything up and run it:
 
     make        # builds every layout and netlist from source, extracts, runs the project's checks and the quad bench
-    make test   # builds what the tests need and runs the tcltest suite (tests/all.tcl)
+    make test   # builds what the tests need and runs the tcltest suite (tests/all.tcl) and pytest (tests/analysis)
 
-`make sizing` reruns the sizing study (a few minutes of ngspice) and rewrites the committed tables, the parameter file and the quad schematics.
+`make analysis` prints the paper's worked sets beside the hand analysis. `make sizing` reruns the sizing study (a few minutes of ngspice) and rewrites the committed tables, the parameter file and the quad schematics.
 `signoff run signoff/shaper.toml` signs off what was built. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is a row of `signoff/pending` with its reason. CI (`.ci/run`) runs the tests, the build and the whole sign-off on a clean clone.
 
 The specification is `signoff/shaper.limits.toml`, a locked copy that `make lock` refreshes and that is never edited.
@@ -46,10 +46,11 @@ The specification is `signoff/shaper.limits.toml`, a locked copy that `make lock
 | cells/ | SPICE schematics of the signed-off cells, written by `sizing/cells.tcl` |
 | sizing/ | sizing scripts (Tcl), their tables and the generated parameter file |
 | benches/ | ngspice decks |
-| checks/ | the Tcl layout check and the hand comparison of the quad conductance |
+| checks/ | the Tcl layout check, the hand comparison of the quad conductance, the bandpass measurement, the polarity study and the 3% agreement check |
+| analysis/ | the hand analysis in Python (sympy, lcapy) |
 | signoff/ | configuration, locked limits and the pending list |
 | doc/ | sizing notes and the design review table |
-| tests/ | tcltest suite, cases/ and fixtures/ |
+| tests/ | tcltest suite, pytest suite (analysis/), cases/ and fixtures/ |
 
 ## Leaf cells
 
