@@ -214,14 +214,7 @@ proc dac::check_f0 {f0s} {
     }
     if {[lindex $f0s 0] > $f0_code0_max} { lappend failures [format "f0 code 0 at %.1f kHz, above %.0f kHz" [expr {[lindex $f0s 0] / 1e3}] [expr {$f0_code0_max / 1e3}]] }
     if {[lindex $f0s 31] < $f0_code31_min} { lappend failures [format "f0 code 31 at %.1f kHz, below %.0f kHz" [expr {[lindex $f0s 31] / 1e3}] [expr {$f0_code31_min / 1e3}]] }
-    lassign [window $f0s $f0_fine_low $f0_fine_high 1] first last
-    if {$first eq "" || $last eq ""} {
-        lappend failures "no f0 codes around the fine window"
-    } else {
-        lassign [worst_step $f0s $first $last] code worst
-        if {$worst > $f0_step_max} { lappend failures [format "f0 step to code %d is %.3f%%, above %.1f%%" $code $worst $f0_step_max] }
-    }
-    return $failures
+    return [concat $failures [fine_steps $f0s $f0_fine_low $f0_fine_high 1 f0 $f0_step_max]]
 }
 
 # The codes that bracket a fine window from low to high: the last code at or before its near end
@@ -237,6 +230,14 @@ proc dac::window {values low high rising} {
     return [list $first $last]
 }
 
+proc dac::fine_steps {values low high rising name limit} {
+    lassign [window $values $low $high $rising] first last
+    if {$first eq "" || $last eq ""} { return [list "no $name codes around the fine window"] }
+    lassign [worst_step $values $first $last] code worst
+    if {$worst > $limit} { return [list [format "%s step to code %d is %.3f%%, above %.1f%%" $name $code $worst $limit]] }
+    return {}
+}
+
 # Q falls as the code rises, since the Q taps rise along the string like the f0 taps
 proc dac::check_q {qs} {
     variable q_code0_min
@@ -250,14 +251,7 @@ proc dac::check_q {qs} {
     }
     if {[lindex $qs 0] < $q_code0_min} { lappend failures [format "Q code 0 at %.3f, below %.1f" [lindex $qs 0] $q_code0_min] }
     if {[lindex $qs 31] > $q_fine_low} { lappend failures [format "Q code 31 at %.4f, above %.4f" [lindex $qs 31] $q_fine_low] }
-    lassign [window $qs $q_fine_low $q_fine_high 0] first last
-    if {$first eq "" || $last eq ""} {
-        lappend failures "no Q codes around the fine window"
-    } else {
-        lassign [worst_step $qs $first $last] code worst
-        if {$worst > $q_step_max} { lappend failures [format "Q step to code %d is %.3f%%, above %.1f%%" $code $worst $q_step_max] }
-    }
-    return $failures
+    return [concat $failures [fine_steps $qs $q_fine_low $q_fine_high 0 Q $q_step_max]]
 }
 
 # STRING
