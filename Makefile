@@ -14,16 +14,36 @@ all: checks
 	signoff sim $(CONFIG) quad --corner tt
 
 QUADS = quad quad_q
+PRIMITIVES = abba_n abba_p mirror_n mirror_p mimarray
+CELLS = $(QUADS) $(PRIMITIVES)
 
-layout: $(QUADS:%=build/mag/%.mag)
+layout: $(CELLS:%=build/mag/%.mag)
 
-build/mag/%.mag: tiles/quad.tcl sizing/params.tcl $(TILERS) $(LEAVES)
+$(QUADS:%=build/mag/%.mag): build/mag/%.mag: tiles/quad.tcl tiles/row.tcl sizing/params.tcl $(TILERS) $(LEAVES)
 	mkdir -p build/mag
 	rm -f build/mag/$*.mag build/mag/$*_core.mag
 	QUAD_CELL=$* MAG_OUT=build/mag $(MAGIC) tiles/quad.tcl > build/mag/$*.log 2>&1 || (tail -20 build/mag/$*.log; exit 1)
 	test -s build/mag/$*.mag
 
-extract: $(QUADS:%=build/extracted/%.spice)
+build/mag/abba_%.mag: tiles/abba.tcl tiles/row.tcl sizing/primitives.tcl $(TILERS) $(LEAVES)
+	mkdir -p build/mag
+	rm -f build/mag/abba_$*.mag build/mag/abba_$*_core.mag
+	ROW_DEVICE=$* MAG_OUT=build/mag $(MAGIC) tiles/abba.tcl > build/mag/abba_$*.log 2>&1 || (tail -20 build/mag/abba_$*.log; exit 1)
+	test -s build/mag/abba_$*.mag
+
+build/mag/mirror_%.mag: tiles/mirror.tcl tiles/row.tcl sizing/primitives.tcl $(TILERS) $(LEAVES)
+	mkdir -p build/mag
+	rm -f build/mag/mirror_$*.mag build/mag/mirror_$*_core.mag
+	ROW_DEVICE=$* MAG_OUT=build/mag $(MAGIC) tiles/mirror.tcl > build/mag/mirror_$*.log 2>&1 || (tail -20 build/mag/mirror_$*.log; exit 1)
+	test -s build/mag/mirror_$*.mag
+
+build/mag/mimarray.mag: tiles/mimarray.tcl sizing/params.tcl sizing/mim_params.tcl $(TILERS) $(LEAVES)
+	mkdir -p build/mag
+	rm -f build/mag/mimarray.mag build/mag/mimarray_core.mag
+	MAG_OUT=build/mag $(MAGIC) tiles/mimarray.tcl > build/mag/mimarray.log 2>&1 || (tail -20 build/mag/mimarray.log; exit 1)
+	test -s build/mag/mimarray.mag
+
+extract: $(CELLS:%=build/extracted/%.spice)
 
 build/extracted/%.spice: build/mag/%.mag cells/%.spice
 	signoff extract $(CONFIG) $*
@@ -33,6 +53,7 @@ sizing:
 	tclsh sizing/kit.tcl
 	tclsh sizing/quad.tcl
 	tclsh sizing/cells.tcl
+	tclsh sizing/mim.tcl
 	tclsh sizing/dac.tcl tables
 	tclsh sizing/loop.tcl -all -tied
 	tclsh sizing/loop.tcl -all -out sizing/tables/loop_fixed_g4.csv
@@ -56,8 +77,10 @@ $(VENV)/ready: requirements.txt
 WORKED_SETS = tests/fixtures/worked_butterworth.sp tests/fixtures/worked_q10.sp tests/cases/agree_values.sp tests/cases/agree_signed.sp
 
 checks: layout extract $(VENV)/ready
-	tclsh checks/layout_check.tcl $(QUADS)
+	tclsh checks/layout_check.tcl $(CELLS)
 	tclsh checks/hand_g.tcl
+	tclsh checks/hand_primitives.tcl
+	tclsh checks/hand_mim.tcl
 	tclsh checks/polarity.tcl
 	for values in $(WORKED_SETS); do tclsh checks/agree.tcl -simulate $$values build/agree/$$(basename $$values .sp) || exit 1; done
 

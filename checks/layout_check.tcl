@@ -6,6 +6,8 @@ namespace eval layout {
     variable taps {guard_ptap {psubdiff psubdiffcont} guard_ntap {nsubdiff nsubdiffcont}}
     variable dummies {nfet_dummy pfet_dummy}
     variable actives {nfet_finger pfet_finger}
+    variable mim_dummies {mim_dummy}
+    variable mim_layers {mimcap mimcapcontact}
     variable orientations {{1 0 0 1} {0 -1 1 0} {-1 0 0 -1} {0 1 -1 0} {-1 0 0 1} {1 0 0 -1} {0 1 1 0} {0 -1 -1 0}}
     variable cells [dict create]
     variable boxes [dict create]
@@ -340,6 +342,9 @@ proc layout::ring_failures {cell} {
 
     set failures {}
     if {![llength $core]} { lappend failures "no core uses inside the guard rings" }
+    # The inner ring ties the body: p+ around nfets, n+ in the well around pfets
+    set inner [body_ring $cell]
+    set outer [expr {$inner eq "guard_ptap" ? "guard_ntap" : "guard_ptap"}]
     foreach kind {guard_ptap guard_ntap} {
         if {![dict get $segments $kind]} {
             lappend failures "no $kind segments"
@@ -350,21 +355,48 @@ proc layout::ring_failures {cell} {
             continue
         }
         set targets $core
-        if {$kind eq "guard_ntap"} { lappend targets {*}[dict get $walls guard_ptap] }
+        if {$kind eq $outer} { lappend targets {*}[dict get $walls $inner] }
         set open {}
-        set inner 0
+        set enclosed 0
         foreach index [reached [dict get $walls $kind] $targets] {
-            if {$index < [llength $core]} { lappend open [lindex $names $index] } else { set inner 1 }
+            if {$index < [llength $core]} { lappend open [lindex $names $index] } else { set enclosed 1 }
         }
         if {[llength $open]} {
             set shown [join [lrange $open 0 2] ", "]
             if {[llength $open] > 3} { append shown " and [expr {[llength $open] - 3}] more" }
             lappend failures "$kind ring is open, $shown reachable from outside"
-        } elseif {$inner} {
-            lappend failures "guard_ntap ring does not enclose the guard_ptap ring"
+        } elseif {$enclosed} {
+            lappend failures "$outer ring does not enclose the $inner ring"
         }
     }
     return $failures
+}
+
+# Leaf names of the fingers below a cell
+proc layout::finger_leaves {cell} {
+    variable cells
+    variable taps
+    variable dummies
+    variable actives
+    set found {}
+    foreach use [dict get $cell uses] {
+        set name [dict get $use cell]
+        if {[dict exists $taps $name]} { continue }
+        if {$name in $dummies || $name in $actives} {
+            lappend found $name
+        } else {
+            lappend found {*}[finger_leaves [dict get $cells [dict get $use file]]]
+        }
+    }
+    return [lsort -unique $found]
+}
+
+proc layout::body_ring {cell} {
+    set leaves [finger_leaves $cell]
+    set nfets [expr {"nfet_finger" in $leaves || "nfet_dummy" in $leaves}]
+    set pfets [expr {"pfet_finger" in $leaves || "pfet_dummy" in $leaves}]
+    if {$nfets && $pfets} { error "nfet and pfet fingers share one guard ring" }
+    return [expr {$pfets ? "guard_ntap" : "guard_ptap"}]
 }
 
 # DUMMIES
@@ -428,13 +460,94 @@ proc layout::dummy_failures {cell} {
     return $failures
 }
 
+# MIM ARRAYS
+
+# MiM units below the cell as {kind path x1 y1 x2 y2}: a dummy cell, or any other cell with MiM paint of its own
+proc layout::mim_units {cell {transform {1 0 0 0 1 0}} {prefix ""}} {
+    variable cells
+    variable taps
+    variable mim_dummies
+    variable mim_layers
+    set found {}
+    foreach use [dict get $cell uses] {
+        set name [dict get $use cell]
+        if {[dict exists $taps $name]} { continue }
+        set child [dict get $cells [dict get $use file]]
+        set absolute [compose $transform [dict get $use transform]]
+        set path $prefix[dict get $use instance]
+        set plate 0
+        foreach layer $mim_layers {
+            if {[dict exists [dict get $child layers] $layer]} { set plate 1 }
+        }
+        if {$name in $mim_dummies || $plate} {
+            set kind [expr {$name in $mim_dummies ? "dummy" : "active"}]
+            lappend found [list $kind $path {*}[transform_rect $absolute [bbox [dict get $use file]]]]
+        } else {
+            lappend found {*}[mim_units $child $absolute $path/]
+        }
+    }
+    return $found
+}
+
+proc layout::listed {items} {
+    set shown [join [lrange $items 0 2] ", "]
+    if {[llength $items] > 3} { append shown " and [expr {[llength $items] - 3}] more" }
+    return $shown
+}
+
+# Units stand on one grid by their lower left corners. Every position holds one unit, and every
+# position of the outer rows and columns a dummy.
+proc layout::mim_failures {units} {
+    set xs [lsort -integer -unique [lmap unit $units { lindex $unit 2 }]]
+    set ys [lsort -integer -unique [lmap unit $units { lindex $unit 3 }]]
+    if {[llength $xs] < 3 || [llength $ys] < 3} {
+        return [list "MiM array of [llength $xs] by [llength $ys] positions has no inside for a dummy ring"]
+    }
+    foreach unit $units {
+        lassign $unit kind path x y
+        lappend grid($x,$y) $unit
+    }
+
+    set empty {}
+    set doubled {}
+    set exposed {}
+    set inside 0
+    foreach y $ys {
+        foreach x $xs {
+            set place [format "(%.3f, %.3f) um" [expr {$x * 0.005}] [expr {$y * 0.005}]]
+            if {![info exists grid($x,$y)]} {
+                lappend empty $place
+                continue
+            }
+            if {[llength $grid($x,$y)] > 1} { lappend doubled $place }
+            lassign [lindex $grid($x,$y) 0] kind path
+            set outer [expr {$x == [lindex $xs 0] || $x == [lindex $xs end] || $y == [lindex $ys 0] || $y == [lindex $ys end]}]
+            if {$outer && $kind ne "dummy"} { lappend exposed $path }
+            if {!$outer && $kind eq "active"} { incr inside }
+        }
+    }
+
+    set failures {}
+    if {[llength $empty]} { lappend failures "MiM grid is missing units at [listed $empty]" }
+    if {[llength $doubled]} { lappend failures "MiM grid has more than one unit at [listed $doubled]" }
+    if {[llength $exposed]} { lappend failures "MiM dummy ring holds active units [listed $exposed]" }
+    if {!$inside} { lappend failures "MiM array has no active unit inside its dummy ring" }
+    return $failures
+}
+
 # TILES
 
+# A tile with MiM units is judged as an array; finger rows are judged wherever they exist, and a tile
+# with neither fails for want of finger rows.
 proc layout::check {file} {
     variable cells [dict create]
     variable boxes [dict create]
     set cell [cell $file]
-    return [concat [ring_failures $cell] [dummy_failures $cell]]
+    set failures [ring_failures $cell]
+    set units [mim_units $cell]
+    if {[llength $units]} { lappend failures {*}[mim_failures $units] }
+    if {![llength $units] || [llength [fingers $cell]]} { lappend failures {*}[dummy_failures $cell] }
+    return $failures
 }
 
 proc layout::verdict {name file} {

@@ -58,14 +58,21 @@ proc spice::corner {name {limits ""}} {
 }
 
 # DECK
-proc spice::header {corner temp} {
+# A seed switches the kit's mismatch on, with that seed for its random draws
+proc spice::header {corner temp {seed ""}} {
     variable continuous
     set pdk $::env(PDK_ROOT)/sky130A/libs.tech/combined
     set process [dict get $corner process]
     set res [dict get $corner res]
     set cap [dict get $corner cap]
     set lines [list "* run at $process, [dict get $corner vdd] V, $temp C, res $res, cap $cap"]
-    foreach name {MC_MM_SWITCH MC_PR_SWITCH} { lappend lines ".param $name=0" }
+    if {$seed eq ""} {
+        lappend lines ".param MC_MM_SWITCH=0"
+    } else {
+        if {![string is integer -strict $seed] || $seed < 1} { error "seed $seed is not a positive integer" }
+        lappend lines ".param MC_MM_SWITCH=1" ".option seed=$seed"
+    }
+    lappend lines ".param MC_PR_SWITCH=0"
     foreach name {corner_factor process_mc_factor mismatch_factor} { lappend lines ".param $name=1" }
     set suffix [dict create typical nom high high low low]
     lappend lines ".include $pdk/continuous/parameters_fet_$process.spice"
@@ -96,10 +103,10 @@ proc spice::override {body params bench} {
 }
 
 # Writes FOLDER/NAME.sp from the header, the netlists and the bench without its title line
-proc spice::deck {folder name corner temp bench {netlists {}} {params {}}} {
+proc spice::deck {folder name corner temp bench {netlists {}} {params {}} {seed ""}} {
     variable root
     file mkdir $folder
-    set lines [header $corner $temp]
+    set lines [header $corner $temp $seed]
     foreach netlist $netlists {
         if {![file readable $netlist]} { error "netlist $netlist not readable" }
         lappend lines ".include [file normalize $netlist]"

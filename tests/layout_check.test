@@ -451,7 +451,149 @@ test cases-5.10 {array of a mirrored cell} -body {
     list [llength [dict get [layout::cell $file] uses]] [layout::bbox $file]
 } -result {6 {36 200 228 328}}
 
+# MIM ARRAY
+
+test mim-7.1 {built MiM array passes} -body {
+    verdict [file join $built mimarray.mag]
+} -result {PASS mimarray}
+
+test mim-7.2 {MiM core without the middle dummy of its bottom row fails} -body {
+    set folder [scratch mim-7.2]
+    file copy [file join $built mimarray.mag] $folder
+    set source [file join $built mimarray_core.mag]
+    set removed [pick [lines_of $source] mim_dummy bottom]
+    copy_without $source [file join $folder mimarray_core.mag] $removed
+    verdict [file join $folder mimarray.mag] $folder
+} -match glob -result {FAIL mimarray: MiM grid is missing units at (*, -0.600) um}
+
+test mim-7.3 {MiM core without its dummy ring fails} -body {
+    set folder [scratch mim-7.3]
+    file copy [file join $built mimarray.mag] $folder
+    set source [file join $built mimarray_core.mag]
+    copy_without $source [file join $folder mimarray_core.mag] [instances [lines_of $source] mim_dummy]
+    verdict [file join $folder mimarray.mag] $folder
+} -match glob -result {FAIL mimarray: MiM dummy ring holds active units mimarray_core_0/mim_unit_*, mimarray_core_0/mim_unit_*, mimarray_core_0/mim_unit_* and * more}
+
+test mim-7.4 {MiM core with an active unit in place of a ring dummy fails} -body {
+    set folder [scratch mim-7.4]
+    file copy [file join $built mimarray.mag] $folder
+    set source [file join $built mimarray_core.mag]
+    set swapped [pick [lines_of $source] mim_dummy left]
+    copy_edited $source [file join $folder mimarray_core.mag] {
+        lmap line $lines { regsub "^use mim_dummy (\\s*$::swapped)(\\s|\$)" $line {use mim_unit \1\2} }
+    }
+    verdict [file join $folder mimarray.mag] $folder
+} -match regexp -result {^FAIL mimarray: MiM dummy ring holds active units mimarray_core_0/mim_dummy_[0-9]+$}
+
+test mim-7.5 {MiM unit moved off the grid fails} -body {
+    set folder [scratch mim-7.5]
+    file copy [file join $built mimarray.mag] $folder
+    copy_edited [file join $built mimarray_core.mag] [file join $folder mimarray_core.mag] {
+        set index [lsearch -regexp $lines {^use mimarray_trim_c1 }]
+        set index [lsearch -start $index -regexp $lines {^transform }]
+        lassign [lindex $lines $index] - a b x d e y
+        lreplace $lines $index $index "transform $a $b $x $d $e [expr {$y + 20}]"
+    }
+    verdict [file join $folder mimarray.mag] $folder
+} -match glob -result {FAIL mimarray: MiM grid is missing units at *}
+
+test mim-7.6 {MiM array without its p+ ring fails} -body {
+    set folder [scratch mim-7.6]
+    set source [file join $built mimarray.mag]
+    verdict [copy_without $source [file join $folder mimarray.mag] [instances [lines_of $source] guard_ptap]]
+} -result {FAIL mimarray: no guard_ptap segments}
+
+test mim-7.7 {MiM array with one p+ segment missing fails} -body {
+    set folder [scratch mim-7.7]
+    set source [file join $built mimarray.mag]
+    verdict [copy_without $source [file join $folder mimarray.mag] [pick [lines_of $source] guard_ptap bottom]]
+} -result {FAIL mimarray: guard_ptap ring is open, mimarray_core_0 reachable from outside}
+
+test mim-7.8 {missing MiM core fails} -body {
+    set folder [scratch mim-7.8]
+    copy_edited [file join $built mimarray.mag] [file join $folder mimarray.mag] {
+        lmap line $lines { string map {{use mimarray_core } {use mimarray_gone }} $line }
+    }
+    verdict [file join $folder mimarray.mag]
+} -match glob -result {FAIL mimarray: */mimarray.mag: cell mimarray_gone not found on the search path *}
+
+test mim-7.9 {garbled line in the MiM core fails} -body {
+    set folder [scratch mim-7.9]
+    file copy [file join $built mimarray.mag] $folder
+    copy_edited [file join $built mimarray_core.mag] [file join $folder mimarray_core.mag] {
+        set index [lsearch -regexp $lines {^rect }]
+        linsert $lines $index {rect 0 0 4OO 400}
+    }
+    verdict [file join $folder mimarray.mag] $folder
+} -match glob -result {FAIL mimarray: */mimarray_core.mag:*: malformed number '4OO'}
+
+test mim-7.10 {missing MiM array file fails} -body {
+    set folder [scratch mim-7.10]
+    verdict [file join $folder mimarray.mag]
+} -match glob -result {FAIL mimarray: */build/test/mim-7.10/mimarray.mag: no such file}
+
+test mim-7.11 {two units on one MiM position fail} -body {
+    set folder [scratch mim-7.11]
+    file copy [file join $built mimarray.mag] $folder
+    set source [file join $built mimarray_core.mag]
+    set lines [lines_of $source]
+    lassign [lsearch -inline -index 3 [use_blocks $lines] mim_dummy_0] start end
+    set copy [lrange $lines $start $end]
+    lset copy 0 {use mim_dummy  mim_dummy_again}
+    write_lines [file join $folder mimarray_core.mag] [linsert $lines [expr {$end + 1}] {*}$copy]
+    verdict [file join $folder mimarray.mag] $folder
+} -result {FAIL mimarray: MiM grid has more than one unit at (-0.200, -0.600) um}
+
 # COMMAND LINE
+
+# PAIRS AND MIRRORS
+
+foreach tile {abba_n abba_p mirror_n mirror_p} {
+    test row-8.1-$tile "built $tile passes" -body {
+        verdict [file join $built $tile.mag]
+    } -result "PASS $tile"
+
+    test row-8.2-$tile "$tile without its inner ring fails" -body {
+        set folder [scratch row-8.2-$tile]
+        set source [file join $built $tile.mag]
+        set inner [expr {[string match *_p $tile] ? "guard_ntap" : "guard_ptap"}]
+        verdict [copy_without $source [file join $folder $tile.mag] [instances [lines_of $source] $inner]]
+    } -result "FAIL $tile: no [expr {[string match *_p $tile] ? "guard_ntap" : "guard_ptap"}] segments"
+
+    test row-8.3-$tile "$tile core without its left dummy fails" -body {
+        set folder [scratch row-8.3-$tile]
+        file copy [file join $built $tile.mag] $folder
+        set source [file join $built ${tile}_core.mag]
+        set dummy [expr {[string match *_p $tile] ? "pfet_dummy" : "nfet_dummy"}]
+        copy_without $source [file join $folder ${tile}_core.mag] [pick [lines_of $source] $dummy first]
+        verdict [file join $folder $tile.mag] $folder
+    } -match glob -result "FAIL $tile: row at y * starts with active finger ${tile}_core_0/*"
+}
+
+test row-8.4 {pfet pair with its rings in the nfet order fails} -body {
+    set folder [scratch row-8.4]
+    copy_edited [file join $built abba_p.mag] [file join $folder abba_p.mag] {
+        lmap line $lines { string map {{use guard_ptap } {use guard_ntap } {use guard_ntap } {use guard_ptap }} $line }
+    }
+    verdict [file join $folder abba_p.mag]
+} -result {FAIL abba_p: guard_ptap ring does not enclose the guard_ntap ring}
+
+test row-8.5 {nfet and pfet fingers under one ring fail} -body {
+    set folder [scratch row-8.5]
+    file copy [file join $built abba_n.mag] $folder
+    copy_edited [file join $built abba_n_core.mag] [file join $folder abba_n_core.mag] {
+        set done 0
+        lmap line $lines {
+            if {!$done && [string match {use nfet_finger *} $line]} {
+                set done 1
+                string map {nfet_finger pfet_finger} $line
+            } else {
+                set line
+            }
+        }
+    }
+    verdict [file join $folder abba_n.mag] $folder
+} -result {FAIL abba_n: nfet and pfet fingers share one guard ring}
 
 test cli-6.1 {built quad by name passes with status 0} -body {
     run quad

@@ -1,5 +1,5 @@
-# Closed guard ring around a cell: an inner p+ tap ring and an outer n-well ring, each a
-# chain of abutting square segments. The cell is placed at the origin of the wrapper.
+# Closed guard rings around a cell: a p+ tap ring and an n-well ring, each a chain of abutting
+# square segments. The cell is placed at the origin of the wrapper.
 
 namespace eval guard {
     variable segment 100
@@ -23,11 +23,13 @@ proc guard::ring {leaf x1 y1 x2 y2} {
     }
 }
 
-# Returns the inner boxes of the p+ and n-well rings
-proc guard::wrap {wrapper core} {
+# Returns the inner boxes of the inner and the outer ring. Around nfets the p+ ring is inner; around
+# pfets (inner guard_ntap) an n-well covers the core and the inner ring, so the n+ ring ties the body.
+proc guard::wrap {wrapper core {inner guard_ptap}} {
     variable segment
     variable gap
     variable ring_gap
+    set outer [dict get {guard_ptap guard_ntap guard_ntap guard_ptap} $inner]
     lassign [tile::bbox $core] llx lly urx ury
     tile::open $wrapper
     tile::place $core 0 0
@@ -36,14 +38,18 @@ proc guard::wrap {wrapper core} {
     set py1 [snap_down [expr {$lly - $gap}] $segment]
     set px2 [snap_up [expr {$urx + $gap}] $segment]
     set py2 [snap_up [expr {$ury + $gap}] $segment]
-    ring guard_ptap $px1 $py1 $px2 $py2
+    ring $inner $px1 $py1 $px2 $py2
+    if {$inner eq "guard_ntap"} {
+        set edge [expr {$segment + 36}]
+        tile::rect nwell [expr {$px1 - $edge}] [expr {$py1 - $edge}] [expr {$px2 + $edge}] [expr {$py2 + $edge}]
+    }
 
     set offset [expr {$segment + $ring_gap}]
     set nx1 [expr {$px1 - $offset}]
     set ny1 [expr {$py1 - $offset}]
     set nx2 [expr {$px2 + $offset}]
     set ny2 [expr {$py2 + $offset}]
-    ring guard_ntap $nx1 $ny1 $nx2 $ny2
+    ring $outer $nx1 $ny1 $nx2 $ny2
 
     return [list [list $px1 $py1 $px2 $py2] [list $nx1 $ny1 $nx2 $ny2]]
 }

@@ -6,12 +6,20 @@ Every layout is tiled by Magic Tcl scripts from a few hand-drawn leaf cells, so 
 
 ## State
 
-The sizing study (`doc/sizing.md`) chose Vcm = 0.25 V, Vov_b = 0.08 V, L = 4 um and C1 = C2 = 11.16 pF. Its parameter file `sizing/params.tcl` drives the tiler and the schematics. The signed-off cells are the two Czarnul quads of that choice, each in one common-centroid row with a dummy at each end, inside a p+ ring and an n-well ring. They are clean in DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction.
+The sizing study (`doc/sizing.md`) chose Vcm = 0.25 V, Vov_b = 0.08 V, L = 4 um and C1 = C2 = 11.16 pF. Its parameter file `sizing/params.tcl` drives the tiler and the schematics. The first signed-off cells are the two Czarnul quads of that choice, each in one common-centroid row with a dummy at each end, inside a p+ ring and an n-well ring. They are clean in DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction.
 
 | Cell | Use | Fingers a device (W = 1 um, L = 4 um) |
 |---|---|---|
 | quad | G2, G3, G4, G6 | 4 |
 | quad_q | G1, G5 | 6 |
+
+The primitives of the layout library are signed off as cells too, at provisional sizes until the CDBA is designed (`doc/primitives.md`, `doc/mimarray.md`).
+
+| Cell | Contents |
+|---|---|
+| abba_n, abba_p | nfet or pfet pair in ABBA ABBA order, 4 fingers a device |
+| mirror_n, mirror_p | nfet or pfet 1:4 mirror, 2 diode and 8 output fingers, interdigitated |
+| mimarray | C1 and C2 of 53 cap_mim_m3_1 units and a trim unit each, in columns ABBABABAABAB inside a ring of 46 dummy units |
 
 The independent hand analysis (`analysis/`, Python with sympy and lcapy) derives D(s) and the three outputs from the CDBA port relations, and `doc/analysis.md` gives its results beside the paper's. The polarity study (`doc/polarity.md`) rebuilds all eight rows of Table 1 in ngspice with ideal elements. Everything else of the plan is listed in `signoff/pending`.
 
@@ -42,7 +50,7 @@ The specification is `signoff/shaper.limits.toml`, a locked copy that `make lock
 | Folder | Contents |
 |---|---|
 | leaf/ | hand-drawn leaf cells (.mag) with a SPICE netlist beside each |
-| tiles/ | Magic Tcl tilers: `quad` (reads `sizing/params.tcl`), `guard` |
+| tiles/ | Magic Tcl tilers: `quad` (reads `sizing/params.tcl`), `abba` and `mirror` (read `sizing/primitives.tcl`), all three through the row builder `row`; `mimarray` (reads `sizing/mim_params.tcl`); `guard` |
 | cells/ | SPICE schematics of the signed-off cells, written by `sizing/cells.tcl` |
 | sizing/ | sizing scripts (Tcl), their tables and the generated parameter file |
 | benches/ | ngspice decks |
@@ -63,6 +71,7 @@ The specification is `signoff/shaper.limits.toml`, a locked copy that `make lock
 | guard_ntap | a 0.5 um n+ tap square in n-well, contacted to metal 1 |
 | strap | a via1 joining a metal 1 column to a metal 2 bus |
 | mim_unit | one 10 um x 10 um cap_mim_m3_1 unit with its plate contacts |
+| mim_dummy | a mim_unit with both plates tied to the ground net |
 
 The leaf cells and tilers use a finger pitch of 5 um. Tile coordinates are Magic internal units of 5 nm.
 
