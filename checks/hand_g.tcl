@@ -39,9 +39,10 @@ proc handg::compare {g_us hand_us {limit ""}} {
 }
 
 # NGSPICE RUN
-proc handg::simulate {bench netlist folder names} {
+# A seed switches the kit's mismatch on for the run
+proc handg::simulate {bench netlist folder names {seed ""}} {
     set netlists [expr {$netlist eq "" ? {} : [list $netlist]}]
-    set deck [spice::deck $folder [file rootname [file tail $bench]] [spice::corner tt] 27 $bench $netlists]
+    set deck [spice::deck $folder [file rootname [file tail $bench]] [spice::corner tt] 27 $bench $netlists {} $seed]
     return [spice::figures [spice::run $deck] $names]
 }
 

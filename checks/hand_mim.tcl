@@ -6,7 +6,7 @@ namespace eval handmim {
     variable tolerance 0.03 ;# Magic adds 1.9% of wiring to each top plate
     variable ratio_tolerance 0.01 ;# one unit on the other capacitor moves the ratio by 3.7%
 }
-source [file join $handmim::root sizing spice.tcl]
+source [file join $handmim::root checks hand_g.tcl]
 
 # PLATES FROM THE SCHEMATIC: {W L} of every cap_mim_m3_1 from the net to VSS
 proc handmim::plates {schematic net} {
@@ -54,28 +54,12 @@ proc handmim::hand_pf {plates area edge} {
     return [expr {$total / 1000}]
 }
 
-proc handmim::compare {value hand limit} {
-    foreach number [list $value $hand] {
-        if {![spice::number $number]} { error "not a number: $number" }
-    }
-    if {$hand <= 0} { error "hand value $hand is not positive" }
-    set ratio [expr {double($value) / $hand}]
-    return [list [expr {abs($ratio - 1.0) <= $limit}] $ratio]
-}
-
-# NGSPICE RUN
-proc handmim::simulate {bench netlist folder names} {
-    set netlists [expr {$netlist eq "" ? {} : [list $netlist]}]
-    set deck [spice::deck $folder [file rootname [file tail $bench]] [spice::corner tt] 27 $bench $netlists]
-    return [spice::figures [spice::run $deck] $names]
-}
-
 proc handmim::run {netlist schematic folder} {
     variable root
     variable tolerance
     variable ratio_tolerance
-    set kit [simulate [file join $root benches kit_mim.sp] "" [file join $folder kit] {c_area_ff_um2 c_edge_ff_um}]
-    set array [simulate [file join $root benches mimarray.sp] $netlist [file join $folder array] {c1_pf c2_pf ratio}]
+    set kit [handg::simulate [file join $root benches kit_mim.sp] "" [file join $folder kit] {c_area_ff_um2 c_edge_ff_um}]
+    set array [handg::simulate [file join $root benches mimarray.sp] $netlist [file join $folder array] {c1_pf c2_pf ratio}]
     set area [dict get $kit c_area_ff_um2]
     set edge [dict get $kit c_edge_ff_um]
     puts [format "kit %.4f fF/um2, %.4f fF/um of edge" $area $edge]
@@ -90,13 +74,13 @@ proc handmim::run {netlist schematic folder} {
         set plates [plates $schematic $net]
         set hand($net) [hand_pf $plates $area $edge]
         set value [dict get $array [string tolower $net]_pf]
-        lassign [compare $value $hand($net) $tolerance] ok ratio
+        lassign [handg::compare $value $hand($net) $tolerance] ok ratio
         puts [format "%s %.4f pF, hand %.4f pF from %d plates, ratio %.4f, tolerance %.2f" $net $value $hand($net) \
             [llength $plates] $ratio $tolerance]
         set pass [expr {$pass && $ok}]
     }
     set hand_ratio [expr {$hand(C1) / $hand(C2)}]
-    lassign [compare [dict get $array ratio] $hand_ratio $ratio_tolerance] ok ratio
+    lassign [handg::compare [dict get $array ratio] $hand_ratio $ratio_tolerance] ok ratio
     puts [format "C1/C2 %.5f, hand %.5f, ratio %.4f, tolerance %.3f" [dict get $array ratio] $hand_ratio $ratio $ratio_tolerance]
     return [expr {$pass && $ok}]
 }

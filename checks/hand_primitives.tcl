@@ -36,21 +36,6 @@ proc handp::sigma {values} {
     return [expr {sqrt($sum / ($count - 1))}]
 }
 
-proc handp::within {value hand tolerance} {
-    foreach number [list $value $hand] {
-        if {![spice::number $number]} { error "not a number: $number" }
-    }
-    if {$hand <= 0} { error "hand value $hand is not positive" }
-    set ratio [expr {double($value) / $hand}]
-    return [list [expr {abs($ratio - 1.0) <= $tolerance}] $ratio]
-}
-
-# NGSPICE RUNS AT TT, 27 C
-proc handp::simulate {bench netlist folder names {seed ""}} {
-    set deck [spice::deck $folder [file rootname [file tail $bench]] [spice::corner tt] 27 $bench [list $netlist] {} $seed]
-    return [spice::figures [spice::run $deck] $names]
-}
-
 # Offset sigma in mV of two devices each of W L, every finger drawn independently
 proc handp::pair_hand {schematic models kind} {
     lassign [handg::size $schematic XMA] width length
@@ -68,11 +53,11 @@ proc handp::pair {kind folder models {schematic ""}} {
     set hand [pair_hand $schematic $models $kind]
     set offsets {}
     for {set seed 1} {$seed <= $samples} {incr seed} {
-        set figures [simulate [file join $root benches abba_$kind.sp] $netlist [file join $folder abba_$kind$seed] offset_mv $seed]
+        set figures [handg::simulate [file join $root benches abba_$kind.sp] $netlist [file join $folder abba_$kind$seed] offset_mv $seed]
         lappend offsets [dict get $figures offset_mv]
     }
     set simulated [sigma $offsets]
-    lassign [within $simulated $hand $sigma_tolerance] pass ratio
+    lassign [handg::compare $simulated $hand $sigma_tolerance] pass ratio
     puts [format "abba_$kind offset sigma %.3f mV over %d samples, hand sqrt(2) Avt / sqrt(W L) = %.3f mV, ratio %.3f, tolerance %.2f" \
         $simulated $samples $hand $ratio $sigma_tolerance]
     return $pass
@@ -87,8 +72,8 @@ proc handp::mirror {kind folder {schematic ""}} {
     lassign [handg::size $schematic XMB] output length_b
     if {$length != $length_b} { error "mirror devices differ in L: $length and $length_b" }
     set hand [expr {double($output) / $diode}]
-    set simulated [dict get [simulate [file join $root benches mirror_$kind.sp] $netlist [file join $folder mirror_$kind] ratio] ratio]
-    lassign [within $simulated $hand $ratio_tolerance] pass ratio
+    set simulated [dict get [handg::simulate [file join $root benches mirror_$kind.sp] $netlist [file join $folder mirror_$kind] ratio] ratio]
+    lassign [handg::compare $simulated $hand $ratio_tolerance] pass ratio
     puts [format "mirror_$kind ratio %.4f, hand W ratio %g/%g = %.4f, ratio %.4f, tolerance %.2f" \
         $simulated $output $diode $hand $ratio $ratio_tolerance]
     return $pass

@@ -38,28 +38,28 @@ proc netlist_edit {name edit} {
 
 # RATIO AGAINST THE TOLERANCE
 test hand_mim-compare-inside-high {ratio 1.029 passes at 3%} -body {
-    lindex [handmim::compare 10.29 10.0 0.03] 0
+    lindex [handg::compare 10.29 10.0 0.03] 0
 } -result 1
 test hand_mim-compare-past-high {ratio 1.031 fails at 3%} -body {
-    lindex [handmim::compare 10.31 10.0 0.03] 0
+    lindex [handg::compare 10.31 10.0 0.03] 0
 } -result 0
 test hand_mim-compare-inside-low {ratio 0.971 passes at 3%} -body {
-    lindex [handmim::compare 9.71 10.0 0.03] 0
+    lindex [handg::compare 9.71 10.0 0.03] 0
 } -result 1
 test hand_mim-compare-past-low {ratio 0.969 fails at 3%} -body {
-    lindex [handmim::compare 9.69 10.0 0.03] 0
+    lindex [handg::compare 9.69 10.0 0.03] 0
 } -result 0
 test hand_mim-compare-double {a factor of 2 either way fails} -body {
-    list [lindex [handmim::compare 22.3 11.157 0.03] 0] [lindex [handmim::compare 5.58 11.157 0.03] 0]
+    list [lindex [handg::compare 22.3 11.157 0.03] 0] [lindex [handg::compare 5.58 11.157 0.03] 0]
 } -result {0 0}
 test hand_mim-compare-one-unit {a ratio moved by one unit of 54 on each side fails at 1%} -body {
-    lindex [handmim::compare [expr {53.0 / 55}] 1.0 0.01] 0
+    lindex [handg::compare [expr {53.0 / 55}] 1.0 0.01] 0
 } -result 0
 test hand_mim-compare-garbled {a value that is no number is an error} -body {
-    handmim::compare 1l.157 11.157 0.03
+    handg::compare 1l.157 11.157 0.03
 } -returnCodes error -match glob -result {not a number*}
 test hand_mim-compare-zero-hand {a hand value of zero is an error} -body {
-    handmim::compare 11.157 0 0.03
+    handg::compare 11.157 0 0.03
 } -returnCodes error -match glob -result {*not positive}
 
 # PLATES AND THE HAND VALUE

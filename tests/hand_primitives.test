@@ -52,13 +52,13 @@ test handp-sigma-short {one value has no sigma} -body {
     handp::sigma {1.0}
 } -returnCodes error -result {a sigma needs two values or more, got 1}
 test handp-within-high {35% high passes and 36% fails} -body {
-    list [lindex [handp::within 1.349 1.0 0.35] 0] [lindex [handp::within 1.351 1.0 0.35] 0]
+    list [lindex [handg::compare 1.349 1.0 0.35] 0] [lindex [handg::compare 1.351 1.0 0.35] 0]
 } -result {1 0}
 test handp-within-low {35% low passes and 36% fails} -body {
-    list [lindex [handp::within 0.651 1.0 0.35] 0] [lindex [handp::within 0.649 1.0 0.35] 0]
+    list [lindex [handg::compare 0.651 1.0 0.35] 0] [lindex [handg::compare 0.649 1.0 0.35] 0]
 } -result {1 0}
 test handp-within-garbled {a garbled figure is an error} -body {
-    handp::within 1.0x 1.0 0.35
+    handg::compare 1.0x 1.0 0.35
 } -returnCodes error -result {not a number: 1.0x}
 
 # HAND VALUES FROM THE SCHEMATIC

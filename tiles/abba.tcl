@@ -7,15 +7,9 @@ source [file join $here guard.tcl]
 source [file join $here row.tcl]
 source [file join $here .. sizing primitives.tcl]
 
-set out [expr {[info exists env(MAG_OUT)] ? $env(MAG_OUT) : "build/mag"}]
-set kind [expr {[info exists env(ROW_DEVICE)] ? $env(ROW_DEVICE) : "n"}]
-if {$kind ni {n p}} { error "abba: device $kind is neither n nor p" }
-set cell abba_$kind
+lassign [row::setup abba] cell kind out
 set fingers $primitive(pair_fingers)
 if {$fingers % 2 || $fingers < 2} { error "abba: finger count $fingers is not even" }
-file mkdir $out
-addpath [file join $here .. leaf]
-addpath $out
 
 # DEVICES AND BUSES
 set devices {

@@ -7,17 +7,11 @@ source [file join $here guard.tcl]
 source [file join $here row.tcl]
 source [file join $here .. sizing primitives.tcl]
 
-set out [expr {[info exists env(MAG_OUT)] ? $env(MAG_OUT) : "build/mag"}]
-set kind [expr {[info exists env(ROW_DEVICE)] ? $env(ROW_DEVICE) : "n"}]
-if {$kind ni {n p}} { error "mirror: device $kind is neither n nor p" }
-set cell mirror_$kind
+lassign [row::setup mirror] cell kind out
 set unit $primitive(mirror_unit)
 set ratio $primitive(mirror_ratio)
 if {$unit % 2 || $unit < 2} { error "mirror: diode finger count $unit is not even" }
 if {$ratio < 1 || $ratio > 4} { error "mirror: ratio $ratio is outside 1 to 4" }
-file mkdir $out
-addpath [file join $here .. leaf]
-addpath $out
 
 # DEVICES AND BUSES
 set devices {

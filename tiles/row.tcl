@@ -10,6 +10,21 @@ namespace eval row {
     variable below_first -180
     variable above_first 480
     variable bus_step 160
+    variable leaf [file join [file dirname [file dirname [file normalize [info script]]]] leaf]
+}
+
+# Device type from ROW_DEVICE and the output folder from MAG_OUT, with the search path set;
+# returns the cell name, the device type and the folder
+proc row::setup {tiler} {
+    global env
+    variable leaf
+    set out [expr {[info exists env(MAG_OUT)] ? $env(MAG_OUT) : "build/mag"}]
+    set kind [expr {[info exists env(ROW_DEVICE)] ? $env(ROW_DEVICE) : "n"}]
+    if {$kind ni {n p}} { error "$tiler: device $kind is neither n nor p" }
+    file mkdir $out
+    addpath $leaf
+    addpath $out
+    return [list ${tiler}_$kind $kind $out]
 }
 
 # Half a row, mirrored: the right half repeats the left in reverse with its fingers flipped
