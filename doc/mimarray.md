@@ -56,7 +56,9 @@ The bench `benches/mimarray.sp` drives one top plate with 1 V of AC at 100 kHz w
 | extracted wiring, each top plate to VSS | 217.0 fF | `build/extracted/mimarray.spice` from `make extract` |
 | bounding box | 166.86 um x 136.86 um, 22836 um2 | `signoff run signoff/shaper.toml --only drc,lvs,pex` |
 
-The rows `mim_c1`, `mim_c2` (11.157 pF +-5%) and `mim_ratio` (1 +-0.5%) are stretch rows at tt only, because the kit's MiM corners move C by -13% to +14% and the calibration takes that up.
+Over 40 mismatch samples (`signoff sim signoff/shaper.toml mimarray`, row `mim_ratio_mc`), C1 and C2 spread by a sigma of 0.6 fF (5.3e-5 of C) and their ratio by 6.5e-5, so 3 sigma about the mean stays within 1 +-0.0002. The kit's coefficient (4.7e-3 over the square root of the plate area in um2) gives 6.4e-5 for 54 units and 9.0e-5 for the ratio, which 40 samples estimate to within about 11% a sigma, so the simulated ratio sits 28% below the hand value. This was not compared in a check.
+
+The rows `mim_c1`, `mim_c2` (11.157 pF +-5%), `mim_ratio` and `mim_ratio_mc` (1 +-0.5%) are stretch rows at tt only, because the kit's MiM corners move C by -13% to +14% and the calibration takes that up.
 
 ## Hand comparison
 
