@@ -56,6 +56,7 @@ sizing:
 	tclsh sizing/mim.tcl
 	tclsh sizing/dac.tcl tables
 	tclsh sizing/loop.tcl -all -tied
+	tclsh sizing/loop.tcl -all -tied -float -out sizing/tables/loop_float.csv
 	tclsh sizing/loop.tcl -all -out sizing/tables/loop_fixed_g4.csv
 	tclsh sizing/loop.tcl -all -tied -param g2_scale=1.5 -param g4_scale=1.5 -param g3_scale=0.5 -param g6_scale=2 -out sizing/tables/loop_fallback_a.csv
 	tclsh sizing/loop.tcl -all -tied -param g2_scale=1.25 -param g4_scale=1.25 -param g3_scale=0.8 -param g6_scale=1.25 -out sizing/tables/loop_fallback_b.csv

@@ -5,7 +5,7 @@
 .param g2_scale=1 g3_scale=1 g4_scale=1 g6_scale=1
 .param dv_f0=0.1448 dv_q=0.12 dv_g4=0.1448
 .param vos1=0 vos2=0 vos3=0 vos_test=0.9m
-.param tone=0.1 ftone=500k periods=20 samples=200 report=0
+.param tone=0.1 ftone=500k periods=20 samples=200 report=0 xfloat=0
 .param ac_z1=0 ac_z2=0 ac_z3=0 ac_out1=0 ac_out2=0 ac_out3=0
 .csparam report={report} vos_test={vos_test} vcm={vcm}
 .csparam tstep={1/(ftone*samples)} tstop={periods/ftone}
@@ -40,8 +40,8 @@ vstep in source dc 0 pulse(0 0 1n 10p 10p 1 2)
 * there the loop runs away after an input step, and 4 fF settles, so 20 fF leaves a margin of five and
 * puts the summer pole near 250 MHz. The report run checks the step at every point.
 vos1 xp1 xo1 {vos1}
-vxp1 xo1 cm 0
-vxn1 xn1 cm 0
+vxp1 xo1 xc1 0
+vxn1 xn1 xc1 0
 fzp1 0 z1 vxp1 1
 fzn1 z1 0 vxn1 1
 grz1 z1 cm z1 cm 1n
@@ -51,8 +51,8 @@ vw1 hps hp 0 ac {ac_out1}
 
 * CDBA2, FIRST INTEGRATOR
 vos2 xp2 xo2 {vos2}
-vxp2 xo2 cm 0
-vxn2 xn2 cm 0
+vxp2 xo2 xc2 0
+vxn2 xn2 xc2 0
 fzp2 0 z2 vxp2 1
 fzn2 z2 0 vxn2 1
 c1 z2 0 {c}
@@ -61,13 +61,26 @@ vw2 bps bp 0 ac {ac_out2}
 
 * CDBA3, SECOND INTEGRATOR
 vos3 xp3 xo3 {vos3}
-vxp3 xo3 cm 0
-vxn3 xn3 cm 0
+vxp3 xo3 xc3 0
+vxn3 xn3 xc3 0
 fzp3 0 z3 vxp3 1
 fzn3 z3 0 vxn3 1
 c2 z3 0 {c}
 ew3 lps 0 z3 0 1
 vw3 lps lp 0 ac {ac_out3}
+
+* X COMMON MODE
+* Each CDBA joins Xp and Xn at one node, which holds Xp - Xn at zero. xfloat=0 ties that node to Vcm,
+* and xfloat=1 leaves the common mode to the quads with 50 kohm to Vcm for their common-mode current.
+* The 50 kohm is a CCVS read from its own current, so it adds no noise, because common-mode noise
+* cancels at Z in a real CDBA. At xfloat=0 it is an exact short. .if cannot choose the part instead,
+* because a deck with .if has ngspice evaluate every kit model, and some name other corners' parameters.
+vxc1 xc1 xr1 0
+hxc1 xr1 cm vxc1 {50k*xfloat}
+vxc2 xc2 xr2 0
+hxc2 xr2 cm vxc2 {50k*xfloat}
+vxc3 xc3 xr3 0
+hxc3 xr3 cm vxc3 {50k*xfloat}
 
 * NOISE INJECTION
 * AC currents into the Z nodes and AC voltages in series with the buffer outputs carry the CDBA and
@@ -128,7 +141,10 @@ if report > 0
   let xp3_a = i(vxp3)
   let xn3_a = i(vxn3)
   let out3_a = i(vw3)
-  wrdata khn_loop_tran.txt hp_v bp_v lp_v xp1_a xn1_a out1_a xp2_a xn2_a out2_a xp3_a xn3_a out3_a
+  let xcm1_v = (v(xp1) + v(xn1)) / 2
+  let xcm2_v = (v(xp2) + v(xn2)) / 2
+  let xcm3_v = (v(xp3) + v(xn3)) / 2
+  wrdata khn_loop_tran.txt hp_v bp_v lp_v xp1_a xn1_a out1_a xp2_a xn2_a out2_a xp3_a xn3_a out3_a xcm1_v xcm2_v xcm3_v
 
   * SUMMER STEP
   * AC cannot show an unstable summer, so HP must hold still from 6 to 11 ns after a 10 mV step.

@@ -92,6 +92,9 @@ proc budget::read_loop {path mode} {
     if {![string match "sizing/loop.tcl from *" $text]} { error "table $path was not written by sizing/loop.tcl" }
     set found [expr {[string match "*with G4 tied to the f0 quads*" $text] ? "tied" : "fixed"}]
     if {$found ne $mode} { error "table $path holds the $found-G4 mode, not $mode" }
+    if {[string match "*X common mode floating*" $text]} {
+        error "table $path holds the floating X common mode, which the budget's AC runs do not model"
+    }
     set params {}
     foreach name $sizing_names {
         if {![regexp "(?:^|\\s)$name=(\\S+)" $text -> value] || ![spice::number $value]} {

@@ -26,7 +26,9 @@ namespace eval loop {
         corner process vdd temp c_pf dv_g4_v dv_f0_v dv_q_v va_f0_v r_f0 f0_hz q
         tone_mv bp_mv hd2_dbc hd3_dbc noise_uvrms settle_mv hp_swing_mv lp_swing_mv
         hp_dc_mv bp_dc_mv lp_dc_mv
-        xp1_ua xn1_ua out1_ua xp2_ua xn2_ua out2_ua xp3_ua xn3_ua out3_ua runs
+        xp1_ua xn1_ua out1_ua xp2_ua xn2_ua out2_ua xp3_ua xn3_ua out3_ua
+        xcm1_high_mv xcm1_low_mv xcm1_shift_mv xcm2_high_mv xcm2_low_mv xcm2_shift_mv
+        xcm3_high_mv xcm3_low_mv xcm3_shift_mv runs
     }
 }
 
@@ -83,6 +85,7 @@ proc loop::chosen {{path ""}} {
 proc loop::parameter {text} {
     variable settable
     if {![regexp {^(\w+)=(.*)$} $text -> name value]} { error "parameter $text is not name=value" }
+    if {$name eq "xfloat"} { error "parameter xfloat is set by -float alone" }
     if {$name ni $settable} { error "parameter $name cannot be set, only: $settable" }
     if {[catch {value $value} number]} { error "parameter $name: $number" }
     if {$name in {nf_loop nf_q} && (![string is integer -strict $number] || $number < 1)} {
@@ -165,6 +168,40 @@ proc loop::bandpass_distortion {values periods} {
             [expr {$fundamental * 1e3}] [expr {$peak_tolerance * 100}] [expr {$bp_peak * 1e3}]]
     }
     return $harmonics
+}
+
+# Highest and lowest value relative to the centre, each with its sign
+proc loop::excursion {values centre} {
+    if {![llength $values]} { error "no values for an excursion" }
+    set high [expr {[lindex $values 0] - $centre}]
+    set low $high
+    foreach value $values {
+        set high [expr {max($high, $value - $centre)}]
+        set low [expr {min($low, $value - $centre)}]
+    }
+    return [list $high $low]
+}
+
+proc loop::mean {values} {
+    if {![llength $values]} { error "no values for a mean" }
+    set sum 0.0
+    foreach value $values { set sum [expr {$sum + $value}] }
+    return [expr {$sum / [llength $values]}]
+}
+
+# X COMMON MODE OF EACH CDBA
+proc loop::common_mode {window vcm} {
+    set row {}
+    foreach cdba {1 2 3} {
+        set name xcm${cdba}_v
+        if {![dict exists $window $name]} { error "no waveform $name" }
+        set values [dict get $window $name]
+        lassign [excursion $values $vcm] high low
+        dict set row xcm${cdba}_high_mv [expr {$high * 1e3}]
+        dict set row xcm${cdba}_low_mv [expr {$low * 1e3}]
+        dict set row xcm${cdba}_shift_mv [expr {([mean $values] - $vcm) * 1e3}]
+    }
+    return $row
 }
 
 proc loop::peak {values {centre 0.0}} {
@@ -295,7 +332,7 @@ proc loop::report {corner temp params check} {
     }
     set response [read_ac $place $output]
 
-    set names {time hp_v bp_v lp_v xp1_a xn1_a out1_a xp2_a xn2_a out2_a xp3_a xn3_a out3_a}
+    set names {time hp_v bp_v lp_v xp1_a xn1_a out1_a xp2_a xn2_a out2_a xp3_a xn3_a out3_a xcm1_v xcm2_v xcm3_v}
     set tran [ac::columns [file join $place khn_loop_tran.txt] $names]
     set first [expr {$settle_periods * $samples}]
     set last [expr {$periods * $samples - 1}]
@@ -323,7 +360,7 @@ proc loop::report {corner temp params check} {
             dict set row $terminal${cdba}_ua [expr {[peak [dict get $window $terminal${cdba}_a]] * 1e6}]
         }
     }
-    return $row
+    return [dict merge $row [common_mode $window $vcm]]
 }
 
 # ONE POINT
@@ -369,7 +406,7 @@ proc loop::point {name temp params {tied 0}} {
 
 # COMMAND LINE
 proc loop::options {arguments} {
-    set options [dict create corner tt temp 27 params {} out "" all 0 tied 0]
+    set options [dict create corner tt temp 27 params {} out "" all 0 tied 0 float 0]
     while {[llength $arguments]} {
         set arguments [lassign $arguments option]
         switch -- $option {
@@ -387,6 +424,7 @@ proc loop::options {arguments} {
             }
             -all { dict set options all 1 }
             -tied { dict set options tied 1 }
+            -float { dict set options float 1 }
             default { error "unknown option $option" }
         }
     }
@@ -399,10 +437,11 @@ proc loop::describe {params tied} {
     set values [dict merge [defaults] [chosen] $params]
     set words {}
     foreach name {vcm ibias vovb w_loop l_loop nf_loop w_q l_q nf_q c g2_m2_ratio g2_scale g3_scale g4_scale g6_scale} { lappend words [format %s=%g $name [dict get $values $name]] }
+    set mode [expr {[dict get $values xfloat] ? "floating on 50 kohm to Vcm" : "held at Vcm"}]
     if {$tied} {
-        lappend words "with G4 tied to the f0 quads"
+        lappend words "with G4 tied to the f0 quads and the X common mode $mode"
     } else {
-        lappend words [format "dv_g4=%.6g" [dict get $values dv_g4]]
+        lappend words [format "dv_g4=%.6g" [dict get $values dv_g4]] "with the X common mode $mode"
     }
     return [join $words " "]
 }
@@ -422,6 +461,7 @@ proc loop::main {arguments} {
     set options [options $arguments]
     set params [dict get $options params]
     set tied [dict get $options tied]
+    if {[dict get $options float]} { dict set params xfloat 1 }
     if {[dict get $options all]} {
         if {!$tied && ![dict exists $params dv_g4_given]} {
             dict set params dv_g4 [nominal_g4 [dict merge [defaults] [chosen] $params]]

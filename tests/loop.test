@@ -66,6 +66,18 @@ test loop-options-unknown {an unknown option is an error} -body {
 test loop-options-temperature {a temperature that is no number is an error} -body {
     loop::options {-temp hot}
 } -returnCodes error -match glob -result {temperature hot*}
+test loop-options-float {-float asks for the floating X common mode} -body {
+    list [dict get [loop::options {-all -tied -float}] float] [dict get [loop::options {-all -tied}] float]
+} -result {1 0}
+test loop-options-float-value {-float takes no value} -body {
+    loop::options {-float 1}
+} -returnCodes error -result {unknown option 1}
+test loop-options-float-garbled {a garbled -float is an error} -body {
+    loop::options {-float=1}
+} -returnCodes error -result {unknown option -float=1}
+test loop-options-float-param {the mode cannot also come from -param} -body {
+    loop::options {-float -param xfloat=0}
+} -returnCodes error -result {parameter xfloat is set by -float alone}
 test loop-options-tied {-tied with a given dv_g4 is an error} -body {
     loop::options {-tied -param dv_g4=0.15}
 } -returnCodes error -match glob -result {*exclude each other}
@@ -77,6 +89,9 @@ test loop-bench-defaults {the bench holds every settable parameter as a number} 
     }
     list $missing [near [dict get $defaults ibias] 0.2e-6 1e-15] [dict get $defaults vos1]
 } -result {{} 1 0}
+test loop-bench-held {the bench holds the X common mode by default} -body {
+    dict get [loop::defaults] xfloat
+} -result 0
 test loop-bench-unreadable {a bench parameter that is not name=value is an error} -body {
     loop::defaults [write_file [file join $scratch bad.sp] "* bench\n.param vcm=0.25 vovb\n"]
 } -returnCodes error -match glob -result {unreadable parameter vovb*}
@@ -105,6 +120,19 @@ test loop-deck-overrides {values replace the bench's own defaults} -body {
     close $channel
     list [lsearch -all -inline -regexp $lines {^\.param .*\mvovb=}] [llength [lsearch -all -regexp $lines {^\.param .*\mc=1.2e-11}]]
 } -result {{{.param vcm=0.25 ibias=0.2u vovb=0.12}} 1}
+test loop-deck-float {the floating mode reaches the deck} -body {
+    set path [loop::deck [file join $scratch deck] khn [spice::corner tt] 27 {xfloat 1}]
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    llength [lsearch -all -regexp $lines {^\.param .*\mxfloat=1(\s|$)}]
+} -result 1
+test loop-describe-held {the generator line names the held mode} -body {
+    string match "* dv_g4=0.15 with the X common mode held at Vcm" [loop::describe {dv_g4 0.15} 0]
+} -result 1
+test loop-describe-float {the generator line names the floating mode} -body {
+    string match "* with G4 tied to the f0 quads and the X common mode floating on 50 kohm to Vcm" [loop::describe {xfloat 1} 1]
+} -result 1
 test loop-deck-unknown {a value for a parameter the bench lacks is an error} -body {
     loop::deck [file join $scratch deck] khn [spice::corner tt] 27 {vovc 0.12}
 } -returnCodes error -match glob -result {*has no parameter vovc}
@@ -168,6 +196,50 @@ test loop-peak-empty {no values is an error} -body {
     loop::peak {}
 } -returnCodes error -result {no values for a peak}
 
+# X COMMON MODE
+# The hand model of a floating quad, V/2 - V^2/(4 S) about Vcm with S = 0.25 V, under 100 mV peak
+proc common_mode {sign} {
+    set values {}
+    for {set i 0} {$i < 400} {incr i} {
+        set v [expr {$sign * 0.1 * sin(2 * acos(-1) * $i / 200)}]
+        lappend values [expr {0.25 + $v / 2 - $v * $v / 1.0}]
+    }
+    return $values
+}
+
+test loop-excursion-high-first {the higher value comes first and the lower one is larger} -body {
+    lassign [loop::excursion {0.25 0.29 0.18 0.25} 0.25] high low
+    list [near $high 0.04 1e-12] [near $low -0.07 1e-12]
+} -result {1 1}
+test loop-excursion-low-first {the lower value comes first and the higher one is larger} -body {
+    lassign [loop::excursion {0.25 0.21 0.33 0.25} 0.25] high low
+    list [near $high 0.08 1e-12] [near $low -0.04 1e-12]
+} -result {1 1}
+test loop-excursion-above {a waveform above the centre keeps the sign of its lowest value} -body {
+    lassign [loop::excursion {0.27 0.26 0.31} 0.25] high low
+    list [near $high 0.06 1e-12] [near $low 0.01 1e-12]
+} -result {1 1}
+test loop-excursion-empty {no values is an error} -body {
+    loop::excursion {} 0.25
+} -returnCodes error -result {no values for an excursion}
+test loop-mean-empty {no values is an error} -body {
+    loop::mean {}
+} -returnCodes error -result {no values for a mean}
+test loop-common-mode-columns {swings and shift of a floating, a held and an inverted CDBA} -body {
+    set row [loop::common_mode [dict create xcm1_v [common_mode 1] xcm2_v [lrepeat 400 0.25] xcm3_v [common_mode -1]] 0.25]
+    set found {}
+    foreach cdba {1 2 3} {
+        foreach {name expected} {high_mv 40.0 low_mv -60.0 shift_mv -5.0} {
+            if {$cdba == 2} { set expected 0.0 }
+            lappend found [near [dict get $row xcm${cdba}_$name] $expected 1e-9]
+        }
+    }
+    set found
+} -result {1 1 1 1 1 1 1 1 1}
+test loop-common-mode-missing {a CDBA without its waveform is an error} -body {
+    loop::common_mode [dict create xcm1_v {0.25 0.26} xcm2_v {0.25 0.24}] 0.25
+} -returnCodes error -result {no waveform xcm3_v}
+
 # SECANT SEARCH
 proc power_law {scale exponent x} {
     incr ::evaluations
@@ -205,5 +277,18 @@ test loop-point-tt {the calibrated loop at tt, 27 C} -body {
         [expr {[dict get $row noise_uvrms] > 50 && [dict get $row noise_uvrms] < 150}] \
         [near [dict get $row dv_g4_v] [dict get $row dv_f0_v] 0.001]
 } -result {1 1 1 1 1 1}
+test loop-point-tt-float {the floating X common mode at tt, 27 C with G4 tied} -body {
+    set held [loop::point tt 27 {} 1]
+    set floating [loop::point tt 27 {xfloat 1} 1]
+    set found [list [near [dict get $floating f0_hz] 500e3 500.0] [near [dict get $floating q] 0.707 3.5e-3] \
+        [near [dict get $floating noise_uvrms] [dict get $held noise_uvrms] 0.5] \
+        [expr {[dict get $floating xp1_ua] < 1 && [dict get $floating xp2_ua] < 0.5 * [dict get $held xp2_ua]}] \
+        [expr {[dict get $floating xcm2_low_mv] < -40 && [dict get $floating xcm2_low_mv] > -60}] \
+        [expr {[dict get $floating xcm2_high_mv] > 25 && [dict get $floating xcm2_high_mv] < -[dict get $floating xcm2_low_mv]}]]
+    foreach cdba {1 2 3} {
+        foreach name {high low shift} { lappend found [expr {abs([dict get $held xcm${cdba}_${name}_mv]) < 1e-6}] }
+    }
+    set found
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
 
 cleanupTests

@@ -110,11 +110,11 @@ Two cross-checks tie the study to the signed-off cell. The extracted `quad` at t
 |---|---|---|
 | Reach of 1.7 or more at every point | 1.75 at ss, 1.235 V, 85 C (`sizing/tables/quad.csv`) | yes, with 3% margin by construction |
 | r of 3.5 or less at every point | 3.14 at ff, 1.365 V, -40 C in the quad study, 3.08 in the loop | yes |
-| Closed-loop HD3 of -50 dBc or less | -56.9 to -59.2 dBc (`sizing/tables/loop.csv`); -48.1 dBc at ff, -40 C with G4 at a fixed dV (`sizing/tables/loop_fixed_g4.csv`) | yes in the baseline, with ideal CDBAs |
+| Closed-loop HD3 of -50 dBc or less | -57.0 to -59.2 dBc (`sizing/tables/loop.csv`); -48.1 dBc at ff, -40 C with G4 at a fixed dV (`sizing/tables/loop_fixed_g4.csv`) | yes in the baseline, with ideal CDBAs |
 | Noise within 150 uVrms with the CDBA share estimated | 72 to 97 uVrms from the quads; 229 to 312 uVrms with the assumed CDBAs and buffers (`tclsh sizing/budget.tcl`, `doc/sizing_budget.md`) | no, at every point; the limit of 200 uVrms is missed too |
 | Supply current of 300 uA (limit), 250 uA (target) | 390 uA with class-A CDBAs, 218 uA with class AB (`tclsh sizing/budget.tcl`) | class A no, class AB yes, on assumed devices |
-| DC levels within 20 mV of Vcm for 0.9 mV offsets in all CDBAs | LP at -20.0 mV at ff, 1.365 V, -40 C; HP and BP within 2.8 mV | no, by 0.01 mV at one point |
-| Headroom of 120 mV at HP and LP | HP peaks at 134 mV at ff, 1.365 V, -40 C | no |
+| DC levels within 20 mV of Vcm for 0.9 mV offsets in all CDBAs | LP at -20.0 mV at ff, 1.365 V, -40 C; HP and BP within 2.8 mV | no, by 0.04 mV at one point |
+| Headroom of 120 mV at HP and LP | HP peaks at 135 mV at ff, 1.365 V, -40 C | no |
 | DAC steps: f0 3% or less from 350 to 690 kHz, Q 5% or less near 0.707, ends at 133 kHz and 1.41 MHz | 2.77% to 2.98%, 4.08% to 4.20%, 132.5 kHz and VDD at code 31 | yes on the ideal law |
 
 The closed-loop HD3, r and reach hold in the baseline, and the headroom and the DC levels miss. Both are worst at ff, 1.365 V, -40 C, where r is largest, and the LP shift is the r G e of the summer's quads over G6, as the plan describes. The noise misses by much more, and almost all of it is the assumed CDBAs' (`doc/sizing_budget.md`). The fallbacks are recorded below.
@@ -127,7 +127,7 @@ The plan's first fallback scales the HP and LP swings down: G2 and G4 rise toget
 
 | Attempt | Scales G2, G4 / G3 / G6 | Fingers G2, G4 / G3 / G6 | HD3 worst (dBc) | HP, LP peak (mV) | LP DC worst (mV) | Quads' noise (uVrms) | Total noise (uVrms) | Current A, AB (uA) |
 |---|---|---|---|---|---|---|---|---|
-| Baseline (`sizing/tables/loop.csv`) | 1 / 1 / 1 | 4 / 4 / 4 | -56.9 | 134, 99 | -20.0 | 72 to 97 | 229 to 312 | 390, 218 |
+| Baseline (`sizing/tables/loop.csv`) | 1 / 1 / 1 | 4 / 4 / 4 | -57.0 | 135, 98 | -20.0 | 72 to 97 | 229 to 312 | 390, 218 |
 | A (`sizing/tables/loop_fallback_a.csv`) | 1.5 / 0.5 / 2 | 6 / 2 / 8 | -55.2 | 72, 49 | -12.7 | 89 to 118 | 271 to 351 | 341, 194 |
 | B (`sizing/tables/loop_fallback_b.csv`) | 1.25 / 0.8 / 1.25 | 5 / 3.2 / 5 | -67.2 | 91, 78 | -17.6 | 78 to 105 | 239 to 322 | 369, 207 |
 

@@ -10,7 +10,8 @@ Each ideal CDBA is made of controlled sources:
 
 | Part | Model |
 |---|---|
-| Xp, Xn | zero-volt sources to Vcm that read the currents, with an offset source in series with Xp (`vos1` to `vos3`, 0 by default) |
+| Xp, Xn | zero-volt sources that read the currents and meet at one node per CDBA, with an offset source in series with Xp (`vos1` to `vos3`, 0 by default) |
+| X common mode | that node tied to Vcm (`xfloat=0`, the default) or left to the quads with 50 kohm to Vcm (`xfloat=1`) |
 | Z | two CCCS that copy Ip into Z and pull In out of it |
 | W | unity VCVS of V(Z), with a zero-volt source that reads the output current |
 | Z1 | 1 nS VCCS to Vcm in place of Rz, and 20 fF to ground |
@@ -29,7 +30,7 @@ The default point is the sizing choice read from `sizing/params.tcl`: Vcm = 0.25
 - The DC levels come from an operating point with Xp 0.9 mV above Xn in all three CDBAs. The BP shift equals r e of the G3 quad, because CDBA3 balances G3's injected r G e with G times the shift, and that gives the `r` column.
 - Tightening reltol to 1e-6, or doubling the samples a period, moves HD3 by 0.03 dB or less at ff, 1.365 V, −40 C. At the probe sizes at tt, 27 C the last 5 periods give the same HD3 as the last 10.
 
-A point takes 3 to 7 ngspice runs and about 2 s after the nominal calibration of G4, and `tclsh sizing/loop.tcl -all` takes under 40 s for the 15 points.
+A point takes 3 to 9 ngspice runs and about 3 s after the nominal calibration of G4, and `tclsh sizing/loop.tcl -all` takes under a minute for the 15 points.
 
 ## Results at the chosen point
 
@@ -88,22 +89,120 @@ A fixed dV for G4 lets G4 follow uCox over temperature while the calibration mov
 | Corner | T (C) | dV_f0 = dV_G4 (V) | r | HD3 (dBc) | HD2 (dBc) | Noise (uVrms) | HP peak (mV) | LP peak (mV) | LP DC (mV) |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | −40 | 0.0992 | 2.75 | −57.2 | −34.3 | 80.7 | 125.7 | 98.3 | −18.0 |
-| tt | 27 | 0.1448 | 2.29 | −58.0 | −38.1 | 84.1 | 113.5 | 97.9 | −15.0 |
-| tt | 85 | 0.1870 | 2.04 | −58.7 | −42.0 | 87.1 | 109.5 | 97.5 | −13.4 |
+| tt | 27 | 0.1446 | 2.29 | −58.1 | −38.1 | 84.1 | 113.5 | 97.9 | −15.0 |
+| tt | 85 | 0.1870 | 2.04 | −58.7 | −42.0 | 87.1 | 109.4 | 97.5 | −13.4 |
 | ss, 1.235 V, high RC | −40 | 0.1179 | 2.49 | −57.5 | −35.7 | 72.1 | 120.1 | 98.1 | −16.3 |
-| ss, 1.235 V, high RC | 27 | 0.1726 | 2.09 | −58.7 | −40.0 | 75.5 | 111.1 | 97.8 | −13.8 |
+| ss, 1.235 V, high RC | 27 | 0.1724 | 2.09 | −58.7 | −40.0 | 75.4 | 111.1 | 97.8 | −13.8 |
 | ss, 1.235 V, high RC | 85 | 0.2244 | 1.88 | −59.2 | −44.8 | 78.6 | 107.8 | 97.3 | −12.4 |
-| ff, 1.365 V, low RC | −40 | 0.0832 | 3.08 | −56.9 | −33.1 | 91.2 | 134.4 | 98.6 | −20.0 |
+| ff, 1.365 V, low RC | −40 | 0.0831 | 3.08 | −57.2 | −33.1 | 91.2 | 134.7 | 98.4 | −20.0 |
 | ff, 1.365 V, low RC | 27 | 0.1209 | 2.53 | −57.5 | −36.4 | 94.4 | 116.6 | 98.2 | −16.6 |
-| ff, 1.365 V, low RC | 85 | 0.1558 | 2.24 | −58.0 | −39.6 | 97.4 | 111.4 | 97.8 | −14.7 |
+| ff, 1.365 V, low RC | 85 | 0.1558 | 2.24 | −58.0 | −39.6 | 97.4 | 111.4 | 97.7 | −14.7 |
 | sf | −40 | 0.0989 | 2.74 | −57.0 | −34.0 | 80.5 | 126.7 | 98.5 | −17.9 |
-| sf | 27 | 0.1438 | 2.28 | −58.0 | −37.6 | 84.1 | 113.9 | 98.1 | −15.0 |
+| sf | 27 | 0.1436 | 2.29 | −58.2 | −37.6 | 84.1 | 114.1 | 97.9 | −15.0 |
 | sf | 85 | 0.1856 | 2.04 | −58.6 | −41.4 | 86.8 | 109.7 | 97.7 | −13.4 |
-| fs | −40 | 0.0997 | 2.76 | −57.3 | −34.7 | 80.9 | 124.8 | 98.2 | −18.1 |
-| fs | 27 | 0.1456 | 2.29 | −58.2 | −38.5 | 84.0 | 113.1 | 97.8 | −15.1 |
-| fs | 85 | 0.1886 | 2.05 | −58.7 | −42.6 | 87.2 | 109.2 | 97.4 | −13.5 |
+| fs | −40 | 0.0998 | 2.76 | −57.3 | −34.6 | 80.9 | 125.0 | 98.3 | −18.1 |
+| fs | 27 | 0.1455 | 2.30 | −58.2 | −38.5 | 84.2 | 113.1 | 97.8 | −15.1 |
+| fs | 85 | 0.1886 | 2.05 | −58.8 | −42.6 | 87.2 | 109.1 | 97.3 | −13.5 |
 
-HD3 is then −56.9 to −59.2 dBc at every point, so the shortfall at −40 C above comes from the fixed dV and not from the quads. Against the budgets, this baseline meets −50 dBc of HD3 everywhere, and its quads' noise of 72 to 97 uVrms leaves at least 114 uVrms in quadrature for the rest within 150 uVrms. Two budgets are still missed. LP moves by up to −20.0 mV with 0.9 mV offsets at ff, 1.365 V, −40 C (20 mV budget), and HP peaks at 134 mV there, past the 120 mV of headroom. That HP peak is 115 mV of amplitude, 7 mV of DC shift and the rest asymmetry from HD2 (read from the transient of that point). A servo that holds G4 constant over temperature but lets it follow the resistor corner lies between the two tables at the RC corners. The r of 3.08 at ff, −40 C is the largest at the chosen point and stays within 3.5.
+HD3 is then −57.0 to −59.2 dBc at every point, so the shortfall at −40 C above comes from the fixed dV and not from the quads. Against the budgets, this baseline meets −50 dBc of HD3 everywhere, and its quads' noise of 72 to 97 uVrms leaves at least 114 uVrms in quadrature for the rest within 150 uVrms. Two budgets are still missed. LP moves by up to −20.0 mV with 0.9 mV offsets at ff, 1.365 V, −40 C (20 mV budget), and HP peaks at 135 mV there, past the 120 mV of headroom. That HP peak is 115 mV of amplitude, 7 mV of DC shift and the rest asymmetry from HD2 (read from the transient of that point). A servo that holds G4 constant over temperature but lets it follow the resistor corner lies between the two tables at the RC corners. The r of 3.08 at ff, −40 C is the largest at the chosen point and stays within 3.5.
+
+## Floating X common mode
+
+With `-float` the bench sets `xfloat=1`, and each ideal CDBA holds only Xp − Xn at zero while still copying Ip − In into Z. The node where its Xp and Xn sources meet then has only 50 kohm to Vcm, which carries the quads' common-mode current, so the quads set the common mode of Xp and Xn. The 50 kohm is a CCVS and adds no noise, because common-mode noise cancels at Z in a real CDBA. The transient writes the mean of Xp and Xn of each CDBA, and the table gives its highest and lowest value about Vcm (`xcm1_high_mv`, `xcm1_low_mv`) and its mean shift under the tone (`xcm1_shift_mv`) over the same 10 periods as the other peaks. These columns are measured in the held mode as well, and they are zero at every point there.
+
+Both modes were run with G4 tied, and each point is calibrated in its own mode. Columns marked held come from `tclsh sizing/loop.tcl -all -tied` (`sizing/tables/loop.csv`), and columns marked floating from `tclsh sizing/loop.tcl -all -tied -float -out sizing/tables/loop_float.csv`.
+
+| Corner | T (C) | HD3, held (dBc) | HD3, floating (dBc) | HD2, held (dBc) | HD2, floating (dBc) | Noise, held (uVrms) | Noise, floating (uVrms) |
+|---|---|---|---|---|---|---|---|
+| tt | −40 | −57.2 | −57.0 | −34.3 | −34.6 | 80.7 | 80.7 |
+| tt | 27 | −58.1 | −56.1 | −38.1 | −38.7 | 84.1 | 84.1 |
+| tt | 85 | −58.7 | −55.5 | −42.0 | −42.8 | 87.1 | 87.1 |
+| ss, 1.235 V, high RC | −40 | −57.5 | −56.4 | −35.7 | −35.9 | 72.1 | 72.1 |
+| ss, 1.235 V, high RC | 27 | −58.7 | −55.8 | −40.0 | −40.5 | 75.4 | 75.5 |
+| ss, 1.235 V, high RC | 85 | −59.2 | −54.8 | −44.8 | −45.4 | 78.6 | 78.6 |
+| ff, 1.365 V, low RC | −40 | −57.2 | −58.1 | −33.1 | −33.5 | 91.2 | 91.2 |
+| ff, 1.365 V, low RC | 27 | −57.5 | −56.4 | −36.4 | −37.2 | 94.4 | 94.4 |
+| ff, 1.365 V, low RC | 85 | −58.0 | −55.9 | −39.6 | −40.7 | 97.4 | 97.4 |
+| sf | −40 | −57.0 | −57.2 | −34.0 | −34.3 | 80.5 | 80.5 |
+| sf | 27 | −58.2 | −56.3 | −37.6 | −38.3 | 84.1 | 84.1 |
+| sf | 85 | −58.6 | −55.7 | −41.4 | −42.3 | 86.8 | 86.8 |
+| fs | −40 | −57.3 | −56.9 | −34.6 | −34.9 | 80.9 | 80.9 |
+| fs | 27 | −58.2 | −56.0 | −38.5 | −39.2 | 84.2 | 84.0 |
+| fs | 85 | −58.8 | −55.2 | −42.6 | −43.4 | 87.2 | 87.2 |
+
+Peak currents with the X common mode held, in uA. Out1, Out2 and Out3 are the buffer outputs at HP, BP and LP.
+
+| Corner | T (C) | Xp1 | Xn1 | Xp2 | Xn2 | Xp3 | Xn3 | Out1 | Out2 | Out3 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | −40 | 20.7 | 20.7 | 8.5 | 5.0 | 8.7 | 5.1 | 27.1 | 34.1 | 13.8 |
+| tt | 27 | 16.3 | 16.3 | 7.2 | 3.8 | 7.2 | 3.7 | 22.0 | 27.1 | 10.9 |
+| tt | 85 | 14.1 | 14.1 | 6.6 | 3.1 | 6.5 | 3.0 | 19.4 | 23.5 | 9.3 |
+| ss, 1.235 V, high RC | −40 | 20.7 | 20.7 | 8.8 | 4.9 | 8.9 | 4.9 | 27.4 | 34.2 | 13.8 |
+| ss, 1.235 V, high RC | 27 | 16.5 | 16.5 | 7.6 | 3.6 | 7.5 | 3.6 | 22.5 | 27.5 | 10.9 |
+| ss, 1.235 V, high RC | 85 | 14.3 | 14.3 | 7.0 | 3.0 | 6.8 | 2.9 | 20.0 | 24.0 | 9.5 |
+| ff, 1.365 V, low RC | −40 | 20.7 | 20.7 | 8.3 | 5.2 | 8.4 | 5.3 | 26.9 | 34.0 | 13.8 |
+| ff, 1.365 V, low RC | 27 | 16.2 | 16.2 | 6.9 | 3.9 | 7.0 | 3.9 | 21.6 | 26.8 | 10.8 |
+| ff, 1.365 V, low RC | 85 | 13.9 | 13.9 | 6.3 | 3.2 | 6.2 | 3.2 | 18.9 | 23.1 | 9.2 |
+| sf | −40 | 20.6 | 20.6 | 8.5 | 5.0 | 8.6 | 5.1 | 27.0 | 34.1 | 13.8 |
+| sf | 27 | 16.3 | 16.3 | 7.2 | 3.7 | 7.2 | 3.7 | 22.0 | 27.1 | 10.9 |
+| sf | 85 | 14.1 | 14.1 | 6.6 | 3.1 | 6.5 | 3.0 | 19.4 | 23.6 | 9.4 |
+| fs | −40 | 20.7 | 20.8 | 8.6 | 5.1 | 8.7 | 5.1 | 27.3 | 34.2 | 13.8 |
+| fs | 27 | 16.3 | 16.3 | 7.3 | 3.8 | 7.2 | 3.8 | 22.1 | 27.2 | 10.8 |
+| fs | 85 | 14.1 | 14.1 | 6.6 | 3.1 | 6.5 | 3.0 | 19.5 | 23.5 | 9.3 |
+
+Peak currents with the X common mode floating, in uA:
+
+| Corner | T (C) | Xp1 | Xn1 | Xp2 | Xn2 | Xp3 | Xn3 | Out1 | Out2 | Out3 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | −40 | 0.36 | 0.37 | 2.3 | 1.4 | 2.3 | 1.2 | 20.0 | 21.5 | 13.4 |
+| tt | 27 | 0.35 | 0.36 | 2.3 | 1.4 | 2.3 | 1.2 | 16.3 | 17.2 | 10.7 |
+| tt | 85 | 0.34 | 0.35 | 2.3 | 1.4 | 2.2 | 1.3 | 14.4 | 14.9 | 9.2 |
+| ss, 1.235 V, high RC | −40 | 0.36 | 0.36 | 2.5 | 1.6 | 2.5 | 1.5 | 20.2 | 21.6 | 13.4 |
+| ss, 1.235 V, high RC | 27 | 0.34 | 0.35 | 2.5 | 1.6 | 2.5 | 1.5 | 16.7 | 17.4 | 10.8 |
+| ss, 1.235 V, high RC | 85 | 0.34 | 0.34 | 2.5 | 1.6 | 2.4 | 1.5 | 14.9 | 15.2 | 9.4 |
+| ff, 1.365 V, low RC | −40 | 0.36 | 0.37 | 2.1 | 1.2 | 2.1 | 1.0 | 19.9 | 21.4 | 13.4 |
+| ff, 1.365 V, low RC | 27 | 0.35 | 0.36 | 2.0 | 1.2 | 2.0 | 1.0 | 16.0 | 16.9 | 10.6 |
+| ff, 1.365 V, low RC | 85 | 0.34 | 0.35 | 2.0 | 1.1 | 2.0 | 1.1 | 14.1 | 14.6 | 9.1 |
+| sf | −40 | 0.36 | 0.37 | 2.3 | 1.4 | 2.3 | 1.3 | 19.9 | 21.5 | 13.4 |
+| sf | 27 | 0.35 | 0.36 | 2.3 | 1.4 | 2.3 | 1.2 | 16.3 | 17.1 | 10.7 |
+| sf | 85 | 0.34 | 0.35 | 2.3 | 1.4 | 2.2 | 1.3 | 14.4 | 14.9 | 9.3 |
+| fs | −40 | 0.36 | 0.37 | 2.3 | 1.4 | 2.3 | 1.2 | 20.1 | 21.5 | 13.4 |
+| fs | 27 | 0.35 | 0.35 | 2.3 | 1.4 | 2.3 | 1.3 | 16.4 | 17.2 | 10.6 |
+| fs | 85 | 0.34 | 0.35 | 2.2 | 1.4 | 2.2 | 1.3 | 14.5 | 14.9 | 9.2 |
+
+X common mode about Vcm with the X common mode floating, in mV:
+
+| Corner | T (C) | CDBA1 high | CDBA1 low | CDBA1 shift | CDBA2 high | CDBA2 low | CDBA2 shift | CDBA3 high | CDBA3 low | CDBA3 shift |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | −40 | +19.5 | −36.3 | −7.4 | +36.1 | −52.0 | −4.0 | +32.8 | −52.5 | −3.5 |
+| tt | 27 | +21.3 | −35.2 | −6.2 | +37.2 | −51.0 | −3.4 | +34.7 | −50.9 | −3.2 |
+| tt | 85 | +22.5 | −34.4 | −5.5 | +37.7 | −50.4 | −3.1 | +35.7 | −49.7 | −2.9 |
+| ss, 1.235 V, high RC | −40 | +20.2 | −35.9 | −7.0 | +37.0 | −51.9 | −3.8 | +33.8 | −52.3 | −3.4 |
+| ss, 1.235 V, high RC | 27 | +22.0 | −34.7 | −5.8 | +38.0 | −50.9 | −3.2 | +35.7 | −50.7 | −3.0 |
+| ss, 1.235 V, high RC | 85 | +23.1 | −34.0 | −5.0 | +38.5 | −50.3 | −2.9 | +36.7 | −49.6 | −2.8 |
+| ff, 1.365 V, low RC | −40 | +18.8 | −36.7 | −7.9 | +35.3 | −52.2 | −4.2 | +31.7 | −52.7 | −3.6 |
+| ff, 1.365 V, low RC | 27 | +20.6 | −35.6 | −6.7 | +36.4 | −51.0 | −3.6 | +33.6 | −51.1 | −3.3 |
+| ff, 1.365 V, low RC | 85 | +21.8 | −34.8 | −5.9 | +37.0 | −50.4 | −3.3 | +34.7 | −49.9 | −3.0 |
+| sf | −40 | +19.4 | −36.3 | −7.5 | +36.2 | −51.9 | −4.0 | +32.7 | −52.5 | −3.5 |
+| sf | 27 | +21.2 | −35.2 | −6.3 | +37.3 | −50.9 | −3.4 | +34.6 | −50.9 | −3.1 |
+| sf | 85 | +22.5 | −34.4 | −5.5 | +37.8 | −50.3 | −3.1 | +35.7 | −49.8 | −2.9 |
+| fs | −40 | +19.6 | −36.3 | −7.4 | +36.1 | −52.1 | −4.0 | +32.8 | −52.5 | −3.6 |
+| fs | 27 | +21.4 | −35.1 | −6.2 | +37.2 | −51.0 | −3.4 | +34.7 | −50.9 | −3.2 |
+| fs | 85 | +22.6 | −34.4 | −5.4 | +37.7 | −50.4 | −3.1 | +35.8 | −49.7 | −2.9 |
+
+What floating changes:
+
+- The X terminal currents fall from 13.9 to 20.8 uA to 0.34 to 0.37 uA at CDBA1. That is half of the 50 kohm's own current at each terminal (36.7 mV over 50 kohm is 0.73 uA), because an ideal summer's Z takes none. At CDBA2 and CDBA3 the Xp peaks fall from 6.2 to 8.9 uA to 2.0 to 2.5 uA and the Xn peaks from 2.9 to 5.3 uA to 1.0 to 1.6 uA, and each terminal then carries about half of the integrating current and half of the 50 kohm's current.
+- The buffer peaks fall from 18.9 to 27.4 uA to 14.1 to 20.2 uA at HP and from 23.1 to 34.2 uA to 14.6 to 21.6 uA at BP. LP moves least, from 9.2 to 13.8 uA to 9.1 to 13.4 uA.
+- HD3 is −54.8 to −58.1 dBc, against −57.0 to −59.2 dBc held. It is worse by up to 4.4 dB at 85 C (ss, 1.235 V, 85 C), and better by 0.95 dB at ff, 1.365 V, −40 C and by 0.16 dB at sf, −40 C. The −50 dBc budget still holds with 4.8 dB to spare. HD2 is better by 0.26 to 1.05 dB at every point.
+- The noise at BP moves by 0.2 uVrms or less, which is no more than the re-run of the held mode moved it (below).
+- The X common mode swings by +18.8 to +23.1 mV and −34.0 to −36.7 mV at CDBA1, and by +31.7 to +38.5 mV and −49.6 to −52.7 mV at CDBA2 and CDBA3. Its mean falls by 5.0 to 7.9 mV at CDBA1 and by 2.8 to 4.2 mV at the integrators. The negative swings and the mean shifts are largest at ff, 1.365 V, −40 C, where r is largest, and the positive swings at ss, 1.235 V, 85 C. All of them lie within the X common-mode range of −70 mV to +55 mV given to the CDBA.
+
+We checked the largest integrator swing by hand, at CDBA2 at ff, 1.365 V, −40 C, which only the G2 quad feeds. With square-law devices in triode and the four currents into Xp and Xn summing to zero, the quad puts the X common mode at V/2 − V²/(4S) about Vcm, where V is HP about Vcm and S = Vov_a + Vov_b. We take S = r dV_f0 = 3.055 × 0.0832 V = 0.254 V from that point's row, and V = −96.7 mV, the lowest HP, which falls on the same sample as the lowest X common mode in the transient of `tclsh sizing/loop.tcl -corner ff_high_supply_low_rc -temp -40 -tied -float` (`build/sizing/loop/ff_high_supply_low_rc-40/khn_loop_tran.txt`). The bound is then −(48.3 + 9.2) = −57.5 mV, against −52.2 mV simulated. The 50 kohm's 20 uS against the quad's common-mode conductance 2 r G of 187 uS (G = 2 pi f0 C = 30.6 uS) takes about 10% off the linear term, which brings the estimate to about −53 mV. A factor of 2 in the simulated swing, such as the sum of Xp and Xn in place of their mean, would read −104 or −26 mV. The positive peak is the smaller one because the square term subtracts there.
+
+The plan's probe of the same change reported HD3 of −54.8 to −58.2 dBc floating, X terminal peaks of 0.36 uA at CDBA1 and 2.0 to 2.5 uA at the integrators, buffer peaks of 14.1 to 20.3 uA at HP, 14.6 to 21.6 uA at BP and 7.9 to 13.4 uA at LP, X common-mode swings of 34 to 37 mV at CDBA1 and 50 to 52 mV at the integrators, and a mean shift of up to 6 mV. Our runs agree to within 0.1 dB and 0.1 uA except in three places. The LP buffer's smallest peak is 9.1 uA, not 7.9 uA. CDBA3 swings from −49.6 to −52.7 mV, slightly wider than 50 to 52 mV. The mean at CDBA1 falls by up to 7.9 mV, not 6 mV.
+
+In the held mode the Xp and Xn sources meet at a node of their own, which a CCVS of zero transresistance ties to Vcm, so it is electrically the earlier bench. Its re-run still moved the tied table, by up to 0.31 dB in HD3 (ff, 1.365 V, −40 C, from −56.85 to −57.16 dBc), 0.12% in dV_f0 and 0.49% in dV_Q, 0.44 kHz in f0, 0.003 in Q, 0.33 mV in the HP peak, 0.19 uVrms in noise and 0.05 uA in any peak current. The quads' drain-to-source voltages at the operating point are of the order of 1e-13 V, with signs that round-off sets, and an electrically null change such as a second zero-volt source in series with Xn1 moves the AC response by about 1e-4. That moves where f0 and Q land within their tolerances, and HD3 follows by a few tenths of a dB. Differences in HD3 below about 0.3 dB between runs are therefore not significant. The same code before this change reproduced the earlier table to 0.05 dB in HD3.
 
 ## Comparison with the plan's probe
 
@@ -140,4 +239,5 @@ Calibration converges under the fault (f0 500.2 kHz, Q 0.708 in both), but HD3 d
 - G4 at a fixed dV is harsher over temperature than the servo, and the tied G4 is gentler at the RC corners, so neither table is the product. The resistor corner's effect on G4 through the servo is not modelled.
 - C1 and C2 are ideal capacitors scaled by the MiM corner, without the MiM's voltage coefficient.
 - The DC levels were run with one sign of offset only, all three CDBAs alike, and without Monte Carlo.
+- With the X common mode floating, the ideal CDBA converts none of it into a difference, so the common-mode rejection that the X stage needs is not tested here.
 - Quantisation of the DAC codes is not modelled. dV_f0 and dV_Q are continuous.
