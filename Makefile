@@ -3,7 +3,7 @@ CONFIG = signoff/shaper.toml
 LEAVES = $(wildcard leaf/*.mag)
 TILERS = tiles/lib.tcl tiles/guard.tcl
 
-.PHONY: all layout extract checks test signoff lock clean swing sizing resistor-tc budget analysis
+.PHONY: all layout extract checks test signoff lock clean swing sizing resistor-tc budget analysis cdba cdba-loop
 
 # Hand analysis in its own environment; the checks call it through PYTHON
 VENV = build/venv
@@ -61,6 +61,32 @@ sizing:
 	tclsh sizing/loop.tcl -all -tied -param g2_scale=1.5 -param g4_scale=1.5 -param g3_scale=0.5 -param g6_scale=2 -out sizing/tables/loop_fallback_a.csv
 	tclsh sizing/loop.tcl -all -tied -param g2_scale=1.25 -param g4_scale=1.25 -param g3_scale=0.8 -param g6_scale=1.25 -out sizing/tables/loop_fallback_b.csv
 
+# CDBA SCHEMATICS AND BENCHES
+# Each point of the 15 and each variant is one ngspice worker; the rows meet in the committed tables.
+CDBA_CORNERS = tt ss_low_supply_high_rc ff_high_supply_low_rc sf fs
+CDBA_POINTS = $(foreach v,sum int,$(foreach c,$(CDBA_CORNERS),$(foreach t,-40 27 85,$(v).$(c).$(t))))
+CDBA_CELLS = cells/cdba_sum.spice cells/cdba_int.spice
+CDBA_BENCHES = benches/cdba_op.sp benches/cdba_ac.sp benches/cdba_dc.sp benches/cdba_tran.sp benches/cdba_noise.sp
+CDBA_INPUTS = $(CDBA_CELLS) $(CDBA_BENCHES) cells/quad.spice cells/quad_q.spice checks/cdba.tcl sizing/cdba.tcl sizing/loop.tcl sizing/tables/loop.csv
+
+$(CDBA_CELLS) &: sizing/cdba.tcl sizing/cdba_params.tcl
+	tclsh sizing/cdba.tcl
+
+build/cdba/rows/offset_%.row: $(CDBA_INPUTS)
+	tclsh checks/cdba.tcl -offset $* $@
+
+build/cdba/rows/%.row: $(CDBA_INPUTS)
+	tclsh checks/cdba.tcl -point $* $@
+
+cdba: $(CDBA_POINTS:%=build/cdba/rows/%.row) build/cdba/rows/offset_sum.row build/cdba/rows/offset_int.row
+	tclsh checks/cdba.tcl -collect build/cdba/rows
+
+# The two calibrated loop points with the transistor CDBAs and the noise attempts, eight loop runs in two
+# workers; the committed table took 1126 s with eight workers (tclsh sizing/cdba_loop.tcl 8). Not part of
+# make or CI, whose hand check reads the committed table.
+cdba-loop: $(CDBA_CELLS)
+	tclsh sizing/cdba_loop.tcl
+
 # Fails today: the noise budget with the assumed CDBA is over the limit at every point
 budget:
 	tclsh sizing/budget.tcl
@@ -84,6 +110,8 @@ checks: layout extract $(VENV)/ready
 	tclsh checks/hand_mim.tcl
 	tclsh checks/polarity.tcl
 	for values in $(WORKED_SETS); do tclsh checks/agree.tcl -simulate $$values build/agree/$$(basename $$values .sp) || exit 1; done
+	$(MAKE) -j2 cdba
+	tclsh checks/hand_cdba.tcl
 
 test: layout extract $(VENV)/ready
 	tclsh tests/all.tcl

@@ -20,6 +20,8 @@ namespace eval loop {
     variable samples 200
     variable offset 0.9e-3
     variable settle_limit 2.0
+    variable netlists {}
+    variable tolerated {} ;# messages that the transistor CDBAs' bench accepts, see loop::use_cdba
     variable runs 0
     variable last {}
     variable columns {
@@ -111,22 +113,42 @@ proc loop::kit_row {corner temp} {
 }
 
 # DECK AND RUN
-proc loop::deck {folder name corner temp params} {
+proc loop::deck {folder name corner temp params {extra {}}} {
     variable bench
     set values {}
     dict for {key value} $params {
         if {![spice::number $value]} { error "deck parameter $key: $value is not a number" }
         lappend values $key [format %.10g $value]
     }
-    return [spice::deck $folder $name $corner $temp $bench {} $values]
+    return [spice::deck $folder $name $corner $temp $bench [concat $loop::netlists $extra] $values]
 }
 
 proc loop::simulate {folder name corner temp params} {
     variable runs
     incr runs
-    set deck [deck $folder $name $corner $temp $params]
+    set extra {}
+    if {[llength $loop::netlists]} { set extra [list [operating_point $folder $corner $temp $params]] }
+    set deck [deck $folder $name $corner $temp $params $extra]
     foreach file {khn_loop_ac.txt khn_loop_tran.txt} { file delete [file join $folder $file] }
-    return [spice::run $deck]
+    return [spice::run $deck $loop::tolerated]
+}
+
+# The transistor CDBAs' loop first finds its working point from the cells' levels in a run of its own,
+# whose solution is the nodesets of the run that follows (see benches/cdba_loop.sp)
+proc loop::operating_point {folder corner temp params} {
+    variable start
+    dict set params oponly 1
+    set solution [file join $folder khn_loop_op.txt]
+    file delete $solution
+    set output [spice::run [deck $folder khn_op $corner $temp $params [list $start]] $loop::tolerated]
+    working $output
+    return [cdba::nodesets $solution [file join $folder khn_loop_nodeset.spice]]
+}
+
+# The transistor CDBAs' bench has a second operating point with HP far from Vcm, which it reports
+proc loop::working {output} {
+    set hp [dict get [spice::figures $output op_hp_mv] op_hp_mv]
+    if {abs($hp) > 50} { error [format "operating point is not the working one: HP %.4g mV from Vcm" $hp] }
 }
 
 # COHERENT DFT
@@ -245,6 +267,7 @@ proc loop::place {corner temp} {
 }
 
 proc loop::read_ac {place output} {
+    if {[llength $loop::netlists]} { working $output }
     set data [ac::columns [file join $place khn_loop_ac.txt] {frequency bp_real bp_imag}]
     set result [ac::response [dict get $data frequency] [dict get $data bp_real] [dict get $data bp_imag]]
     return [dict merge $result [spice::figures $output vb_v]]
@@ -325,26 +348,35 @@ proc loop::report {corner temp params check} {
     dict set params samples $samples
     dict set params vos_test $offset
     dict set params report 1
-    set output [simulate $place khn_report $corner $temp $params]
-    set figures [spice::figures $output {noise_uvrms settle_mv hp_offset_mv bp_offset_mv lp_offset_mv}]
-    if {[dict get $figures settle_mv] > $loop::settle_limit} {
-        error [format "the summer does not settle: HP moves by %.3g mV from 6 to 11 ns after a 10 mV input step" [dict get $figures settle_mv]]
-    }
-    set response [read_ac $place $output]
+    # The tone is set from the AC gain. Where the large-signal gain differs from it by more than the
+    # tolerance, the run is repeated once with the tone scaled to the measured fundamental.
+    for {set attempt 0} {$attempt < 2} {incr attempt} {
+        set output [simulate $place khn_report $corner $temp $params]
+        set figures [spice::figures $output {noise_uvrms settle_mv hp_offset_mv bp_offset_mv lp_offset_mv}]
+        if {[dict get $figures settle_mv] > $loop::settle_limit} {
+            error [format "the summer does not settle: HP moves by %.3g mV in the window after a 10 mV input step" [dict get $figures settle_mv]]
+        }
+        set response [read_ac $place $output]
 
-    set names {time hp_v bp_v lp_v xp1_a xn1_a out1_a xp2_a xn2_a out2_a xp3_a xn3_a out3_a xcm1_v xcm2_v xcm3_v}
-    set tran [ac::columns [file join $place khn_loop_tran.txt] $names]
-    set first [expr {$settle_periods * $samples}]
-    set last [expr {$periods * $samples - 1}]
-    set times [dict get $tran time]
-    if {[llength $times] < $last + 1} { error "transient holds [llength $times] samples, expected [expr {$last + 1}]" }
-    if {abs([lindex $times $last] - $last * $step) > 1e-3 * $step} {
-        error "transient samples are not on the grid: [lindex $times $last] s at sample $last"
+        set names {time hp_v bp_v lp_v xp1_a xn1_a out1_a xp2_a xn2_a out2_a xp3_a xn3_a out3_a xcm1_v xcm2_v xcm3_v}
+        set tran [ac::columns [file join $place khn_loop_tran.txt] $names]
+        set first [expr {$settle_periods * $samples}]
+        set last [expr {$periods * $samples - 1}]
+        set times [dict get $tran time]
+        if {[llength $times] < $last + 1} { error "transient holds [llength $times] samples, expected [expr {$last + 1}]" }
+        if {abs([lindex $times $last] - $last * $step) > 1e-3 * $step} {
+            error "transient samples are not on the grid: [lindex $times $last] s at sample $last"
+        }
+        set window {}
+        foreach name $names { dict set window $name [lrange [dict get $tran $name] $first $last] }
+        set fundamental [dict get [distortion [dict get $window bp_v] [expr {$periods - $settle_periods}]] fundamental]
+        if {$attempt || abs($fundamental / $bp_peak - 1) <= $loop::peak_tolerance} { break }
+        dict set params tone [expr {[dict get $params tone] * $bp_peak / $fundamental}]
     }
-    set window {}
-    foreach name $names { dict set window $name [lrange [dict get $tran $name] $first $last] }
     set harmonics [bandpass_distortion [dict get $window bp_v] [expr {$periods - $settle_periods}]]
     set fundamental [dict get $harmonics fundamental]
+    set supply {}
+    if {[llength $loop::netlists]} { set supply [spice::figures $output {idd_rest_ua idd_tone_ua}] }
 
     set vcm [dict get $params vcm]
     set row [dict create f0_hz [dict get $response f0_hz] q [dict get $response q] \
@@ -360,7 +392,7 @@ proc loop::report {corner temp params check} {
             dict set row $terminal${cdba}_ua [expr {[peak [dict get $window $terminal${cdba}_a]] * 1e6}]
         }
     }
-    return [dict merge $row [common_mode $window $vcm]]
+    return [dict merge $row [common_mode $window $vcm] $supply]
 }
 
 # ONE POINT
@@ -406,11 +438,11 @@ proc loop::point {name temp params {tied 0}} {
 
 # COMMAND LINE
 proc loop::options {arguments} {
-    set options [dict create corner tt temp 27 params {} out "" all 0 tied 0 float 0]
+    set options [dict create corner tt temp 27 params {} out "" all 0 tied 0 float 0 cdba 0 folder "" nodesets ""]
     while {[llength $arguments]} {
         set arguments [lassign $arguments option]
         switch -- $option {
-            -corner - -temp - -out {
+            -corner - -temp - -out - -folder - -nodesets {
                 if {![llength $arguments]} { error "option $option needs a value" }
                 set arguments [lassign $arguments value]
                 dict set options [string range $option 1 end] $value
@@ -425,19 +457,50 @@ proc loop::options {arguments} {
             -all { dict set options all 1 }
             -tied { dict set options tied 1 }
             -float { dict set options float 1 }
+            -cdba { dict set options cdba 1 }
             default { error "unknown option $option" }
         }
     }
     if {![spice::number [dict get $options temp]]} { error "temperature [dict get $options temp] is not a number" }
     if {[dict get $options tied] && [dict exists $options params dv_g4]} { error "-tied and a given dv_g4 exclude each other" }
+    if {[dict get $options cdba] && [dict get $options float]} { error "-float sets the ideal CDBAs' X common mode, and -cdba has none" }
+    if {[dict get $options cdba] && [dict get $options all]} { error "-cdba runs one point, whose nodesets sizing/cdba_loop.tcl prepares" }
+    if {[dict get $options cdba] != ([dict get $options nodesets] ne "")} { error "-cdba and -nodesets go together" }
     return $options
+}
+
+# TRANSISTOR CDBAS
+# The bench of the transistor CDBAs takes their noise views, which add the res_xhigh_po body noise. The
+# views are written into the run's own folder, so that runs in parallel never share a netlist. The
+# nodesets give every node of the three CDBAs its level in the cells' own operating point.
+proc loop::use_cdba {place nodesets} {
+    variable bench
+    variable netlists
+    source [file join $spice::root sizing cdba.tcl]
+    set bench [file join $spice::root benches cdba_loop.sp]
+    file mkdir $place
+    set netlists {}
+    foreach variant $cdba::variants {
+        set view [file join $place noise_$variant.spice]
+        cdba::noise_view [file join $spice::root cells cdba_$variant.spice] $view
+        lappend netlists $view
+    }
+    if {![file readable $nodesets]} { error "nodesets $nodesets not readable" }
+    variable start [file normalize $nodesets]
+    # Where the direct Newton steps fail, gmin stepping reports singular matrices inside the CDBAs'
+    # resistors, and the bench's op_hp_mv and the checks of every figure decide the solution that follows.
+    variable tolerated [cdba::tolerated {xc[123]}]
 }
 
 proc loop::describe {params tied} {
     set values [dict merge [defaults] [chosen] $params]
     set words {}
     foreach name {vcm ibias vovb w_loop l_loop nf_loop w_q l_q nf_q c g2_m2_ratio g2_scale g3_scale g4_scale g6_scale} { lappend words [format %s=%g $name [dict get $values $name]] }
-    set mode [expr {[dict get $values xfloat] ? "floating on 50 kohm to Vcm" : "held at Vcm"}]
+    if {![dict exists $values xfloat]} {
+        set mode "left to the transistor CDBAs"
+    } else {
+        set mode [expr {[dict get $values xfloat] ? "floating on 50 kohm to Vcm" : "held at Vcm"}]
+    }
     if {$tied} {
         lappend words "with G4 tied to the f0 quads and the X common mode $mode"
     } else {
@@ -460,6 +523,12 @@ proc loop::main {arguments} {
     variable temperatures
     set options [options $arguments]
     set params [dict get $options params]
+    if {[dict get $options cdba]} { set loop::folder [file join $spice::root build cdba loop] }
+    if {[dict get $options folder] ne ""} { set loop::folder [file normalize [dict get $options folder]] }
+    if {[dict get $options cdba]} {
+        use_cdba $loop::folder [dict get $options nodesets]
+        lappend columns idd_rest_ua idd_tone_ua
+    }
     set tied [dict get $options tied]
     if {[dict get $options float]} { dict set params xfloat 1 }
     if {[dict get $options all]} {
@@ -478,7 +547,7 @@ proc loop::main {arguments} {
             }
         }
         set out [dict get $options out]
-        if {$out eq ""} { set out [file join $spice::root sizing tables loop.csv] }
+        if {$out eq ""} { set out [file join $spice::root sizing tables [expr {[dict get $options cdba] ? "cdba_loop.csv" : "loop.csv"}]] }
     } else {
         set row [point [dict get $options corner] [dict get $options temp] $params $tied]
         show $row
@@ -488,7 +557,7 @@ proc loop::main {arguments} {
     if {$out ne ""} {
         dict unset params dv_g4_given
         if {!$tied} { dict set params dv_g4 [dict get [lindex $rows 0] dv_g4_v] }
-        table::write $out $columns $rows "sizing/loop.tcl from benches/khn_loop.sp at [describe $params $tied]"
+        table::write $out $columns $rows "sizing/loop.tcl from [file tail $loop::bench] at [describe $params $tied]"
         puts "wrote $out"
     }
 }

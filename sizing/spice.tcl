@@ -124,17 +124,23 @@ proc spice::deck {folder name corner temp bench {netlists {}} {params {}} {seed 
     return $path
 }
 
-proc spice::run {deck} {
+proc spice::run {deck {tolerated {}}} {
     set folder [file dirname $deck]
     set status [catch {exec -ignorestderr sh -c "cd [list $folder] && ngspice -b [list [file tail $deck]] 2>&1"} output]
     if {$status} { error "ngspice failed on $deck: [string range $output end-400 end]" }
-    check $output $deck
+    check $output $deck $tolerated
     return $output
 }
 
-# ngspice exits 0 after an aborted analysis, so its messages are read
-proc spice::check {output {deck ngspice}} {
+# ngspice exits 0 after an aborted analysis, so its messages are read. A caller may name messages that
+# its own checks of the solution cover, each as a regular expression that must match the whole line.
+proc spice::check {output {deck ngspice} {tolerated {}}} {
     foreach line [split $output \n] {
+        set known 0
+        foreach pattern $tolerated {
+            if {[regexp "^(?:$pattern)\$" [string trim $line]]} { set known 1 }
+        }
+        if {$known} { continue }
         if {[regexp -nocase {^\s*(error|fatal)|simulation\(s\) aborted|timestep too small|singular matrix|no convergence} $line]} {
             error "ngspice reported on $deck: [string trim $line]"
         }

@@ -1,0 +1,192 @@
+* KHN biquad of transistor Czarnul quads and transistor CDBAs, row 1 of Table 1
+
+.param vcm=0.25 ibias=0.2u vovb=0.08
+.param w_loop=4 l_loop=4 nf_loop=4 w_q=6 l_q=4 nf_q=6 g2_m2_ratio=1 c=11.157p
+.param g2_scale=1 g3_scale=1 g4_scale=1 g6_scale=1
+.param dv_f0=0.1448 dv_q=0.12 dv_g4=0.1448
+.param vos1=0 vos2=0 vos3=0 vos_test=0.9m
+.param tone=0.1 ftone=500k periods=20 samples=200 report=0 summary=0 oponly=0
+.param ac_z1=0 ac_z2=0 ac_z3=0 ac_out1=0 ac_out2=0 ac_out3=0
+.csparam report={report} summary={summary} oponly={oponly} vos_test={vos_test} vcm={vcm}
+.csparam tstep={1/(ftone*samples)} tstop={periods/ftone} tsettle={10/ftone}
+
+* STUDY QUAD
+* W is the width of a device summed over its nf fingers, as in the cells' rows of 1 um fingers.
+.subckt khn_quad inp inn xp xn va vb vss w=1 l=4 nf=1 w2=1
+xm1 xp va inp vss sky130_fd_pr__nfet_01v8_lvt w={w} l={l} nf={nf}
+xm2 xn vb inp vss sky130_fd_pr__nfet_01v8_lvt w={w2} l={l} nf={nf}
+xm3 xp vb inn vss sky130_fd_pr__nfet_01v8_lvt w={w} l={l} nf={nf}
+xm4 xn va inn vss sky130_fd_pr__nfet_01v8_lvt w={w} l={l} nf={nf}
+.ends
+
+* REPLICA BIAS AND GATE CONTROLS
+vcm cm 0 {vcm}
+vsup vdd 0 {vdd}
+ibias 0 dg {ibias}
+xrep dg dg cm 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+eb gb cm dg cm 1
+vovb vb gb {vovb}
+vdvf vaf vb {dv_f0}
+vdvq vaq vb {dv_q}
+vdv4 va4 vb {dv_g4}
+
+* INPUT, WITH A STEP SOURCE THAT THE REPORT RUN SWITCHES ON
+vin source cm dc 0 ac 1 sin(0 {tone} {ftone})
+vstep in source dc 0 pulse(0 0 1n 10p 10p 1 2)
+
+* TRANSISTOR CDBAS
+* The caller includes cells/cdba_sum.spice and cells/cdba_int.spice, or their noise views.
+* Cz1 is the summer's compensation, a MiM plate of 1 pF at Z1 until the biquad's Y replaces it.
+vos1 xp1 xo1 {vos1}
+vxp1 xo1 xd1p 0
+vxn1 xn1 xd1n 0
+xc1 xd1p xd1n z1 o1 ib1 vdd 0 cdba_sum
+xcz1 z1 0 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+iib1 vdd ib1 1u
+vw1 o1 hp 0 ac {ac_out1}
+
+vos2 xp2 xo2 {vos2}
+vxp2 xo2 xd2p 0
+vxn2 xn2 xd2n 0
+xc2 xd2p xd2n z2 o2 ib2 vdd 0 cdba_int
+c1 z2 0 {c}
+iib2 vdd ib2 1u
+vw2 o2 bp 0 ac {ac_out2}
+
+vos3 xp3 xo3 {vos3}
+vxp3 xo3 xd3p 0
+vxn3 xn3 xd3n 0
+xc3 xd3p xd3n z3 o3 ib3 vdd 0 cdba_int
+c2 z3 0 {c}
+iib3 vdd ib3 1u
+vw3 o3 lp 0 ac {ac_out3}
+
+* NOISE INJECTION
+* AC currents into the Z nodes and AC voltages in series with the buffer outputs carry the CDBA and
+* buffer noise to BP in the budget's runs. Their magnitudes are zero in every other run.
+iz1 0 z1 dc 0 ac {ac_z1}
+iz2 0 z2 dc 0 ac {ac_z2}
+iz3 0 z3 dc 0 ac {ac_z3}
+
+* CONDUCTANCES
+* A quad whose Va device feeds Xp adds G V to Z, one that feeds Xn subtracts it. The scales widen
+* single quads for the swing fallback, which raises G2 with G4 and splits G3 from G6.
+xg1 in cm xp1 xn1 vaq vb 0 khn_quad w={w_q} l={l_q} nf={nf_q} w2={w_q}
+xg2 hp cm xp2 xn2 vaf vb 0 khn_quad w={w_loop*g2_scale} l={l_loop} nf={nf_loop} w2={w_loop*g2_scale*g2_m2_ratio}
+xg3 bp cm xp3 xn3 vaf vb 0 khn_quad w={w_loop*g3_scale} l={l_loop} nf={nf_loop} w2={w_loop*g3_scale}
+xg4 hp cm xn1 xp1 va4 vb 0 khn_quad w={w_loop*g4_scale} l={l_loop} nf={nf_loop} w2={w_loop*g4_scale}
+xg5 bp cm xn1 xp1 vaq vb 0 khn_quad w={w_q} l={l_q} nf={nf_q} w2={w_q}
+xg6 lp cm xn1 xp1 vaf vb 0 khn_quad w={w_loop*g6_scale} l={l_loop} nf={nf_loop} w2={w_loop*g6_scale}
+
+* The integrator Z nodes have no DC path of their own, and the loop has a second operating point with HP
+* near ground. The caller gives every node its level in nodesets: for a run with oponly set, the loop's
+* nodes at Vcm and the three CDBAs' nodes from the cells' operating points at the same corner (written by
+* sizing/cdba_loop.tcl), and for every other run the operating point that such a run found.
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+
+* OPERATING POINT
+* No one way of stepping from the cells' levels reached the working point everywhere: at tt, 27 C gmin
+* stepping first ended on the second point, and at ff, 1.365 V, 85 C with C at 15 pF the direct Newton
+* steps failed, gmin stepping ended on the second point and source stepping reached the working one. So
+* a run with oponly set takes direct steps first, then source stepping, then gmin stepping first, while
+* HP ends more than 50 mV from Vcm, and prints the solution for the caller's nodesets. The analyses below
+* solve their operating points again, and an AC or noise analysis after gmin stepping found the second
+* point once more, so every other run starts from that solution. The caller checks op_hp_mv in each.
+op
+let op_hp_mv = (v(hp) - vcm) * 1e3
+if abs(op_hp_mv) > 50
+  echo "operating point with HP $&op_hp_mv mV from Vcm, repeated with source stepping"
+  option gminsteps=0
+  op
+  let op_hp_mv = (v(hp) - vcm) * 1e3
+end
+if abs(op_hp_mv) > 50
+  echo "operating point with HP $&op_hp_mv mV from Vcm, repeated with gmin stepping first"
+  option gminsteps=1 noopiter
+  op
+  let op_hp_mv = (v(hp) - vcm) * 1e3
+end
+print op_hp_mv
+if oponly > 0
+  print all > khn_loop_op.txt
+  quit
+end
+
+* BIAS AND AC RESPONSE OF BP
+let vb_v = v(vb)
+let idd_rest_ua = -i(vsup) * 1e6
+print vb_v idd_rest_ua
+ac dec 200 10k 3meg
+let bp_real = real(v(bp))
+let bp_imag = imag(v(bp))
+wrdata khn_loop_ac.txt bp_real bp_imag
+
+* NOISE OF EACH DEVICE AT BP, FOR THE HAND CHECK
+if summary > 0
+  noise v(bp) vin dec 50 10k 10meg 1
+  setplot noise2
+  print all > cdba_loop_noise.txt
+end
+
+if report > 0
+  * NOISE AT BP
+  noise v(bp) vin dec 50 10k 10meg
+  setplot noise2
+  let noise_uvrms = onoise_total * 1e6
+  print noise_uvrms
+
+  * TONE AT F0
+  * Gear, because the CDBAs' inner poles are stiff at 10 ns steps
+  option reltol=1e-5 method=gear
+  tran $&tstep $&tstop 0 $&tstep
+  meas tran idd_tone_a avg i(vsup) from=$&tsettle to=$&tstop
+  let idd_tone_ua = -idd_tone_a * 1e6
+  print idd_tone_ua
+  linearize
+  let hp_v = v(hp)
+  let bp_v = v(bp)
+  let lp_v = v(lp)
+  let xp1_a = i(vxp1)
+  let xn1_a = i(vxn1)
+  let out1_a = i(vw1)
+  let xp2_a = i(vxp2)
+  let xn2_a = i(vxn2)
+  let out2_a = i(vw2)
+  let xp3_a = i(vxp3)
+  let xn3_a = i(vxn3)
+  let out3_a = i(vw3)
+  let xcm1_v = (v(xp1) + v(xn1)) / 2
+  let xcm2_v = (v(xp2) + v(xn2)) / 2
+  let xcm3_v = (v(xp3) + v(xn3)) / 2
+  wrdata khn_loop_tran.txt hp_v bp_v lp_v xp1_a xn1_a out1_a xp2_a xn2_a out2_a xp3_a xn3_a out3_a xcm1_v xcm2_v xcm3_v
+
+  * SUMMER STEP
+  * AC cannot show an unstable summer or bias balance, and an oscillation after a 10 mV step took more
+  * than a microsecond to grow, so HP must hold still from 1.9 to 2 us after the step.
+  alter @vin[sin] = [ 0 0 1k ]
+  alter @vstep[pulse] = [ 0 10m 1n 10p 10p 1 2 ]
+  option method=gear reltol=1e-4
+  tran 0.1n 2u 0 0.1n
+  meas tran hp_high max v(hp) from=1.9u to=2u
+  meas tran hp_low min v(hp) from=1.9u to=2u
+  let settle_mv = (hp_high - hp_low) * 1e3
+  print settle_mv
+  alter @vstep[pulse] = [ 0 0 1n 10p 10p 1 2 ]
+
+  * DC LEVELS WITH XP ABOVE XN IN EVERY CDBA
+  alter vos1 dc = $&vos_test
+  alter vos2 dc = $&vos_test
+  alter vos3 dc = $&vos_test
+  op
+  let hp_offset_mv = (v(hp) - vcm) * 1e3
+  let bp_offset_mv = (v(bp) - vcm) * 1e3
+  let lp_offset_mv = (v(lp) - vcm) * 1e3
+  print hp_offset_mv bp_offset_mv lp_offset_mv
+end
+quit
+.endc
+.end

@@ -1,0 +1,182 @@
+# Hand checks of the CDBA: the summer's sensor noise at BP, and Rx against the X loop's gain
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here cdba.tcl]
+source [file join $here .. sizing cdba_loop.tcl]
+
+namespace eval hand {
+    variable folder [file join $spice::root build cdba hand]
+    variable loop_table [file join $spice::root sizing tables cdba_loop.csv]
+    variable sensor {M1 M2 M3 M4 M5 M6 RLA RLB R5 R6} ;# devices of the Xp - Xn sensing path
+    variable band 20e3 ;# noise band of benches/cdba_ex.sp
+    variable tolerance 0.3
+    variable controls {}
+}
+
+# Integrated noise of each device from a noise summary, grouped by device name. A MOS finger reports
+# onoise_total.m.PATH.xNAME_i.MODEL, a resistor segment its body as onoise_total_r.PATH.rnxNAME_i and
+# its heads as onoise_total_r.PATH.xNAME_i.rend1 and rend2. Parts of a sum (.id, _thermal) are skipped.
+proc hand::contributions {path prefix} {
+    if {![file readable $path]} { error "noise summary $path not readable" }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set at [string map {. \\.} $prefix]
+    set patterns [list "^onoise_total\\.m\\.$at\\.x(\[a-z0-9\]+)_\\d+\\.msky130_fd_pr__\[np\]fet_01v8_lvt\$" \
+        "^onoise_total_r\\.$at\\.rnx(\[a-z0-9\]+)_\\d+\$" "^onoise_total_r\\.$at\\.x(\[a-z0-9\]+)_\\d+\\.rend\[12\]\$"]
+    set groups {}
+    set count 0
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} { continue }
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value]} { error "unreadable noise summary line: $line" }
+        if {![spice::number $value]} { error "noise summary $name is not a number: $value" }
+        foreach pattern $patterns {
+            if {[regexp -nocase $pattern $name -> device]} {
+                set device [string toupper $device]
+                dict set groups $device [expr {([dict exists $groups $device] ? [dict get $groups $device] : 0) + $value ** 2}]
+                incr count
+                break
+            }
+        }
+    }
+    if {!$count} { error "noise summary $path holds no device of $prefix" }
+    return $groups
+}
+
+proc hand::sensor_power {groups} {
+    variable sensor
+    set sum 0.0
+    foreach device $sensor {
+        if {![dict exists $groups $device]} { error "noise summary has no device $device of the sensing path" }
+        set sum [expr {$sum + [dict get $groups $device]}]
+    }
+    return $sum
+}
+
+proc hand::compare {name simulated expected} {
+    variable tolerance
+    if {$expected <= 0 || $simulated <= 0} { error "$name: values must be positive ($simulated, $expected)" }
+    set ratio [expr {$simulated / $expected}]
+    set ok [expr {abs($ratio - 1) <= $tolerance}]
+    puts [format "%-4s %-32s simulated %-10.4g hand %-10.4g ratio %.3f" [expr {$ok ? "OK" : "FAIL"}] $name $simulated $expected $ratio]
+    return $ok
+}
+
+proc hand::loop_point {} {
+    variable loop_table
+    foreach row [table::read $loop_table {temp f0_hz q dv_f0_v dv_q_v}] {
+        if {[dict get $row attempt] eq "design" && [dict get $row corner] eq "tt" && [dict get $row temp] == 27} { return $row }
+    }
+    error "[file tail $loop_table] has no design row at tt, 27 C"
+}
+
+proc hand::main {} {
+    variable folder
+    variable band
+    set place [file join $folder summer]
+    file mkdir $place
+    set point [loop_point]
+    set controls [list dv_f0 [dict get $point dv_f0_v] dv_q [dict get $point dv_q_v] dv_g4 [dict get $point dv_f0_v]]
+    set netlists [lindex [bench::prepare $place sum tt 27 $controls] 0]
+    set ok 1
+
+    # SENSOR NOISE AT BP
+    # e_x of the sensing path reaches Z1 as r SUM(G) e_x and BP as an input current through G1 would,
+    # whose bandpass peaks at G1/G5, so BP = e_x r SUM(G) / G5 sqrt(pi/2 f0/Q).
+    set output [bench::simulate $place cdba_ex tt 27 $netlists $controls]
+    set ex [expr {sqrt([sensor_power [contributions [file join $place cdba_ex_noise.txt] xd]] / $band)}]
+    set conductances [spice::figures [spice::run [spice::deck $place cdba_rsg [spice::corner tt] 27 \
+        [file join $spice::root benches cdba_rsg.sp] [lrange $netlists 0 1] $controls]] {rsg_us g5_us}]
+    set f0 [dict get $point f0_hz]
+    set q [dict get $point q]
+    set expected [expr {$ex * abs([dict get $conductances rsg_us]) / abs([dict get $conductances g5_us]) * sqrt(acos(-1) / 2 * $f0 / $q)}]
+
+    set loop [file join $folder loop]
+    file mkdir $loop
+    loop::use_cdba $loop [cdba_loop::nodesets {tt 27} $loop]
+    set params [dict merge [loop::defaults [file join $spice::root benches cdba_loop.sp]] [loop::chosen] $controls]
+    dict set params summary 1
+    loop::working [loop::simulate $loop cdba_loop [spice::corner tt] 27 $params]
+    set summary [file join $loop cdba_loop_noise.txt]
+    set simulated [expr {sqrt([sensor_power [contributions $summary xc1]])}]
+    set shares {}
+    foreach instance {xc1 xc2 xc3} {
+        set power 0.0
+        foreach value [dict values [contributions $summary $instance]] { set power [expr {$power + $value}] }
+        lappend shares [format "%s %.1f" $instance [expr {sqrt($power) * 1e6}]]
+    }
+    puts "noise at BP of each CDBA in the loop at tt, 27 C, uVrms: [join $shares {, }]"
+    puts [format "e_x of the sensing path %.3g nV/rtHz, r SUM(G) %.1f uS, G5 %.1f uS" [expr {$ex * 1e9}] \
+        [dict get $conductances rsg_us] [dict get $conductances g5_us]]
+    set ok [expr {[compare "summer sensor noise at BP, uVrms" [expr {$simulated * 1e6}] [expr {$expected * 1e6}]] && $ok}]
+
+    # RX AGAINST THE X LOOP GAIN
+    set open [file join $folder open]
+    file mkdir $open
+    set hand::controls $controls
+    set broken [broken_netlists $open sum]
+    set figures [spice::figures [bench::simulate $open cdba_ex tt 27 $broken [concat $controls {broken 1}]] {t_mag t_phase_1meg rx_open_ohm}]
+    set phase [expr {[dict get $figures t_phase_1meg] * acos(-1) / 180}]
+    set t [dict get $figures t_mag]
+    set return_difference [expr {hypot(1 + $t * cos($phase), $t * sin($phase))}]
+    set expected [expr {[dict get $figures rx_open_ohm] / $return_difference}]
+    set closed [spice::figures [bench::simulate $place cdba_ac tt 27 $netlists $controls] {rx_p_1meg_ohm}]
+    puts [format "X loop gain %.3g at %.1f degrees and open Rx %.4g ohm at 1 MHz" $t [dict get $figures t_phase_1meg] [dict get $figures rx_open_ohm]]
+    set ok [expr {[compare "Rx at Xp at 1 MHz, ohm" [dict get $closed rx_p_1meg_ohm] $expected] && $ok}]
+    if {!$ok} { error "a CDBA figure is not within [expr {$hand::tolerance * 100}]% of its hand value" }
+}
+
+# The X devices' gates cut from the sensor's outputs and brought out, with a 1 GH choke that closes the
+# loop at DC only. The sensor's outputs keep the load of the gates that they drive: beside each cut device
+# a replica with the same gate node, whose drain and source sit at the DC levels of the device's own
+# drain and source through a 1 Gohm and 1 F low pass and a buffer, so that it carries no signal current
+# into the cell. Without the replicas the gates' capacitance left the outputs and the loop gain at 1 MHz
+# read high, and Rx from it 1.30 times low.
+proc hand::broken_netlists {place variant} {
+    set netlists [lindex [bench::prepare $place $variant tt 27 $hand::controls] 0]
+    set view [lindex $netlists 2]
+    set channel [open $view]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    set replicas {}
+    set frozen {}
+    set cut 0
+    foreach line [split $text \n] {
+        if {[regexp {^\.subckt cdba_(\S+) (.*)$} $line -> name ports]} {
+            set line ".subckt cdba_${name}_open $ports TP TN"
+        } elseif {[regexp {^(XM(?:7|8)S?_\d+) (\S+) (gp|gn) (XP|XN) (.*)$} $line -> name drain gate source rest]} {
+            set line [string map {" gp XP " " TP XP " " gn XN " " TN XN "} $line]
+            lappend replicas "${name}R fz_$drain $gate fz_$source $rest"
+            foreach node [list $drain $source] { dict set frozen $node 1 }
+            incr cut
+        } elseif {$line eq ".ends"} {
+            lappend lines "LTP gp TP 1e9" "LTN gn TN 1e9" {*}$replicas
+            foreach node [dict keys $frozen] {
+                lappend lines "RLP_$node $node lp_$node 1e9" "CLP_$node lp_$node VSS 1" "EFZ_$node fz_$node VSS lp_$node VSS 1"
+            }
+        }
+        lappend lines $line
+    }
+    if {!$cut} { error "no X device found in $view" }
+    set channel [open $view w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+    set fixture [lindex $netlists 3]
+    set channel [open $fixture]
+    set text [read $channel]
+    close $channel
+    set text [string map [list "ib vdd 0 cdba_$variant" "ib vdd 0 tp tn cdba_${variant}_open"] $text]
+    append text "ctp tp vtp 1\nctn tn vtn 1\nvtest vtp 0 dc 0 ac 0\netn vtn 0 vtp 0 -1\n"
+    set channel [open $fixture w]
+    puts -nonewline $channel $text
+    close $channel
+    return $netlists
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch hand::main message]} {
+        puts "FAIL hand cdba: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,24 @@
+# CDBA sizes: currents in uA, resistors in kohm, capacitors in pF, devices as fingers of W x L um
+# The summer and the two integrators share one circuit and differ only in these values.
+
+# SUMMER
+dict set cdba(sum) sensor_tail 70 ;# PMOS Xp - Xn pair
+dict set cdba(sum) pair_fingers 50 ;# of 4 x 1, a side
+dict set cdba(sum) fold 6 ;# cascode current a side
+dict set cdba(sum) sensor_load 300e-3 ;# high-impedance outputs to ground
+dict set cdba(sum) x_resistor 83
+dict set cdba(sum) cm_reference 0.375
+dict set cdba(sum) snubber 0 ;# Xp - Xn RC, 0 for none
+dict set cdba(sum) buffer_bias 10
+dict set cdba(sum) pullup_sinks 3 ;# class-AB rest current of 2.5 uA each
+
+# INTEGRATOR
+dict set cdba(int) sensor_tail 16
+dict set cdba(int) pair_fingers 5
+dict set cdba(int) fold 2
+dict set cdba(int) sensor_load 100e-3
+dict set cdba(int) x_resistor 62.5
+dict set cdba(int) cm_reference 0.5
+dict set cdba(int) snubber 1 ;# 25 kohm and 120 fF
+dict set cdba(int) buffer_bias 12
+dict set cdba(int) pullup_sinks 3

@@ -1,0 +1,110 @@
+package require tcltest 2.5
+namespace import -force ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root checks hand_cdba.tcl]
+set scratch [file join $root build test hand_cdba]
+file delete -force $scratch
+file mkdir $scratch
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# A noise summary in the form of ngspice's print all after a noise analysis
+set summary [join {
+    "onoise_total = 3.0e-06"
+    "onoise_total.m.xd.xm1_1.msky130_fd_pr__pfet_01v8_lvt = 3.0e-07"
+    "onoise_total.m.xd.xm1_2.msky130_fd_pr__pfet_01v8_lvt = 4.0e-07"
+    "onoise_total.m.xd.xm1_1.msky130_fd_pr__pfet_01v8_lvt.id = 2.0e-07"
+    "onoise_total_r.xd.rnxrla_1 = 1.0e-07"
+    "onoise_total_r.xd.xrla_1.rend1 = 2.0e-08"
+    "onoise_total_r.xd.xrla_1.rend2 = 2.0e-08"
+    "onoise_total.m.xo.xm1_1.msky130_fd_pr__pfet_01v8_lvt = 9.0e-07"
+} \n]
+
+# NOISE SUMMARY
+test hand_cdba-contributions-grouped {fingers of one device add in power; parts of a sum and other instances are left out} -body {
+    set groups [hand::contributions [write_file [file join $scratch good.txt] $summary] xd]
+    list [format %.3g [dict get $groups M1]] [format %.3g [dict get $groups RLA]] [lsort [dict keys $groups]]
+} -result {2.5e-13 1.08e-14 {M1 RLA}}
+
+test hand_cdba-contributions-garbled {a line that is not name = value fails} -body {
+    hand::contributions [write_file [file join $scratch garbled.txt] "$summary\nonoise_total.m.xd.xm2_1 3e-7\n"] xd
+} -returnCodes error -match glob -result {unreadable noise summary line:*}
+
+test hand_cdba-contributions-not-number {a value that is not a number fails} -body {
+    hand::contributions [write_file [file join $scratch nan.txt] "onoise_total.m.xd.xm2_1.msky130_fd_pr__nfet_01v8_lvt = nan\n"] xd
+} -returnCodes error -match glob -result {*is not a number*}
+
+test hand_cdba-contributions-missing-file {a summary that is not there fails} -body {
+    hand::contributions [file join $scratch none.txt] xd
+} -returnCodes error -match glob -result {*not readable}
+
+test hand_cdba-contributions-no-device {a summary without a device of the instance fails} -body {
+    hand::contributions [write_file [file join $scratch other.txt] "onoise_total = 3e-6\n"] xd
+} -returnCodes error -match glob -result {*holds no device of xd}
+
+test hand_cdba-sensor-missing-device {a sensing path without one of its devices fails} -body {
+    hand::sensor_power [hand::contributions [write_file [file join $scratch part.txt] $summary] xd]
+} -returnCodes error -match glob -result {*has no device M2 of the sensing path}
+
+test hand_cdba-sensor-sum {the sensing path's power is the sum over its devices} -body {
+    set groups {}
+    foreach device $hand::sensor { dict set groups $device 1e-18 }
+    dict set groups M1 3e-18
+    dict set groups M20 5e-18
+    format %.3g [hand::sensor_power $groups]
+} -result 1.2e-17
+
+# RATIO AGAINST THE TOLERANCE
+test hand_cdba-compare-inside-high {ratio 1.29 passes at 30%} -body {
+    hand::compare test 1.29 1.0
+} -result 1 -output {*} -match glob
+
+test hand_cdba-compare-past-high {ratio 1.31 fails at 30%} -body {
+    hand::compare test 1.31 1.0
+} -result 0 -output {FAIL*} -match glob
+
+test hand_cdba-compare-inside-low {ratio 0.71 passes at 30%} -body {
+    hand::compare test 0.71 1.0
+} -result 1 -output {OK*} -match glob
+
+test hand_cdba-compare-past-low {ratio 0.69 fails at 30%} -body {
+    hand::compare test 0.69 1.0
+} -result 0 -output {FAIL*} -match glob
+
+test hand_cdba-compare-swapped {the same pair in the other order fails too} -body {
+    hand::compare test 1.0 1.45
+} -result 0 -output {FAIL*} -match glob
+
+test hand_cdba-compare-zero {a zero figure fails} -body {
+    hand::compare test 0 1.0
+} -returnCodes error -match glob -result {*must be positive*}
+
+# LOOP POINT
+proc loop_table {rows} {
+    set text "# generated for a test\nattempt,corner,temp,f0_hz,q,dv_f0_v,dv_q_v\n"
+    foreach row $rows { append text [join $row ,] \n }
+    write_file [file join $::scratch loop.csv] $text
+}
+
+test hand_cdba-loop-point {the design row at tt, 27 C is taken, not an attempt's} -body {
+    set hand::loop_table [loop_table {{c15 tt 27 4e5 0.6 0.1 0.2} {design tt 27 5e5 0.707 0.3 0.4} {design tt 85 6e5 0.8 0.5 0.6}}]
+    dict get [hand::loop_point] f0_hz
+} -result 5e5
+
+test hand_cdba-loop-point-missing {a table without the design row at tt, 27 C fails} -body {
+    set hand::loop_table [loop_table {{c15 tt 27 4e5 0.6 0.1 0.2}}]
+    hand::loop_point
+} -returnCodes error -match glob -result {*has no design row at tt, 27 C}
+
+test hand_cdba-loop-point-garbled {a row that is not a number fails} -body {
+    set hand::loop_table [loop_table {{design tt 27 fast 0.707 0.3 0.4}}]
+    hand::loop_point
+} -returnCodes error -match glob -result {*f0_hz is not a number*}
+
+cleanupTests
