@@ -57,6 +57,26 @@ The figures below name the run that made each. The signed-off cells are the size
      - HP and LP swing up to 116 mV while BP is at 100 mV.
      - Loop study: HP peaks at 134 mV from Vcm at ff, 1.365 V, -40 C with G4 following the servo (115 mV amplitude, 7 mV DC shift and HD2 asymmetry), 131 mV at ss, 85 C with G4 at a fixed dV. Fallbacks A and B bring it to 72 and 91 mV at a cost in noise or in cells not yet drawn (``doc/sizing.md``, Fallbacks). DC-level and ``hd3`` rows wait for the shaper.
      - open (120 mV headroom missed in the study)
+   * - DR12
+     - The input transconductance that the Xp to Xn noise path needs costs most of the current budget in flipped voltage followers, and CDBA1 gives 4 times its quads' noise power.
+     - CDBA schematics (``cells/cdba_sum.spice``, ``cells/cdba_int.spice``, ``doc/cdba.md``) with one PMOS pair that senses Xp - Xn and drives the X devices, and a slow loop that balances their bias. Cell noise (``make cdba``): e_x 8.0 to 14.9 nV/rtHz at the summer and 20 to 35 at the integrators at 500 kHz. Loop with the transistor CDBAs (``make cdba-loop``, ``sizing/tables/cdba_loop.csv``): 178.2 uVrms at tt, 27 C and 236.2 at ff, 1.365 V, 85 C for 217.6 and 220.1 uA, 187.5 uVrms at best with C at 15 pF and G1, G5 of 4 fingers. ``checks/hand_cdba.tcl``: the summer gives 108.0 uVrms at BP against its quads' 78.9, its sensing path 99.5 against 87.1 by hand. The 15 points are the next issue's.
+     - open (200 uVrms missed at ff, 85 C; the CDBAs exceed their quads)
+   * - DR14
+     - Rx of about 420 ohm against 50 ohm takes each integrator's gain by 3.4% and breaks the 3% agreement.
+     - CDBA Rx row (``make cdba``, ``sizing/tables/cdba_limits.csv``): 190 to 418 ohm at the integrators and 97 to 234 at the summer up to 1 MHz, 265.8 ohm at ss, 1.235 V, -40 C. ``checks/hand_cdba.tcl``: 136.9 ohm at 1 MHz at tt, 27 C against 133.2 ohm from the open-loop Rx and the X loop's gain. The agreement proof on the extracted biquad waits for the layout.
+     - open (Rx missed)
+   * - DR17
+     - The X node's own pole is near 120 MHz, and the X loop has a damping of 0.34, 0.27 at code 0, before the sensing pair's load.
+     - X loop damping row from a 0.5 uA current step at X (``benches/cdba_tran.sp``, ``make cdba``): 0.924 at ss, 1.235 V, -40 C and 0.893 to 1.0 over the 15 points at the calibrated gate voltages, with the 25 kohm and 120 fF snubber in the integrators. The run at f0 code 0 waits for the string DAC (``plan:cdba:damping_code0``).
+     - open (met at the calibrated gate voltages; code 0 not run)
+   * - DR18
+     - A slow loop that holds the X common mode at Vcm saturates under the tone and at start-up and can turn the shunts off.
+     - The CDBA leaves the X common mode to the quads, and its bias balance fixes the X devices' current within the range set by 1 Mohm at E (``doc/cdba.md``). CMRR and common-mode Z current at Vcm - 70 mV, Vcm and Vcm + 55 mV (``benches/cdba_ac.sp``). Loop with the transistor CDBAs at tt, 27 C and ff, 1.365 V, 85 C: LP DC -14.2 and -4.0 mV with 0.9 mV offsets, the working point reached and checked at every run (``sizing/tables/cdba_loop.csv``). The loop has a second operating point with HP near ground, which its operating point search must avoid. The summer's X stage sized from the CSA step, the 15 points and the start-up bench wait.
+     - open
+   * - DR19
+     - Common mode converted into Xp - Xn moves each conductance by r/(2 CMRR), 8.5 to 12% of the centre gain at Q = 10.
+     - CMRR row at 500 kHz and 1.5 MHz over Vcm -70 mV to +55 mV (``benches/cdba_ac.sp``, ``make cdba``): 39.3 dB at the integrator at ss, 1.235 V, -40 C and Vcm + 55 mV, 51.0 dB at the summer, against 58 and 63 dB.
+     - open (CMRR missed)
    * - SR1
      - A detector step that gives a 100 mV bandpass pulse needs LP 219 mV from Vcm, which G6 cannot carry.
      - ``make swing`` (``benches/quad_swing.sp`` on the extracted ``quad`` at the sizing point, tt, 27 C) gives 5.07 uA at +219 mV and at most 5.19 uA up to +250 mV, against 6.21 uA that G1 (1.414 times G6 in small signal) delivers at +155 mV. The case holds for the positive step. At -219 mV the quad gives 7.63 uA against 7.69 uA, so the negative step is marginal. The step bench with both polarities at the lowest and calibrated f0 codes is pending (``plan:bench:step``, ``plan:headroom:lp_step``).

@@ -21,6 +21,8 @@ The primitives of the layout library are signed off as cells too, at provisional
 | mirror_n, mirror_p | nfet or pfet 1:4 mirror, 2 diode and 8 output fingers, interdigitated |
 | mimarray | C1 and C2 of 53 cap_mim_m3_1 units and a trim unit each, in columns ABBABABAABAB inside a ring of 46 dummy units |
 
+The CDBA exists as a schematic in two variants, the summer (`cells/cdba_sum.spice`) and the integrator (`cells/cdba_int.spice`), written by `sizing/cdba.tcl` from `sizing/cdba_params.tcl`. `make cdba` runs its benches at the 15 points and writes `sizing/tables/cdba.csv` and the CDBA limits in `sizing/tables/cdba_limits.csv`, and `make cdba-loop` runs the two calibrated loop points with it (`sizing/tables/cdba_loop.csv`; 1126 s with eight workers through `tclsh sizing/cdba_loop.tcl 8`, while `make cdba-loop` runs two). Most CDBA limits are not met yet, each with a row in `signoff/pending`, and the cell has no layout (`doc/cdba.md`).
+
 The independent hand analysis (`analysis/`, Python with sympy and lcapy) derives D(s) and the three outputs from the CDBA port relations, and `doc/analysis.md` gives its results beside the paper's. The polarity study (`doc/polarity.md`) rebuilds all eight rows of Table 1 in ngspice with ideal elements. Everything else of the plan is listed in `signoff/pending`.
 
 Figures of `quad` at tt, 1.3 V, 27 C on the extracted netlist (`benches/quad.sp` in `signoff run`, and `checks/hand_g.tcl`), with the outputs held at Vcm, Vb 0.08 V above a 0.2 uA replica and Va - Vb = 0.145 V, the calibrated point of the sizing at tt, 27 C:
@@ -37,7 +39,7 @@ Figures of `quad` at tt, 1.3 V, 27 C on the extracted netlist (`benches/quad.sp`
 
 The project needs the sky130A PDK under `$PDK_ROOT`, Magic, Netgen, KLayout, ngspice, tclsh with tcllib, Python 3 with its venv module, and `signoff`, the sign-off command of this machine. The Python packages of `requirements.txt` are installed by make into `build/venv`. Two commands set everything up and run it:
 
-    make        # builds every layout and netlist from source, extracts, runs the project's checks and the quad bench
+    make        # builds every layout and netlist from source, extracts, runs the project's checks, the CDBA benches and the quad bench
     make test   # builds what the tests need and runs the tcltest suite (tests/all.tcl) and pytest (tests/analysis)
 
 `make analysis` prints the paper's worked sets beside the hand analysis. `make sizing` reruns the sizing study (a few minutes of ngspice) and rewrites the committed tables, the parameter file and the quad schematics.
@@ -51,10 +53,10 @@ The specification is `signoff/shaper.limits.toml`, a locked copy that `make lock
 |---|---|
 | leaf/ | hand-drawn leaf cells (.mag) with a SPICE netlist beside each |
 | tiles/ | Magic Tcl tilers: `quad` (reads `sizing/params.tcl`), `abba` and `mirror` (read `sizing/primitives.tcl`), all three through the row builder `row`; `mimarray` (reads `sizing/mim_params.tcl`); `guard` |
-| cells/ | SPICE schematics of the signed-off cells, written by `sizing/cells.tcl` |
+| cells/ | SPICE schematics of the signed-off cells, written by `sizing/cells.tcl`, and of the CDBA, written by `sizing/cdba.tcl` |
 | sizing/ | sizing scripts (Tcl), their tables and the generated parameter file |
 | benches/ | ngspice decks |
-| checks/ | the Tcl layout check, the hand comparison of the quad conductance, the bandpass measurement, the polarity study and the 3% agreement check |
+| checks/ | the Tcl layout check, the hand comparison of the quad conductance, the bandpass measurement, the polarity study, the 3% agreement check, the CDBA benches and their hand check |
 | analysis/ | the hand analysis in Python (sympy, lcapy) |
 | signoff/ | configuration, locked limits and the pending list |
 | doc/ | sizing notes and the design review table |
