@@ -1,4 +1,5 @@
-# Hand checks of the CDBA: the summer's sensor noise at BP, and Rx against the X loop's gain
+# Hand checks of the CDBA: the summer's sensor noise at BP, Rx against the X loop's gain, and the offset
+# sigma of both variants against the sum of their matched pairs' shares
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here cdba.tcl]
@@ -123,7 +124,132 @@ proc hand::main {} {
     set closed [spice::figures [bench::simulate $place cdba_ac tt 27 $netlists $controls] {rx_p_1meg_ohm}]
     puts [format "X loop gain %.3g at %.1f degrees and open Rx %.4g ohm at 1 MHz" $t [dict get $figures t_phase_1meg] [dict get $figures rx_open_ohm]]
     set ok [expr {[compare "Rx at Xp at 1 MHz, ohm" [dict get $closed rx_p_1meg_ohm] $expected] && $ok}]
+
+    # OFFSET AGAINST THE MISMATCH RUNS
+    foreach variant $cdba::variants { set ok [expr {[offset_trace $variant] && $ok}] }
     if {!$ok} { error "a CDBA figure is not within [expr {$hand::tolerance * 100}]% of its hand value" }
+}
+
+# OFFSET FROM SENSITIVITIES
+# The Xp - Xn offset sigma of make cdba (20 mismatch seeds) against the sum in power of each matched
+# pair's share: the offset that 1 mV at one side's gates, or 1% on one side's resistor, gives at the
+# operating point, times the sigma of that pair's difference from the kit's mismatch coefficients.
+namespace eval hand {
+    # {kind device} of one side of each matched pair whose mismatch reaches Xp - Xn
+    variable pairs {mos M1 mos M3 mos M5 mos M7 mos M9 mos M7S res RLA res R5 res RXP res R9}
+    variable sigma_row [file join $spice::root build cdba rows]
+}
+
+# The kit's mismatch coefficients: V um for a threshold, um for a res_xhigh_po body
+proc hand::coefficients {{path ""}} {
+    if {$path eq ""} { set path [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous models_global.spice] }
+    if {![file readable $path]} { error "kit file $path not readable" }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set found {}
+    foreach {name parameter} {nfet sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt pfet sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt \
+        res sw_mm_sky130_fd_pr__res_xhigh_po} {
+        if {![regexp -line "^\\+\\s*$parameter\\s*=\\s*(\\S+)" $text -> value] || ![spice::number $value]} {
+            error "kit file $path has no number for $parameter"
+        }
+        dict set found $name $value
+    }
+    return $found
+}
+
+# Sigma of the difference between the two sides of a pair, from one side's lines of the cell netlist: the
+# threshold of parallel fingers, or the relative value of a chain of segments
+proc hand::pair_sigma {text kind device coefficients} {
+    set area 0.0
+    set values {}
+    foreach line [split $text \n] {
+        if {![regexp "^X${device}_\\d+ " $line]} { continue }
+        if {![regexp {(sky130_fd_pr__(\w+?))(?:_01v8_lvt)? W=(\S+) L=(\S+)$} $line -> model short w l]} { error "unreadable line of $device: $line" }
+        if {$kind eq "mos"} {
+            set area [expr {$area + $w * $l}]
+            set type [expr {[string match *nfet* $model] ? "nfet" : "pfet"}]
+        } else {
+            # a segment's body varies by the coefficient over sqrt(W L), and its value goes with L
+            lappend values [expr {$l / $w}] [expr {[dict get $coefficients res] / sqrt($w * $l)}]
+        }
+    }
+    if {$kind eq "mos"} {
+        if {$area <= 0} { error "no finger of $device in the netlist" }
+        return [expr {sqrt(2) * [dict get $coefficients $type] / sqrt($area)}]
+    }
+    if {![llength $values]} { error "no segment of $device in the netlist" }
+    set total 0.0
+    set power 0.0
+    foreach {squares sigma} $values {
+        set total [expr {$total + $squares}]
+        set power [expr {$power + ($squares * $sigma) ** 2}]
+    }
+    return [expr {sqrt(2 * $power) / $total}]
+}
+
+# One side of a pair moved: 1 mV in series with the gates of its fingers, or its body 1% longer
+proc hand::perturb {text kind device} {
+    set lines {}
+    set gate ""
+    set count 0
+    foreach line [split $text \n] {
+        if {$kind eq "mos" && [regexp "^(X${device}_\\d+) (\\S+) (\\S+) (.*)\$" $line -> name drain node rest]} {
+            if {$gate ne "" && $node ne $gate} { error "fingers of $device have different gates" }
+            set gate $node
+            set line "$name $drain ${node}_shift $rest"
+            incr count
+        } elseif {$kind eq "res" && [regexp "^X${device}_\\d+ .* L=(\\S+)\$" $line -> l]} {
+            set line [regsub {L=\S+$} $line [format "L=%.6g" [expr {0.0592 + 1.01 * ($l - 0.0592)}]]]
+            incr count
+        }
+        if {$line eq ".ends" && $kind eq "mos" && $count} { lappend lines "VSHIFT_$device ${gate}_shift $gate DC 1m" }
+        lappend lines $line
+    }
+    if {!$count} { error "no $kind $device in the netlist" }
+    return [join $lines \n]
+}
+
+proc hand::offset_trace {variant} {
+    variable folder
+    variable pairs
+    variable sigma_row
+    set row [file join $sigma_row offset_$variant.row]
+    if {![file readable $row]} { error "offset row $row not readable; make cdba writes it" }
+    set channel [open $row]
+    set measured [dict get [read $channel] offset_sigma_mv]
+    close $channel
+    if {![spice::number $measured]} { error "offset row $row holds no number" }
+
+    set coefficients [coefficients]
+    set controls [bench::controls tt 27]
+    set base [lindex [bench::prepare [file join $folder offset base] $variant tt 27 $controls] 1]
+    set cell [open [file join $spice::root cells cdba_$variant.spice]]
+    set text [read $cell]
+    close $cell
+    set power 0.0
+    set shares {}
+    foreach {kind device} $pairs {
+        set place [file join $folder offset $device]
+        file mkdir $place
+        set netlists [bench::netlists $place $variant]
+        set view [lindex $netlists 2]
+        set channel [open $view]
+        set moved [perturb [read $channel] $kind $device]
+        close $channel
+        set channel [open $view w]
+        puts -nonewline $channel $moved
+        close $channel
+        set output [bench::simulate $place cdba_op tt 27 $netlists $controls "" $bench::tolerated]
+        set slope [expr {[dict get [spice::figures $output offset_mv] offset_mv] - $base}]
+        # per mV or per 1%, times the pair's sigma in mV or in %
+        set sigma [pair_sigma $text $kind $device $coefficients]
+        set share [expr {abs($slope) * $sigma * ($kind eq "mos" ? 1e3 : 100)}]
+        set power [expr {$power + $share ** 2}]
+        lappend shares [format "%s %.2f" $device $share]
+    }
+    puts "offset sigma of the $variant at tt, 27 C by pair, mV: [join $shares {, }]"
+    return [compare "$variant offset sigma, mV" $measured [expr {sqrt($power)}]]
 }
 
 # The X devices' gates cut from the sensor's outputs and brought out, with a 1 GH choke that closes the

@@ -23,8 +23,8 @@ The figures below name the run that made each. The signed-off cells are the size
      - open (quads within their share; total over the limit)
    * - DR3
      - An Xp to Xn offset injects r G e and moves LP by tens of millivolts.
-     - Loop study with 0.9 mV (3 sigma) offsets in all three CDBAs: LP moves by up to -20.0 mV at ff, 1.365 V, -40 C, HP and BP by 2.8 mV or less (``sizing/tables/loop.csv``). Swing-scaling fallbacks A and B give -12.7 and -17.6 mV (``doc/sizing.md``, Fallbacks); the baseline is kept. DC-level bench rows and ``hd3_mc`` wait for the shaper.
-     - open (LP at the 20 mV edge)
+     - Loop study with 0.9 mV (3 sigma) offsets in all three CDBAs: LP moves by up to -20.0 mV at ff, 1.365 V, -40 C, HP and BP by 2.8 mV or less (``sizing/tables/loop.csv``). Swing-scaling fallbacks A and B give -12.7 and -17.6 mV (``doc/sizing.md``, Fallbacks); the baseline is kept. DC-level bench rows and ``hd3_mc`` wait for the shaper. The CDBA schematics have an Xp - Xn offset sigma of 4.2 mV (summer) and 4.5 mV (integrator) over 20 seeds (``make cdba``), led by the summer's fold resistors and by the pairs, cascodes and loads (``checks/hand_cdba.tcl``), against the 0.3 mV target.
+     - open (LP at the 20 mV edge; CDBA offset 14 to 15 times its target)
    * - DR4
      - CDBA input and output resistances of 200 and 100 ohm move f0 by 8 to 11% from the ideal-CDBA model.
      - CDBA bench rows and the 3% agreement check (``checks/agree.tcl``) at every corner. The check exists and passes on ideal benches (``doc/analysis.md``); the CDBA's resistances are not in the model yet.

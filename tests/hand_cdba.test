@@ -107,4 +107,68 @@ test hand_cdba-loop-point-garbled {a row that is not a number fails} -body {
     hand::loop_point
 } -returnCodes error -match glob -result {*f0_hz is not a number*}
 
+# OFFSET FROM SENSITIVITIES
+set kit [write_file [file join $scratch kit.spice] [join {
+    "+ sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt = 5.0e-03 ;  Nmos LowVt VT"
+    "+ sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt = 1.0e-02 ;  Pmos LowVt VT"
+    "+ sw_mm_sky130_fd_pr__res_xhigh_po = 4.0e-02 ;  poly"
+} \n]]
+test hand_cdba-coefficients {the three mismatch coefficients are read from the kit file} -body {
+    hand::coefficients $kit
+} -result {nfet 5.0e-03 pfet 1.0e-02 res 4.0e-02}
+test hand_cdba-coefficients-missing {a kit file without one of them fails} -body {
+    hand::coefficients [write_file [file join $scratch kit_part.spice] "+ sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt = 5.0e-03\n"]
+} -returnCodes error -match glob -result {*no number for sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt}
+test hand_cdba-coefficients-garbled {a coefficient that is not a number fails} -body {
+    hand::coefficients [write_file [file join $scratch kit_bad.spice] [string map {1.0e-02 one} [read [open $kit]]]]
+} -returnCodes error -match glob -result {*no number for sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt}
+test hand_cdba-coefficients-unreadable {a kit file that is not there fails} -body {
+    hand::coefficients [file join $scratch none.spice]
+} -returnCodes error -match glob -result {*not readable}
+
+set cell [join {
+    ".subckt cdba_sum XP XN Z O IB VDD VSS"
+    "XM1_0 a XP s s sky130_fd_pr__pfet_01v8_lvt W=4 L=1"
+    "XM1_1 a XP s s sky130_fd_pr__pfet_01v8_lvt W=4 L=1"
+    "XM3_0 gp nb a VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5"
+    "XRLA_0 a rla_n0 VSS sky130_fd_pr__res_xhigh_po W=1 L=4"
+    "XRLA_1 rla_n0 VSS VSS sky130_fd_pr__res_xhigh_po W=1 L=1"
+    ".ends"
+} \n]
+set coefficients {nfet 5.0e-03 pfet 1.0e-02 res 4.0e-02}
+test hand_cdba-sigma-fingers {parallel fingers: sqrt(2) A over the root of their summed area} -body {
+    format %.6g [hand::pair_sigma $cell mos M1 $coefficients]
+} -result [format %.6g [expr {sqrt(2) * 1e-2 / sqrt(8)}]]
+test hand_cdba-sigma-nfet {an nfet takes the nfet coefficient} -body {
+    format %.6g [hand::pair_sigma $cell mos M3 $coefficients]
+} -result [format %.6g [expr {sqrt(2) * 5e-3 / sqrt(0.5)}]]
+test hand_cdba-sigma-chain {a chain of unequal segments weighs each by its value} -body {
+    format %.6g [hand::pair_sigma $cell res RLA $coefficients]
+} -result [format %.6g [expr {sqrt(2 * ((4 * 0.04 / 2) ** 2 + (1 * 0.04 / 1) ** 2)) / 5}]]
+test hand_cdba-sigma-missing {a device that the netlist lacks fails} -body {
+    hand::pair_sigma $cell mos M5 $coefficients
+} -returnCodes error -match glob -result {no finger of M5*}
+test hand_cdba-sigma-garbled {a device line without W and L fails} -body {
+    hand::pair_sigma "XM1_0 a XP s s sky130_fd_pr__pfet_01v8_lvt\n" mos M1 $coefficients
+} -returnCodes error -match glob -result {unreadable line of M1*}
+
+test hand_cdba-perturb-gate {1 mV in series with the gates of one side's fingers, and no other line moved} -body {
+    set moved [split [hand::perturb $cell mos M1] \n]
+    list [lindex $moved 1] [lindex $moved 2] [lindex $moved 3] [lindex $moved end-1]
+} -result {{XM1_0 a XP_shift s s sky130_fd_pr__pfet_01v8_lvt W=4 L=1} {XM1_1 a XP_shift s s sky130_fd_pr__pfet_01v8_lvt W=4 L=1} {XM3_0 gp nb a VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5} {VSHIFT_M1 XP_shift XP DC 1m}}
+test hand_cdba-perturb-body {a resistor's body lengths grow by 1% beyond the kit's length offset} -body {
+    lrange [split [hand::perturb $cell res RLA] \n] 4 5
+} -result {{XRLA_0 a rla_n0 VSS sky130_fd_pr__res_xhigh_po W=1 L=4.03941} {XRLA_1 rla_n0 VSS VSS sky130_fd_pr__res_xhigh_po W=1 L=1.00941}}
+test hand_cdba-perturb-gates-differ {fingers of one device on two gates fail} -body {
+    hand::perturb [string map {"XM1_1 a XP" "XM1_1 a XN"} $cell] mos M1
+} -returnCodes error -match glob -result {*different gates}
+test hand_cdba-perturb-missing {a device that the netlist lacks fails} -body {
+    hand::perturb $cell res R9
+} -returnCodes error -match glob -result {no res R9*}
+
+test hand_cdba-offset-row-missing {the mismatch sigma of make cdba must be there} -body {
+    set hand::sigma_row [file join $scratch rows]
+    hand::offset_trace sum
+} -returnCodes error -match glob -result {*not readable; make cdba writes it}
+
 cleanupTests

@@ -42,7 +42,7 @@ These choices were made in prototype runs of this issue in the loop bench with e
 
 - A class-A follower at O was the largest cause of HD3 in the loop at first (HP buffer of 20 uA, -45.7 dBc at tt, 27 C, and -54.3 dBc at 35 uA), so the buffers have the class-AB pull-up instead of more bias.
 - The bias balance rang at HP after a 10 mV input step at ff, 1.365 V, 85 C until E had a slow pole. A plain 1 pF at E raised the noise at BP from 179 to 201 uVrms at tt, 27 C, and 1 pF with 300 kohm kept 180 uVrms and settled, so E has the lag.
-- At ff, 1.365 V, 85 C, HD3 stayed at -41.6 dBc with an ideal summer (-44.0 and -43.6 dBc with its Cz at 20 and 200 fF), at -41.0, -39.4 and -38.8 dBc with four times the bias in the HP, BP and LP buffer in turn, and at -42.0 dBc with twice the X devices' bias in the integrators, so its cause is not in any one of these. It is open below.
+- At ff, 1.365 V, 85 C, HD3 stayed at -41.6 dBc with an ideal summer (-44.0 and -43.6 dBc with its Cz at 20 and 200 fF), at -41.0, -39.4 and -38.8 dBc with four times the bias in the HP, BP and LP buffer in turn, and at -42.0 dBc with twice the X devices' bias in the integrators, so its cause is not in any one of these. On the committed circuit, a run of `sizing/cdba_loop.tcl` (design attempt only) on a copy of the tree with the integrators' sensing tail at 32 uA in `sizing/cdba_params.tcl` gave -43.1 dBc there as well, with 229.9 uVrms and 249.5 uA (-58.5 dBc, 173.6 uVrms and 246.7 uA at tt, 27 C), so the integrators' sensor is not its cause either. That copy is not committed. It is open below.
 
 ## Limits of the cell
 
@@ -68,7 +68,7 @@ These choices were made in prototype runs of this issue in the loop bench with e
 
 The current limit of 210 uA is the plan's ceiling where the noise needs it; its target of 180 uA is missed by more. The summer takes 96.5 to 110.9 uA and each integrator 50.6 to 55.2 uA, and under the 100 mV tone at O each takes within 0.2 uA of its rest current (`idd_tone_ua` in `sizing/tables/cdba.csv`).
 
-The offset is far from its target for a reason that the kit sets. The kit gives the pfet_01v8_lvt a threshold mismatch of 10.89 mV um over sqrt(W L) (`sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt` in `models_global.spice`), so the sensing pair alone gives 10.89 sqrt(2) / sqrt(200 um2) = 1.09 mV sigma in the summer (50 fingers of 4 x 1 um) and 3.44 mV in the integrator (5 fingers). A pair of 0.3 mV sigma needs about 2600 um2 a device. The rest of the summer's 4.2 mV comes from devices after the pair, which are not traced device by device yet.
+The offset is far from its target for a reason that the kit sets. The kit gives the pfet_01v8_lvt a threshold mismatch of 10.89 mV um over sqrt(W L) (`sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt` in `models_global.spice`), so the sensing pair alone gives 10.89 sqrt(2) / sqrt(200 um2) = 1.09 mV sigma in the summer (50 fingers of 4 x 1 um) and 3.44 mV in the integrator (5 fingers). A pair of 0.3 mV sigma needs about 2600 um2 a device. `checks/hand_cdba.tcl` traces the rest (table below): the summer's fold resistors RLA and RLB, single res_xhigh_po segments of 1.87 um2 whose body varies by 4.64% over sqrt(W L), give 3.63 mV of its 4.0 mV, its pair 1.05, its cascodes M3, M4 1.00 and its loads M5, M6 0.77 mV. In the integrator the pair gives 3.39 mV, the fold resistors 2.37, the cascodes 2.19 and the loads 2.04 mV of 5.1 mV. Every one of these is past the 0.3 mV target on its own, so the target needs matched areas tens to hundreds of times larger in four places, or a trim.
 
 ## In the loop
 
@@ -95,14 +95,17 @@ The loop's operating point needed care. The loop has a second operating point wi
 
 ## Hand checks
 
-`checks/hand_cdba.tcl` runs in `make checks` and compares two figures with a hand calculation at tt, 27 C, each within 30%:
+`checks/hand_cdba.tcl` runs in `make checks` and compares four figures with a hand calculation or a second simulation at tt, 27 C, each within 30%:
 
 | Figure | Simulated | Hand | Ratio | How |
 |---|---|---|---|---|
 | Summer's sensing path noise at BP | 99.5 uVrms | 87.1 uVrms | 1.14 | e_x of the sensing devices from `benches/cdba_ex.sp` (10.4 nV/rtHz), times r SUM(G)/G5 (404.7 and 50.8 uS from `benches/cdba_rsg.sp`), times sqrt(pi/2 f0/Q), against the same devices' share in the loop's noise summary |
 | Rx at Xp at 1 MHz | 136.9 ohm | 133.2 ohm | 1.03 | open-loop Rx of 1905 ohm over the return difference of the X loop (gain 13.8 at -62.8 degrees at 1 MHz), from the loop broken at the X devices' gates with replicas that keep the gates' load on the sensor; against `benches/cdba_ac.sp` |
 
-Without the replicas the broken loop's gain read 17.5 at -54.4 degrees and the hand Rx 105.1 ohm, 1.30 times low.
+| Xp - Xn offset sigma, summer | 4.21 mV | 4.00 mV | 1.05 | 20 mismatch seeds of `make cdba`, against the sum in power over the matched pairs of the offset that 1 mV at one side's gates or 1% on one side's resistor gives at the operating point, times the sigma of that pair's difference from the kit's coefficients (`models_global.spice`) |
+| Xp - Xn offset sigma, integrator | 4.50 mV | 5.12 mV | 0.88 | the same |
+
+Without the replicas the broken loop's gain read 17.5 at -54.4 degrees and the hand Rx 105.1 ohm, 1.30 times low. The offset sum leaves out the resistors' heads and the quads' mismatch, and 20 seeds know a sigma to about 16%.
 
 ## Finger leaves
 
