@@ -1,5 +1,6 @@
-# Hand checks of the CDBA: the summer's sensor noise at BP, Rx against the X loop's gain, and the offset
-# sigma of both variants against the sum of their matched pairs' shares
+# Hand checks of the CDBA: the summer's sensor noise at BP, Rx against the X loop's gain, the offset
+# sigma of both variants against the sum of their matched pairs' shares, and the integrators' gains and
+# Cz and the supply current of the cell benches against the calibrated loop
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here cdba.tcl]
@@ -57,7 +58,7 @@ proc hand::sensor_power {groups} {
 proc hand::compare {name simulated expected} {
     variable tolerance
     if {$expected <= 0 || $simulated <= 0} { error "$name: values must be positive ($simulated, $expected)" }
-    set ratio [expr {$simulated / $expected}]
+    set ratio [expr {double($simulated) / $expected}]
     set ok [expr {abs($ratio - 1) <= $tolerance}]
     puts [format "%-4s %-32s simulated %-10.4g hand %-10.4g ratio %.3f" [expr {$ok ? "OK" : "FAIL"}] $name $simulated $expected $ratio]
     return $ok
@@ -127,7 +128,45 @@ proc hand::main {} {
 
     # OFFSET AGAINST THE MISMATCH RUNS
     foreach variant $cdba::variants { set ok [expr {[offset_trace $variant] && $ok}] }
+
+    # CELL FIGURES AGAINST THE LOOP
+    foreach point {{tt 27} {ff_high_supply_low_rc 85}} { set ok [expr {[against_loop {*}$point] && $ok}] }
     if {!$ok} { error "a CDBA figure is not within [expr {$hand::tolerance * 100}]% of its hand value" }
+}
+
+# CELL FIGURES AGAINST THE LOOP
+# The integrators' current gain g, buffer gain b and Cz from the cell benches set how much larger the
+# f0 quads' dV must be in the loop of transistor CDBAs than in the ideal loop: f0 goes with G g b over
+# C + Cz at each integrator, and G with dV. The excess of the calibrated dV ratio over 1 is compared
+# with (1 + Cz/C)/(g b) - 1. The three CDBAs' supply current of the cell benches, summer and twice the
+# integrator, is compared with the loop's at rest.
+namespace eval hand {
+    variable cell_table [file join $spice::root sizing tables cdba.csv]
+    variable ideal_table [file join $spice::root sizing tables loop.csv]
+}
+
+proc hand::row_at {rows corner temp {key ""} {value ""}} {
+    foreach row $rows {
+        if {[dict get $row corner] eq $corner && [dict get $row temp] == $temp && ($key eq "" || [dict get $row $key] eq $value)} { return $row }
+    }
+    error "no row for $corner at $temp C[expr {$key eq "" ? "" : " with $key $value"}]"
+}
+
+proc hand::against_loop {corner temp} {
+    variable cell_table
+    variable ideal_table
+    variable loop_table
+    set cells [table::read $cell_table {temp gain_p gain_n buffer_gain cz_ff idd_ua}]
+    set integrator [row_at $cells $corner $temp variant int]
+    set summer [row_at $cells $corner $temp variant sum]
+    set ideal [row_at [table::read $ideal_table {temp dv_f0_v}] $corner $temp]
+    set real [row_at [table::read $loop_table {temp c_pf dv_f0_v idd_rest_ua}] $corner $temp attempt design]
+    set gain [expr {(abs([dict get $integrator gain_p]) + abs([dict get $integrator gain_n])) / 2}]
+    set expected [expr {(1 + [dict get $integrator cz_ff] * 1e-3 / [dict get $real c_pf]) / ($gain * [dict get $integrator buffer_gain]) - 1}]
+    set measured [expr {[dict get $real dv_f0_v] / [dict get $ideal dv_f0_v] - 1}]
+    set ok [compare "excess of dV_f0 at $corner $temp C" $measured $expected]
+    set cells_idd [expr {[dict get $summer idd_ua] + 2 * [dict get $integrator idd_ua]}]
+    return [expr {[compare "three CDBAs' current at $corner $temp C, uA" [dict get $real idd_rest_ua] $cells_idd] && $ok}]
 }
 
 # OFFSET FROM SENSITIVITIES

@@ -171,4 +171,47 @@ test hand_cdba-offset-row-missing {the mismatch sigma of make cdba must be there
     hand::offset_trace sum
 } -returnCodes error -match glob -result {*not readable; make cdba writes it}
 
+# CELL FIGURES AGAINST THE LOOP
+proc loop_tables {dv idd {gain_p 0.9} {gain_n -0.9}} {
+    set hand::cell_table [write_file [file join $::scratch cells.csv] [join [list "# test" \
+        "variant,corner,temp,gain_p,gain_n,buffer_gain,cz_ff,idd_ua" \
+        "sum,tt,27,0.5,-0.5,0.9,500,100" "int,tt,27,$gain_p,$gain_n,1.0,0,50" "sum,tt,85,0.5,-0.5,0.5,0,10" "int,tt,85,0.5,-0.5,0.5,0,10"] \n]]
+    set hand::ideal_table [write_file [file join $::scratch ideal.csv] "# test\ncorner,temp,dv_f0_v\ntt,27,0.1\ntt,85,0.3\n"]
+    set hand::loop_table [write_file [file join $::scratch real.csv] [join [list "# test" \
+        "attempt,corner,temp,c_pf,dv_f0_v,idd_rest_ua" "c15,tt,27,15,0.2,300" "design,tt,27,10,$dv,$idd"] \n]]
+}
+test hand_cdba-loop-consistent {gains of 0.9 and 1 ask for 1/0.9 of the ideal dV, and 100 + 2 x 50 uA is the loop's 200} -body {
+    loop_tables 0.11111 200
+    hand::against_loop tt 27
+} -result 1 -output {*OK*OK*} -match glob
+test hand_cdba-loop-dv-past {a dV excess 1.31 times the hand one fails} -body {
+    loop_tables [expr {0.1 * (1 + 1.31 / 9)}] 200
+    hand::against_loop tt 27
+} -result 0 -output {FAIL*} -match glob
+test hand_cdba-loop-dv-low {a dV excess 0.69 times the hand one fails} -body {
+    loop_tables [expr {0.1 * (1 + 0.69 / 9)}] 200
+    hand::against_loop tt 27
+} -result 0 -output {FAIL*} -match glob
+test hand_cdba-loop-idd-past {a loop current 1.31 times the cells' fails} -body {
+    loop_tables 0.11111 262
+    hand::against_loop tt 27
+} -result 0 -output {*OK*FAIL*} -match glob
+test hand_cdba-loop-gain-sides {the two sides' gains are averaged, in either order} -body {
+    loop_tables 0.11111 200 0.8 -1.0
+    set one [hand::against_loop tt 27]
+    loop_tables 0.11111 200 1.0 -0.8
+    list $one [hand::against_loop tt 27]
+} -result {1 1} -output {*} -match glob
+test hand_cdba-compare-whole-numbers {whole numbers are not divided as integers} -body {
+    hand::compare test 262 200
+} -result 0 -output {FAIL*ratio 1.310*} -match glob
+test hand_cdba-loop-missing {a point that the loop table lacks fails} -body {
+    loop_tables 0.11111 200
+    hand::against_loop tt 85
+} -returnCodes error -match glob -result {no row for tt at 85 C with attempt design}
+test hand_cdba-loop-garbled {a figure that is not a number fails} -body {
+    loop_tables fast 200
+    hand::against_loop tt 27
+} -returnCodes error -match glob -result {*dv_f0_v is not a number*}
+
 cleanupTests

@@ -95,7 +95,7 @@ The loop's operating point needed care. The loop has a second operating point wi
 
 ## Hand checks
 
-`checks/hand_cdba.tcl` runs in `make checks` and compares four figures with a hand calculation or a second simulation at tt, 27 C, each within 30%:
+`checks/hand_cdba.tcl` runs in `make checks` and compares these figures with a hand calculation or a second simulation, each within 30%, at tt, 27 C unless the row names another point:
 
 | Figure | Simulated | Hand | Ratio | How |
 |---|---|---|---|---|
@@ -104,6 +104,9 @@ The loop's operating point needed care. The loop has a second operating point wi
 
 | Xp - Xn offset sigma, summer | 4.21 mV | 4.00 mV | 1.05 | 20 mismatch seeds of `make cdba`, against the sum in power over the matched pairs of the offset that 1 mV at one side's gates or 1% on one side's resistor gives at the operating point, times the sigma of that pair's difference from the kit's coefficients (`models_global.spice`) |
 | Xp - Xn offset sigma, integrator | 4.50 mV | 5.12 mV | 0.88 | the same |
+| Excess of the f0 quads' dV in the loop over the ideal loop | 0.0944 | 0.0984 | 0.96 | (1 + Cz/C)/(g b) - 1 from the integrator's current gain g (mean of both sides), buffer gain b and Cz of `make cdba`, since f0 goes with G g b over C + Cz at each integrator and G with dV; against `sizing/tables/cdba_loop.csv` over `sizing/tables/loop.csv` |
+| The same at ff, 1.365 V, 85 C | 0.1223 | 0.1229 | 0.995 | the same |
+| Three CDBAs' supply current at rest | 217.6 uA | 217.6 uA | 1.000 | the summer and twice the integrator of `make cdba`, against the loop (220.1 against 220.4 uA at ff, 1.365 V, 85 C) |
 
 Without the replicas the broken loop's gain read 17.5 at -54.4 degrees and the hand Rx 105.1 ohm, 1.30 times low. The offset sum leaves out the resistors' heads and the quads' mismatch, and 20 seeds know a sigma to about 16%.
 
