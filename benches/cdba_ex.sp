@@ -40,6 +40,14 @@ else
   let t_phase = 180 / pi * cph(t)
   let t_phase_1meg = t_phase[2]
   print t_mag t_phase_1meg
+  * Where the loop gain crosses 1, for its phase margin
+  ac dec 100 1meg 1g
+  let t = -(v(xd.gp) - v(xd.gn)) / (v(tp) - v(tn))
+  let t_abs = mag(t)
+  let t_deg = 180 / pi * cph(t)
+  meas ac f_unity when t_abs=1 fall=1
+  meas ac t_phase_unity find t_deg at=f_unity
+  print f_unity t_phase_unity
   alter @vtest[acmag] = 0
   alter @ixt[acmag] = 1
   ac lin 3 0.5meg 1meg

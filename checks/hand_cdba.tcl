@@ -117,7 +117,8 @@ proc hand::main {} {
     file mkdir $open
     set hand::controls $controls
     set broken [broken_netlists $open sum]
-    set figures [spice::figures [bench::simulate $open cdba_ex tt 27 $broken [concat $controls {broken 1}]] {t_mag t_phase_1meg rx_open_ohm}]
+    set output [bench::simulate $open cdba_ex tt 27 $broken [concat $controls {broken 1}]]
+    set figures [spice::figures $output {t_mag t_phase_1meg rx_open_ohm}]
     set phase [expr {[dict get $figures t_phase_1meg] * acos(-1) / 180}]
     set t [dict get $figures t_mag]
     set return_difference [expr {hypot(1 + $t * cos($phase), $t * sin($phase))}]
@@ -126,12 +127,36 @@ proc hand::main {} {
     puts [format "X loop gain %.3g at %.1f degrees and open Rx %.4g ohm at 1 MHz" $t [dict get $figures t_phase_1meg] [dict get $figures rx_open_ohm]]
     set ok [expr {[compare "Rx at Xp at 1 MHz, ohm" [dict get $closed rx_p_1meg_ohm] $expected] && $ok}]
 
+    # DAMPING AGAINST THE PHASE MARGIN
+    # The same broken loop's phase margin gives the damping of a two-pole loop, capped at 1 as the step's
+    # figure is where it does not overshoot
+    set margin [spice::figures $output {f_unity t_phase_unity}]
+    set pm [expr {180 + [dict get $margin t_phase_unity]}]
+    set zeta [zeta $pm]
+    set step [dict get [row_at [table::read $hand::cell_table {temp damping}] tt 27 variant sum] damping]
+    puts [format "X loop crosses 1 at %.3g MHz with %.1f degrees of phase margin, damping %.3g" \
+        [expr {[dict get $margin f_unity] / 1e6}] $pm $zeta]
+    set ok [expr {[compare "summer X loop damping" $step [expr {min(1.0, $zeta)}]] && $ok}]
+
     # OFFSET AGAINST THE MISMATCH RUNS
     foreach variant $cdba::variants { set ok [expr {[offset_trace $variant] && $ok}] }
 
     # CELL FIGURES AGAINST THE LOOP
     foreach point {{tt 27} {ff_high_supply_low_rc 85}} { set ok [expr {[against_loop {*}$point] && $ok}] }
     if {!$ok} { error "a CDBA figure is not within [expr {$hand::tolerance * 100}]% of its hand value" }
+}
+
+# Damping of a loop of two poles whose phase margin is pm degrees: pm = atan(2 z / sqrt(sqrt(1 + 4 z^4) - 2 z^2))
+proc hand::zeta {pm} {
+    if {![spice::number $pm] || $pm <= 0 || $pm >= 90} { error "phase margin $pm is not between 0 and 90 degrees" }
+    set low 1e-3
+    set high 100.0
+    for {set i 0} {$i < 100} {incr i} {
+        set z [expr {($low + $high) / 2}]
+        set margin [expr {atan(2 * $z / sqrt(sqrt(1 + 4 * $z ** 4) - 2 * $z ** 2)) * 180 / acos(-1)}]
+        if {$margin < $pm} { set low $z } else { set high $z }
+    }
+    return $z
 }
 
 # CELL FIGURES AGAINST THE LOOP

@@ -214,4 +214,21 @@ test hand_cdba-loop-garbled {a figure that is not a number fails} -body {
     hand::against_loop tt 27
 } -returnCodes error -match glob -result {*dv_f0_v is not a number*}
 
+# DAMPING FROM THE PHASE MARGIN
+test hand_cdba-zeta-known {a two-pole loop has 51.8 degrees at a damping of 0.5 and 76.3 at 1} -body {
+    list [format %.3f [hand::zeta 51.83]] [format %.3f [hand::zeta 76.35]]
+} -result {0.500 1.000}
+test hand_cdba-zeta-order {more margin gives more damping} -body {
+    expr {[hand::zeta 60] < [hand::zeta 61]}
+} -result 1
+test hand_cdba-zeta-zero {no margin is out of range} -body {
+    hand::zeta 0
+} -returnCodes error -match glob -result {phase margin 0 is not between*}
+test hand_cdba-zeta-ninety {90 degrees is out of range} -body {
+    hand::zeta 90
+} -returnCodes error -match glob -result {phase margin 90 is not between*}
+test hand_cdba-zeta-garbled {a margin that is not a number fails} -body {
+    hand::zeta nan
+} -returnCodes error -match glob -result {phase margin nan is not between*}
+
 cleanupTests

@@ -102,6 +102,7 @@ The loop's operating point needed care. The loop has a second operating point wi
 | Summer's sensing path noise at BP | 99.5 uVrms | 87.1 uVrms | 1.14 | e_x of the sensing devices from `benches/cdba_ex.sp` (10.4 nV/rtHz), times r SUM(G)/G5 (404.7 and 50.8 uS from `benches/cdba_rsg.sp`), times sqrt(pi/2 f0/Q), against the same devices' share in the loop's noise summary |
 | Rx at Xp at 1 MHz | 136.9 ohm | 133.2 ohm | 1.03 | open-loop Rx of 1905 ohm over the return difference of the X loop (gain 13.8 at -62.8 degrees at 1 MHz), from the loop broken at the X devices' gates with replicas that keep the gates' load on the sensor; against `benches/cdba_ac.sp` |
 
+| Summer's X loop damping | 0.927 | 1 | 0.93 | the step figure of `make cdba` against the damping of a two-pole loop with the broken loop's phase margin (81.8 degrees at 15.5 MHz, so 1.31), capped at 1 as the step's figure is where it does not overshoot; both say that the loop is damped past 0.9, which the step figure resolves only coarsely |
 | Xp - Xn offset sigma, summer | 4.21 mV | 4.00 mV | 1.05 | 20 mismatch seeds of `make cdba`, against the sum in power over the matched pairs of the offset that 1 mV at one side's gates or 1% on one side's resistor gives at the operating point, times the sigma of that pair's difference from the kit's coefficients (`models_global.spice`) |
 | Xp - Xn offset sigma, integrator | 4.50 mV | 5.12 mV | 0.88 | the same |
 | Excess of the f0 quads' dV in the loop over the ideal loop | 0.0944 | 0.0984 | 0.96 | (1 + Cz/C)/(g b) - 1 from the integrator's current gain g (mean of both sides), buffer gain b and Cz of `make cdba`, since f0 goes with G g b over C + Cz at each integrator and G with dV; against `sizing/tables/cdba_loop.csv` over `sizing/tables/loop.csv` |
