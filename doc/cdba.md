@@ -145,4 +145,4 @@ The resistors need a res_xhigh_po segment leaf of W = 0.69 um, whose length diff
 
 The noise runs take the cells' noise views. ngspice gives the res_xhigh_po body no thermal noise, because its value is an expression in v(), so `sizing/cdba.tcl` adds beside each segment a resistor of the body's value and a VCCS that cancels its conductance. Every CDBA bench and the loop bench run on these views.
 
-The operating point is the weak part of these benches. Direct Newton steps from the nodesets overflow the res_xhigh_po body expression at some corners, gmin stepping did not end at sf, -40 C, and source stepping has a second solution with the sensor's tail and the X devices off, which an AC analysis that solved its own operating point again found at sf, -40 C. So `benches/cdba_op.sp` alone runs with source stepping, its two messages are accepted there only, its solution must show O and the X common mode within 1 mV of Vcm and current in the X devices and the tail, and every other bench starts from it as nodesets and runs without accepted messages.
+The operating point is the weak part of these benches. Direct Newton steps from the nodesets overflow the res_xhigh_po body expression at some corners, gmin stepping did not end at sf, -40 C, and source stepping has a second solution with the sensor's tail and the X devices off, which an AC analysis that solved its own operating point again found at sf, -40 C. So `benches/cdba_op.sp` alone of the cell benches runs with source stepping, its two messages are accepted there and in the loop runs only (see In the loop), its solution must show O and the X common mode within 1 mV of Vcm and current in the X devices and the tail, and every other cell bench starts from it as nodesets and runs without accepted messages.
