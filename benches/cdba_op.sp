@@ -21,6 +21,13 @@ let cg_p_ua = abs(@m.xd.xm8_0.msky130_fd_pr__nfet_01v8_lvt[id]) * 6e6
 let cg_n_ua = abs(@m.xd.xm7_0.msky130_fd_pr__nfet_01v8_lvt[id]) * 6e6
 let tail_finger_ua = abs(@m.xd.xm0_0.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
 print idd_ua offset_mv o_level_v xcm_level_v cg_p_ua cg_n_ua tail_finger_ua
+* Gate drive over threshold and gm/Id of the devices whose current reaches Z: the X device at Xp and the
+* mirror's output device
+let vov_x_mv = (@m.xd.xm8_0.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xd.xm8_0.msky130_fd_pr__nfet_01v8_lvt[vth]) * 1e3
+let gm_id_x = @m.xd.xm8_0.msky130_fd_pr__nfet_01v8_lvt[gm] / @m.xd.xm8_0.msky130_fd_pr__nfet_01v8_lvt[id]
+let vov_mirror_mv = (abs(@m.xd.xm10_0.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xd.xm10_0.msky130_fd_pr__pfet_01v8_lvt[vth])) * 1e3
+let gm_id_mirror = @m.xd.xm10_0.msky130_fd_pr__pfet_01v8_lvt[gm] / abs(@m.xd.xm10_0.msky130_fd_pr__pfet_01v8_lvt[id])
+print vov_x_mv gm_id_x vov_mirror_mv gm_id_mirror
 print all > cdba_op.txt
 quit
 .endc

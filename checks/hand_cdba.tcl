@@ -103,9 +103,15 @@ proc hand::main {} {
     set simulated [expr {sqrt([sensor_power [contributions $summary xc1]])}]
     set shares {}
     foreach instance {xc1 xc2 xc3} {
+        set groups [contributions $summary $instance]
         set power 0.0
-        foreach value [dict values [contributions $summary $instance]] { set power [expr {$power + $value}] }
+        foreach value [dict values $groups] { set power [expr {$power + $value}] }
         lappend shares [format "%s %.1f" $instance [expr {sqrt($power) * 1e6}]]
+        set largest {}
+        foreach {device value} [lrange [lsort -stride 2 -index 1 -real -decreasing $groups] 0 11] {
+            lappend largest [format "%s %.1f" $device [expr {sqrt($value) * 1e6}]]
+        }
+        puts "largest noise at BP in $instance, uVrms: [join $largest {, }]"
     }
     puts "noise at BP of each CDBA in the loop at tt, 27 C, uVrms: [join $shares {, }]"
     puts [format "e_x of the sensing path %.3g nV/rtHz, r SUM(G) %.1f uS, G5 %.1f uS" [expr {$ex * 1e9}] \
