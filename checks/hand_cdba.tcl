@@ -5,6 +5,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here cdba.tcl]
 source [file join $here .. sizing cdba_loop.tcl]
+source [file join $spice::root checks hand_primitives.tcl]
 
 namespace eval hand {
     variable folder [file join $spice::root build cdba hand]
@@ -66,10 +67,9 @@ proc hand::compare {name simulated expected} {
 
 proc hand::loop_point {} {
     variable loop_table
-    foreach row [table::read $loop_table {temp f0_hz q dv_f0_v dv_q_v}] {
-        if {[dict get $row attempt] eq "design" && [dict get $row corner] eq "tt" && [dict get $row temp] == 27} { return $row }
-    }
-    error "[file tail $loop_table] has no design row at tt, 27 C"
+    set rows [table::read $loop_table {temp f0_hz q dv_f0_v dv_q_v}]
+    if {[catch {row_at $rows tt 27 attempt design} row]} { error "[file tail $loop_table] has no design row at tt, 27 C" }
+    return $row
 }
 
 proc hand::main {} {
@@ -213,19 +213,8 @@ namespace eval hand {
 # The kit's mismatch coefficients: V um for a threshold, um for a res_xhigh_po body
 proc hand::coefficients {{path ""}} {
     if {$path eq ""} { set path [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous models_global.spice] }
-    if {![file readable $path]} { error "kit file $path not readable" }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set found {}
-    foreach {name parameter} {nfet sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt pfet sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt \
-        res sw_mm_sky130_fd_pr__res_xhigh_po} {
-        if {![regexp -line "^\\+\\s*$parameter\\s*=\\s*(\\S+)" $text -> value] || ![spice::number $value]} {
-            error "kit file $path has no number for $parameter"
-        }
-        dict set found $name $value
-    }
-    return $found
+    return [dict create nfet [handp::coefficient $path n] pfet [handp::coefficient $path p] \
+        res [handp::kit_value $path sw_mm_sky130_fd_pr__res_xhigh_po]]
 }
 
 # Sigma of the difference between the two sides of a pair, from one side's lines of the cell netlist: the

@@ -12,7 +12,11 @@ namespace eval handp {
 # KIT MISMATCH COEFFICIENT
 # The kit draws each device's VT shift with a sigma of this coefficient over sqrt(W L), in V um.
 proc handp::coefficient {models kind} {
-    set name sw_mm_vth0_sky130_fd_pr__${kind}fet_01v8_lvt
+    return [kit_value $models sw_mm_vth0_sky130_fd_pr__${kind}fet_01v8_lvt]
+}
+
+# One positive parameter of the kit file, which must hold it once
+proc handp::kit_value {models name} {
     if {![file readable $models]} { error "kit file $models not readable" }
     set channel [open $models]
     set text [read $channel]

@@ -118,10 +118,20 @@ test hand_cdba-coefficients {the three mismatch coefficients are read from the k
 } -result {nfet 5.0e-03 pfet 1.0e-02 res 4.0e-02}
 test hand_cdba-coefficients-missing {a kit file without one of them fails} -body {
     hand::coefficients [write_file [file join $scratch kit_part.spice] "+ sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt = 5.0e-03\n"]
-} -returnCodes error -match glob -result {*no number for sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt}
+} -returnCodes error -match glob -result {*holds 0 values of sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt, expected one}
 test hand_cdba-coefficients-garbled {a coefficient that is not a number fails} -body {
-    hand::coefficients [write_file [file join $scratch kit_bad.spice] [string map {1.0e-02 one} [read [open $kit]]]]
-} -returnCodes error -match glob -result {*no number for sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt}
+    hand::coefficients [write_file [file join $scratch kit_bad.spice] [join {
+        "+ sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt = 5.0e-03"
+        "+ sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt = one"
+        "+ sw_mm_sky130_fd_pr__res_xhigh_po = 4.0e-02"
+    } \n]]
+} -returnCodes error -match glob -result {sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt in * is not a positive number: one}
+test hand_cdba-coefficients-res-missing {a kit file without the res_xhigh_po coefficient fails} -body {
+    hand::coefficients [write_file [file join $scratch kit_nores.spice] [join {
+        "+ sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt = 5.0e-03"
+        "+ sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt = 1.0e-02"
+    } \n]]
+} -returnCodes error -match glob -result {*holds 0 values of sw_mm_sky130_fd_pr__res_xhigh_po, expected one}
 test hand_cdba-coefficients-unreadable {a kit file that is not there fails} -body {
     hand::coefficients [file join $scratch none.spice]
 } -returnCodes error -match glob -result {*not readable}
