@@ -3,7 +3,7 @@ CONFIG = signoff/shaper.toml
 LEAVES = $(wildcard leaf/*.mag)
 TILERS = tiles/lib.tcl tiles/guard.tcl
 
-.PHONY: all layout extract checks test signoff lock clean swing sizing resistor-tc budget analysis cdba cdba-loop
+.PHONY: all layout extract checks test signoff lock clean swing sizing resistor-tc budget analysis cdba cdba-loop cdba-loop-check
 
 # Hand analysis in its own environment; the checks call it through PYTHON
 VENV = build/venv
@@ -81,13 +81,18 @@ build/cdba/rows/%.row: $(CDBA_INPUTS)
 cdba: $(CDBA_POINTS:%=build/cdba/rows/%.row) build/cdba/rows/offset_sum.row build/cdba/rows/offset_int.row
 	tclsh checks/cdba.tcl -collect build/cdba/rows
 
-# The two calibrated loop points with the transistor CDBAs and the noise attempts, eight loop runs in two
-# workers; the committed table took 1126 s with eight workers (tclsh sizing/cdba_loop.tcl 8). Not part of
-# make or CI, whose hand check reads the committed table.
+# The calibrated loop with the transistor CDBAs at the 15 points, the noise fallbacks where a point misses
+# the noise row, and the two start-up runs, in two workers (tclsh sizing/cdba_loop.tcl 8 for eight). Not
+# part of make or CI, whose hand checks read the committed tables and which reruns one point below.
 cdba-loop: $(CDBA_CELLS)
 	tclsh sizing/cdba_loop.tcl
 
-# Fails today: the noise budget with the assumed CDBA is over the limit at every point
+# One point of sizing/tables/cdba_loop.csv rerun and compared with its committed row; CI runs it
+cdba-loop-check: $(CDBA_CELLS)
+	tclsh sizing/cdba_loop.tcl -check tt 27
+
+# Supply current and noise of the shaper from the committed loop tables; fails while the three CDBAs
+# take more than 210 uA at rest or the noise at BP passes its limit at any point
 budget:
 	tclsh sizing/budget.tcl
 

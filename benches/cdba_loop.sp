@@ -6,8 +6,10 @@
 .param dv_f0=0.1448 dv_q=0.12 dv_g4=0.1448
 .param vos1=0 vos2=0 vos3=0 vos_test=0.9m
 .param tone=0.1 ftone=500k periods=20 samples=200 report=0 summary=0 oponly=0
+.param startup=0 tramp=10u tstart=20m
 .param ac_z1=0 ac_z2=0 ac_z3=0 ac_out1=0 ac_out2=0 ac_out3=0
 .csparam report={report} summary={summary} oponly={oponly} vos_test={vos_test} vcm={vcm}
+.csparam startup={startup} tstart={tstart} tmeasure={tstart*0.9}
 .csparam tstep={1/(ftone*samples)} tstop={periods/ftone} tsettle={10/ftone}
 
 * STUDY QUAD
@@ -20,15 +22,17 @@ xm4 xn va inn vss sky130_fd_pr__nfet_01v8_lvt w={w} l={l} nf={nf}
 .ends
 
 * REPLICA BIAS AND GATE CONTROLS
-vcm cm 0 {vcm}
-vsup vdd 0 {vdd}
-ibias 0 dg {ibias}
+* With startup set, every supply, bias and control source rises from zero to its value over tramp, for
+* the start-up run. With startup at zero each ramp starts at its value, so every other run sees DC.
+vcm cm 0 dc {vcm} pwl(0 {vcm*(1-startup)} {tramp} {vcm})
+vsup vdd 0 dc {vdd} pwl(0 {vdd*(1-startup)} {tramp} {vdd})
+ibias 0 dg dc {ibias} pwl(0 {ibias*(1-startup)} {tramp} {ibias})
 xrep dg dg cm 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4
 eb gb cm dg cm 1
-vovb vb gb {vovb}
-vdvf vaf vb {dv_f0}
-vdvq vaq vb {dv_q}
-vdv4 va4 vb {dv_g4}
+vovb vb gb dc {vovb} pwl(0 {vovb*(1-startup)} {tramp} {vovb})
+vdvf vaf vb dc {dv_f0} pwl(0 {dv_f0*(1-startup)} {tramp} {dv_f0})
+vdvq vaq vb dc {dv_q} pwl(0 {dv_q*(1-startup)} {tramp} {dv_q})
+vdv4 va4 vb dc {dv_g4} pwl(0 {dv_g4*(1-startup)} {tramp} {dv_g4})
 
 * INPUT, WITH A STEP SOURCE THAT THE REPORT RUN SWITCHES ON
 vin source cm dc 0 ac 1 sin(0 {tone} {ftone})
@@ -42,7 +46,7 @@ vxp1 xo1 xd1p 0
 vxn1 xn1 xd1n 0
 xc1 xd1p xd1n z1 o1 ib1 vdd 0 cdba_sum
 xcz1 z1 0 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-iib1 vdd ib1 1u
+iib1 vdd ib1 dc 1u pwl(0 {1u*(1-startup)} {tramp} 1u)
 vw1 o1 hp 0 ac {ac_out1}
 
 vos2 xp2 xo2 {vos2}
@@ -50,7 +54,7 @@ vxp2 xo2 xd2p 0
 vxn2 xn2 xd2n 0
 xc2 xd2p xd2n z2 o2 ib2 vdd 0 cdba_int
 c1 z2 0 {c}
-iib2 vdd ib2 1u
+iib2 vdd ib2 dc 1u pwl(0 {1u*(1-startup)} {tramp} 1u)
 vw2 o2 bp 0 ac {ac_out2}
 
 vos3 xp3 xo3 {vos3}
@@ -58,7 +62,7 @@ vxp3 xo3 xd3p 0
 vxn3 xn3 xd3n 0
 xc3 xd3p xd3n z3 o3 ib3 vdd 0 cdba_int
 c2 z3 0 {c}
-iib3 vdd ib3 1u
+iib3 vdd ib3 dc 1u pwl(0 {1u*(1-startup)} {tramp} 1u)
 vw3 o3 lp 0 ac {ac_out3}
 
 * NOISE INJECTION
@@ -87,6 +91,42 @@ xg6 lp cm xn1 xp1 vaf vb 0 khn_quad w={w_loop*g6_scale} l={l_loop} nf={nf_loop} 
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
+
+* START-UP
+* From zero supply with every node at zero, the supply and biases ramp over tramp and the run ends at
+* tstart, with steps of at most 1 us (the levels and the current at 100 us agreed to five digits with a
+* run of 10 ns steps). The levels of HP, BP and LP are their values at 100 us and their means over the
+* last tenth of the run, where their movement is the highest minus the lowest value. The caller compares
+* them with Vcm and with the operating point of the report, and the supply current with its rest current.
+if startup > 0
+  option method=gear reltol=1e-4
+  tran 10n $&tstart 0 1u uic
+  foreach node hp bp lp xp1 xn1 xp2 xn2 xp3 xn3
+    meas tran start_$node avg v($node) from=$&tmeasure to=$&tstart
+    meas tran high_$node max v($node) from=$&tmeasure to=$&tstart
+    meas tran low_$node min v($node) from=$&tmeasure to=$&tstart
+  end
+  foreach node hp bp lp
+    meas tran early_$node find v($node) at=100u
+  end
+  let start_hp_mv = (start_hp - vcm) * 1e3
+  let start_bp_mv = (start_bp - vcm) * 1e3
+  let start_lp_mv = (start_lp - vcm) * 1e3
+  let early_hp_mv = (early_hp - vcm) * 1e3
+  let early_bp_mv = (early_bp - vcm) * 1e3
+  let early_lp_mv = (early_lp - vcm) * 1e3
+  let start_hp_move_mv = (high_hp - low_hp) * 1e3
+  let start_bp_move_mv = (high_bp - low_bp) * 1e3
+  let start_lp_move_mv = (high_lp - low_lp) * 1e3
+  let start_xcm_mv = ((start_xp1 + start_xn1 + start_xp2 + start_xn2 + start_xp3 + start_xn3) / 6 - vcm) * 1e3
+  meas tran early_idd_a find i(vsup) at=100u
+  meas tran start_idd_a avg i(vsup) from=$&tmeasure to=$&tstart
+  let early_idd_ua = -early_idd_a * 1e6
+  let start_idd_ua = -start_idd_a * 1e6
+  print start_hp_mv start_bp_mv start_lp_mv early_hp_mv early_bp_mv early_lp_mv start_hp_move_mv start_bp_move_mv start_lp_move_mv
+  print start_xcm_mv early_idd_ua start_idd_ua
+  quit
+end
 
 * OPERATING POINT
 * No one way of stepping from the cells' levels reached the working point everywhere: at tt, 27 C gmin
@@ -119,11 +159,24 @@ end
 * BIAS AND AC RESPONSE OF BP
 let vb_v = v(vb)
 let idd_rest_ua = -i(vsup) * 1e6
-print vb_v idd_rest_ua
+let hp_rest_mv = op_hp_mv
+let bp_rest_mv = (v(bp) - vcm) * 1e3
+let lp_rest_mv = (v(lp) - vcm) * 1e3
+print vb_v idd_rest_ua hp_rest_mv bp_rest_mv lp_rest_mv
 ac dec 200 10k 3meg
 let bp_real = real(v(bp))
 let bp_imag = imag(v(bp))
 wrdata khn_loop_ac.txt bp_real bp_imag
+
+* RX IN THE LOOP
+* Each X pair carries the quads' currents, and its Xp - Xn voltage over Xp - Xn current is the CDBA's Rx
+* as the loop sees it, read at 1 MHz.
+let rx1 = mag((v(xp1) - v(xn1)) / (i(vxp1) - i(vxn1)))
+let rx2 = mag((v(xp2) - v(xn2)) / (i(vxp2) - i(vxn2)))
+let rx3 = mag((v(xp3) - v(xn3)) / (i(vxp3) - i(vxn3)))
+meas ac rx1_ohm find rx1 at=1meg
+meas ac rx2_ohm find rx2 at=1meg
+meas ac rx3_ohm find rx3 at=1meg
 
 * NOISE OF EACH DEVICE AT BP, FOR THE HAND CHECK
 if summary > 0
@@ -133,9 +186,10 @@ if summary > 0
 end
 
 if report > 0
-  * NOISE AT BP
-  noise v(bp) vin dec 50 10k 10meg
+  * NOISE AT BP, WITH EACH DEVICE'S SHARE FOR THE TABLE'S SPLIT
+  noise v(bp) vin dec 50 10k 10meg 1
   setplot noise2
+  print all > cdba_loop_noise.txt
   let noise_uvrms = onoise_total * 1e6
   print noise_uvrms
 

@@ -278,7 +278,7 @@ proc bench::offset_sigma {variant} {
 # the derived ones below, points is all or one corner and temperature, and bound is min or max.
 namespace eval bench {
     # Open CDBA items of the pending list that no limit here measures
-    variable open_items {csa_step damping_code0 loop_noise loop_hd3 hand_checks}
+    variable open_items {csa_step damping_code0 loop_noise loop_hd3 loop_startup loop_x_cm hand_checks}
     variable limits {
         {rx rx_ohm {sum int} {ss_low_supply_high_rc -40} max 50 "Rx at Xp and Xn from 1 kHz to 1 MHz"}
         {damping damping {sum int} {ss_low_supply_high_rc -40} min 0.6 "X loop damping from a current step at X"}

@@ -149,6 +149,9 @@ proc hand::main {} {
 
     # CELL FIGURES AGAINST THE LOOP
     foreach point {{tt 27} {ff_high_supply_low_rc 85}} { set ok [expr {[against_loop {*}$point] && $ok}] }
+
+    # LOOP NOISE AGAINST THE CELL BENCHES
+    set ok [expr {[loop_noise tt 27] && $ok}]
     if {!$ok} { error "a CDBA figure is not within [expr {$hand::tolerance * 100}]% of its hand value" }
 }
 
@@ -198,6 +201,97 @@ proc hand::against_loop {corner temp} {
     set ok [compare "excess of dV_f0 at $corner $temp C" $measured $expected]
     set cells_idd [expr {[dict get $summer idd_ua] + 2 * [dict get $integrator idd_ua]}]
     return [expr {[compare "three CDBAs' current at $corner $temp C, uA" [dict get $real idd_rest_ua] $cells_idd] && $ok}]
+}
+
+# LOOP NOISE FROM THE CELL BENCHES
+# The cell benches give each CDBA's noise current at Z (its sensing path, X devices, mirror and the quads
+# that load its X, Z held) and its buffer's noise voltage at O (Z held), at 5 kHz and 500 kHz. Each is
+# taken as white plus 1/f through those two points and reaches BP through the loop's hand transfer
+# functions with ideal CDBAs: all G = w0 C' but G5 = G/Q, C' = C + the integrator's Cz, and the
+# summer's Z node Y4 = G + s Cz1 with Cz1 the bench's 1 pF plate and the summer's Cz. With
+# D = Y4 C'^2 s^2 + G G5 C' s + G^3, BP over the current at Z1, Z2, Z3 is G C' s/D, Y4 C' s/D and G^2/D,
+# and over the voltage at O1, O2, O3 it is G C' Cz1 s^2/D, Y4 C'^2 s^2/D and G^2 C' s/D.
+namespace eval hand {
+    variable plate 1e-12 ;# Cz1 of benches/cdba_loop.sp
+    variable noise_band {10e3 10e6}
+    variable noise_steps 3000 ;# log-spaced intervals of the integration
+}
+
+# White and 1/f parts of a density in power, from its values at 5 kHz and 500 kHz
+proc hand::density_parts {at_5k at_500k} {
+    foreach value [list $at_5k $at_500k] {
+        if {![spice::number $value] || $value <= 0} { error "noise density $value is not a positive number" }
+    }
+    if {$at_5k < $at_500k} { error "noise density rises from $at_5k at 5 kHz to $at_500k at 500 kHz" }
+    set high [expr {$at_500k * $at_500k}]
+    set flicker [expr {($at_5k * $at_5k - $high) / (1 / 5e3 - 1 / 5e5)}]
+    set white [expr {$high - $flicker / 5e5}]
+    if {$white <= 0} { error "noise density of $at_5k and $at_500k has no white part" }
+    return [list $white $flicker]
+}
+
+# Squared magnitudes of the six transfers at f
+proc hand::transfers {f g g5 c cz1} {
+    set w [expr {2 * acos(-1) * $f}]
+    # s = j w; D = (G + j w Cz1) C'^2 (-w^2) + G G5 C' j w + G^3
+    set dre [expr {-$g * $c * $c * $w * $w + $g * $g * $g}]
+    set dim [expr {-$cz1 * $c * $c * $w * $w * $w + $g * $g5 * $c * $w}]
+    set d2 [expr {$dre * $dre + $dim * $dim}]
+    set y4 [expr {$g * $g + $w * $w * $cz1 * $cz1}]
+    return [list [expr {pow($g * $c * $w, 2) / $d2}] [expr {$y4 * pow($c * $w, 2) / $d2}] [expr {pow($g, 4) / $d2}] \
+        [expr {pow($g * $c * $cz1 * $w * $w, 2) / $d2}] [expr {$y4 * pow($c * $c * $w * $w, 2) / $d2}] [expr {pow($g * $g * $c * $w, 2) / $d2}]]
+}
+
+# Integrated noise at BP from the six densities, each {white flicker} in power
+proc hand::noise_at_bp {parts f0 q c cz1} {
+    variable noise_band
+    variable noise_steps
+    if {[llength $parts] != 6} { error "six densities are needed, not [llength $parts]" }
+    foreach value [list $f0 $q $c] {
+        if {![spice::number $value] || $value <= 0} { error "loop value $value is not a positive number" }
+    }
+    if {![spice::number $cz1] || $cz1 < 0} { error "summer's Z capacitance $cz1 is not a number of zero or more" }
+    set g [expr {2 * acos(-1) * $f0 * $c}]
+    set g5 [expr {$g / $q}]
+    lassign $noise_band low high
+    set ratio [expr {pow($high / $low, 1.0 / $noise_steps)}]
+    set sum 0.0
+    set previous ""
+    for {set i 0} {$i <= $noise_steps} {incr i} {
+        set f [expr {$low * pow($ratio, $i)}]
+        set value 0.0
+        foreach t [transfers $f $g $g5 $c $cz1] part $parts {
+            lassign $part white flicker
+            set value [expr {$value + ($white + $flicker / $f) * $t}]
+        }
+        if {$previous ne ""} {
+            lassign $previous fa va
+            set sum [expr {$sum + ($va + $value) / 2 * ($f - $fa)}]
+        }
+        set previous [list $f $value]
+    }
+    return [expr {sqrt($sum)}]
+}
+
+proc hand::loop_noise {corner temp} {
+    variable cell_table
+    variable loop_table
+    variable plate
+    set cells [table::read $cell_table {temp cz_ff z_5k_pa z_500k_pa o_5k_nv o_500k_nv}]
+    set summer [row_at $cells $corner $temp variant sum]
+    set integrator [row_at $cells $corner $temp variant int]
+    set real [row_at [table::read $loop_table {temp c_pf f0_hz q noise_uvrms}] $corner $temp attempt design]
+    set parts {}
+    foreach cell [list $summer $integrator $integrator] {
+        lappend parts [density_parts [expr {[dict get $cell z_5k_pa] * 1e-12}] [expr {[dict get $cell z_500k_pa] * 1e-12}]]
+    }
+    foreach cell [list $summer $integrator $integrator] {
+        lappend parts [density_parts [expr {[dict get $cell o_5k_nv] * 1e-9}] [expr {[dict get $cell o_500k_nv] * 1e-9}]]
+    }
+    set c [expr {([dict get $real c_pf] * 1e3 + [dict get $integrator cz_ff]) * 1e-15}]
+    set cz1 [expr {$plate + [dict get $summer cz_ff] * 1e-15}]
+    set expected [noise_at_bp $parts [dict get $real f0_hz] [dict get $real q] $c $cz1]
+    return [compare "loop noise at BP at $corner $temp C, uVrms" [dict get $real noise_uvrms] [expr {$expected * 1e6}]]
 }
 
 # OFFSET FROM SENSITIVITIES

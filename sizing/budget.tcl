@@ -1,75 +1,44 @@
 source [file join [file dirname [file normalize [info script]]] spice.tcl]
 source [file join [file dirname [file normalize [info script]]] table.tcl]
-source [file join [file dirname [file normalize [info script]]] loop.tcl]
+
+# Supply current and noise of the shaper on the loop with the transistor CDBAs at the 15 points: the
+# three CDBAs as the loop measured them, the blocks that are not drawn yet as estimates, and the noise
+# at BP with its split between the quads and the CDBAs
 
 namespace eval budget {
+    variable cdba_table [file join $spice::root sizing tables cdba_loop.csv]
     variable loop_table [file join $spice::root sizing tables loop.csv]
     variable dac_f0 [file join $spice::root sizing tables dac_f0.csv]
     variable dac_corners [file join $spice::root sizing tables dac_corners.csv]
     variable kit_res [file join $spice::root sizing tables kit_res.csv]
-    variable bench [file join $spice::root benches khn_loop.sp]
-    variable kit_bench [file join $spice::root benches kit_noise.sp]
-    variable folder [file join $spice::root build sizing budget]
     variable tables [file join $spice::root sizing tables]
+    variable temperatures {-40 27 85}
 
-    # Bias over the worst simulated peak. Off f0 a tone of the same input amplitude raises HP by up to
-    # 1.25 and LP by up to 1.44 over their peaks at f0, so this covers one node off f0 and little more.
-    variable margin 1.5
-
-    # A square-law push-pull pair whose gate voltages sum to a constant delivers 4 sqrt(Iq) x, linear
-    # until one side cuts off at 4 Iq, so a quarter of the class-A bias carries the same peak.
-    variable ab_fraction 0.25
-
-    # CLASS-A BRANCHES OF ONE CDBA
-    # Input: one flipped voltage follower at Xp and one at Xn. Z copy: the Xp copy sinks from Z against
-    # the PMOS mirror that returns the Xn copy, and the Xn copy feeds that mirror's diode.
-    variable branches_a {input 2 zcopy 2 output 1}
-
-    # Class AB doubles each path into a push and a pull half and adds one branch for the loop that sets Iq.
-    variable branches_ab {input 4 zcopy 4 output 2}
-
-    # NOISE INJECTORS OF ONE CDBA, CLASS A
-    # NMOS: the Xp and Xn shunts and their Z copies. PMOS: the two follower bias sources, whose
-    # current the shunts carry, and the diode and output of the Xn return mirror.
-    variable injectors {nfet 4 pfet 4}
-
-    # ASSUMED BUFFER
-    # 20 nV/sqrt(Hz) white with a 100 kHz flicker corner, from an NMOS pair of about 2.7 uA a side
-    # near weak inversion and a PMOS load at a large overdrive; its first stage draws the tail below.
-    variable buffer_white 20e-9
-    variable buffer_corner 100e3
-    variable buffer_tail 6e-6
-
-    # ASSUMED SERVO AND BIAS
+    # ESTIMATES OF THE BLOCKS NOT YET DRAWN
     variable servo_amplifier 4e-6
     variable test_voltage 0.1
     variable test_generator 2e-6
+    variable vb_replica 0.2e-6 ;# ibias of the loop bench
     variable vb_buffer 2e-6
     variable vcm_buffer 2e-6
     variable bias_reference 2e-6
 
+    variable cdba_limit 210e-6 ;# the three CDBAs at rest, the plan's ceiling
     variable current_target 250e-6
     variable current_limit 300e-6
     variable noise_target 150e-6
     variable noise_limit 200e-6
-    variable band {10e3 10e6}
-    variable test_resistor 10e3
     variable hand_tolerance 0.25
-    variable noise_tolerance 0.03
-    variable f0_tolerance 2e-3
-    variable boltzmann 1.380649e-23
-    variable runs 0
 
     variable loop_columns {
         corner temp c_pf dv_g4_v dv_f0_v dv_q_v r_f0 f0_hz q noise_uvrms hp_swing_mv
         xp1_ua xn1_ua out1_ua xp2_ua xn2_ua out2_ua xp3_ua xn3_ua out3_ua
     }
+    variable cdba_columns {temp c_pf f0_hz q hd3_dbc noise_uvrms idd_rest_ua idd_tone_ua quads_uvrms cdba1_uvrms cdba2_uvrms cdba3_uvrms bench_uvrms}
     variable sizing_names {vcm ibias vovb w_loop l_loop nf_loop w_q l_q nf_q g2_m2_ratio}
-    variable current_columns {block part basis peak_ua point class_a_ua class_ab_ua}
-    variable noise_columns {
-        corner temp vovn_v vovp_v ib1_ua ib2_ua ib3_ua quads_uvrms cdba1_uvrms cdba2_uvrms cdba3_uvrms cdba_flicker_uvrms
-        buffer1_uvrms buffer2_uvrms buffer3_uvrms total_uvrms total_ab_uvrms cdba_room_uvrms verdict
-    }
+    variable fixed_columns {block part basis point current_ua}
+    variable current_columns {corner temp cdba_rest_ua cdba_tone_ua master_quad_ua reference_resistor_ua other_ua total_rest_ua total_tone_ua cdba_verdict verdict}
+    variable noise_columns {corner temp noise_uvrms quads_uvrms cdba1_uvrms cdba2_uvrms cdba3_uvrms bench_uvrms verdict best_attempt best_uvrms best_verdict}
     variable check_columns {check point expected simulated error_pct tolerance_pct result}
 }
 
@@ -83,8 +52,9 @@ proc budget::generator {path} {
     return $text
 }
 
-# LOOP TABLE
-# The mode and the sizing come from the generator line, so the AC decks match the runs of the table.
+# IDEAL LOOP TABLE
+# The mode and the sizing come from the generator line; the servo's master quad takes r from the rows,
+# and the hand peak the scale of G2 from the line.
 proc budget::read_loop {path mode} {
     variable loop_columns
     variable sizing_names
@@ -93,7 +63,7 @@ proc budget::read_loop {path mode} {
     set found [expr {[string match "*with G4 tied to the f0 quads*" $text] ? "tied" : "fixed"}]
     if {$found ne $mode} { error "table $path holds the $found-G4 mode, not $mode" }
     if {[string match "*X common mode floating*" $text]} {
-        error "table $path holds the floating X common mode, which the budget's AC runs do not model"
+        error "table $path holds the floating X common mode, which the budget's r and hand peak do not model"
     }
     set params {}
     foreach name $sizing_names {
@@ -181,87 +151,121 @@ proc budget::string_current {f0_path corners_path res_path} {
     return $best
 }
 
-# CURRENT BUDGET
-proc budget::current_rows {loop string} {
-    variable margin
-    variable ab_fraction
-    variable branches_a
-    variable branches_ab
-    variable buffer_tail
-    variable servo_amplifier
+# LOOP TABLE OF THE TRANSISTOR CDBAS
+# The committed schematics' rows must cover the 15 points once each; the other attempts' rows are the
+# noise fallbacks at the points that the committed schematics miss.
+proc budget::read_cdba {path} {
+    variable cdba_columns
+    variable temperatures
+    set text [generator $path]
+    if {![string match "sizing/cdba_loop.tcl from *" $text]} { error "table $path was not written by sizing/cdba_loop.tcl" }
+    set rows [table::read $path $cdba_columns]
+    set design {}
+    set fallbacks {}
+    foreach row $rows {
+        if {![dict exists $row attempt] || ![dict exists $row corner]} { error "table $path has no attempt or corner column" }
+        if {[dict get $row attempt] eq "design"} { lappend design $row } else { lappend fallbacks $row }
+    }
+    set missing {}
+    foreach corner [spice::corners] {
+        foreach temp $temperatures {
+            set count 0
+            foreach row $design {
+                if {[dict get $row corner] eq [dict get $corner name] && [dict get $row temp] == $temp} { incr count }
+            }
+            if {$count != 1} { lappend missing "[dict get $corner name] $temp C ($count rows)" }
+        }
+    }
+    if {[llength $missing]} { error "table $path does not hold one design row at each point: [join $missing {, }]" }
+    if {[llength $design] != [llength [spice::corners]] * [llength $temperatures]} { error "table $path holds design rows off the 15 points" }
+    return [dict create design $design fallbacks $fallbacks]
+}
+
+proc budget::row_at {rows corner temp} {
+    foreach row $rows {
+        if {[dict get $row corner] eq $corner && [dict get $row temp] == $temp} { return $row }
+    }
+    error "no row for $corner at $temp C"
+}
+
+# FIXED PARTS
+# The master quad draws r G V_test from its source and the reference resistor G V_test, with G = 2 pi f0 C
+# and r of the ideal loop at the point; the string the worst headroom over its upper units.
+proc budget::servo_parts {row ideal} {
     variable test_voltage
+    set g [expr {2 * acos(-1) * [dict get $row f0_hz] * [dict get $row c_pf] * 1e-12}]
+    set r [dict get [row_at $ideal [dict get $row corner] [dict get $row temp]] r_f0]
+    if {![spice::number $r] || $r < 1} { error "r of the ideal loop at [label $row] is $r, not 1 or more" }
+    return [dict create master [expr {$r * $g * $test_voltage}] resistor [expr {$g * $test_voltage}]]
+}
+
+proc budget::fixed_rows {string} {
+    variable servo_amplifier
     variable test_generator
+    variable vb_replica
     variable vb_buffer
     variable vcm_buffer
     variable bias_reference
-    set rows [dict get $loop rows]
-    set result {}
-    set biases {}
-
-    foreach cdba {1 2 3} {
-        set xp [worst $rows xp${cdba}_ua]
-        set xn [worst $rows xn${cdba}_ua]
-        if {[dict get $xp xp${cdba}_ua] >= [dict get $xn xn${cdba}_ua]} {
-            set peak [dict get $xp xp${cdba}_ua]
-            set where [label $xp]
-            set terminal Xp
-        } else {
-            set peak [dict get $xn xn${cdba}_ua]
-            set where [label $xn]
-            set terminal Xn
-        }
-        set bias [expr {$margin * $peak}]
-        dict set biases $cdba [expr {$bias * 1e-6}]
-        foreach part {input zcopy} name {"input stage" "Z copy"} {
-            lappend result [dict create block "CDBA$cdba" part $name basis "$margin x the $terminal peak" \
-                peak_ua $peak point $where \
-                class_a_ua [expr {[dict get $branches_a $part] * $bias}] \
-                class_ab_ua [expr {[dict get $branches_ab $part] * $ab_fraction * $bias}]]
-        }
-        set out [worst $rows out${cdba}_ua]
-        set peak [dict get $out out${cdba}_ua]
-        set bias [expr {$margin * $peak}]
-        lappend result [dict create block "CDBA$cdba" part "buffer output stage" basis "$margin x the output peak" \
-            peak_ua $peak point [label $out] \
-            class_a_ua [expr {[dict get $branches_a output] * $bias}] \
-            class_ab_ua [expr {[dict get $branches_ab output] * $ab_fraction * $bias}]]
-        lappend result [dict create block "CDBA$cdba" part "buffer first stage" basis "assumed tail of the assumed buffer" \
-            peak_ua "" point "" class_a_ua [expr {$buffer_tail * 1e6}] class_ab_ua [expr {$buffer_tail * 1e6}]]
-    }
-
-    # Every G is 2 pi f0 C at its point, and a quad draws r G V from its source
-    set quad ""
-    set resistor ""
-    foreach row $rows {
-        set g [expr {2 * acos(-1) * [dict get $row f0_hz] * [dict get $row c_pf] * 1e-12}]
-        set draw [expr {[dict get $row r_f0] * $g * $test_voltage}]
-        if {$quad eq "" || $draw > [dict get $quad value]} { set quad [dict create value $draw point [label $row]] }
-        set draw [expr {$g * $test_voltage}]
-        if {$resistor eq "" || $draw > [dict get $resistor value]} { set resistor [dict create value $draw point [label $row]] }
-    }
-    set fixed [list \
-        servo amplifier "assumed" "" $servo_amplifier \
-        servo "master quad" "r G V_test at V_test = $test_voltage V" [dict get $quad point] [dict get $quad value] \
-        servo "reference resistor" "G V_test" [dict get $resistor point] [dict get $resistor value] \
-        servo "test voltage generator" "assumed" "" $test_generator \
+    set rows {}
+    foreach {block part basis point value} [list \
+        servo amplifier "estimate" "" $servo_amplifier \
+        servo "test voltage generator" "estimate" "" $test_generator \
         string "VDD to the master tap" "headroom over [dict get $string upper] units" [dict get $string point] [dict get $string current] \
-        bias "Vb replica" "ibias of the loop bench" "" [expr {[dict get $loop params ibias]}] \
-        bias "Vb buffer" "assumed" "" $vb_buffer \
-        bias "Vcm buffer" "assumed" "" $vcm_buffer \
-        bias "current reference" "assumed" "" $bias_reference]
-    foreach {block part basis point value} $fixed {
-        lappend result [dict create block $block part $part basis $basis peak_ua "" point $point \
-            class_a_ua [expr {$value * 1e6}] class_ab_ua [expr {$value * 1e6}]]
+        bias "Vb replica" "ibias of the loop bench" "" $vb_replica \
+        bias "Vb buffer" "estimate" "" $vb_buffer \
+        bias "Vcm buffer" "estimate" "" $vcm_buffer \
+        bias "current reference" "estimate" "" $bias_reference] {
+        lappend rows [dict create block $block part $part basis $basis point $point current_ua [expr {$value * 1e6}]]
     }
+    return $rows
+}
 
-    set total_a 0.0
-    set total_ab 0.0
-    foreach row $result {
-        set total_a [expr {$total_a + [dict get $row class_a_ua]}]
-        set total_ab [expr {$total_ab + [dict get $row class_ab_ua]}]
+# CURRENT OF ONE POINT
+proc budget::current_point {row ideal fixed} {
+    variable cdba_limit
+    variable current_target
+    variable current_limit
+    set servo [servo_parts $row $ideal]
+    set other 0.0
+    foreach part $fixed { set other [expr {$other + [dict get $part current_ua] * 1e-6}] }
+    set rest [expr {[dict get $row idd_rest_ua] * 1e-6}]
+    set tone [expr {[dict get $row idd_tone_ua] * 1e-6}]
+    set added [expr {$other + [dict get $servo master] + [dict get $servo resistor]}]
+    set total_tone [expr {$tone + $added}]
+    return [dict create corner [dict get $row corner] temp [dict get $row temp] \
+        cdba_rest_ua [expr {$rest * 1e6}] cdba_tone_ua [expr {$tone * 1e6}] \
+        master_quad_ua [expr {[dict get $servo master] * 1e6}] reference_resistor_ua [expr {[dict get $servo resistor] * 1e6}] \
+        other_ua [expr {$other * 1e6}] total_rest_ua [expr {($rest + $added) * 1e6}] total_tone_ua [expr {$total_tone * 1e6}] \
+        cdba_verdict [expr {[within $rest $cdba_limit] ? "meets limit" : "misses limit"}] \
+        verdict [verdict $total_tone $current_target $current_limit]]
+}
+
+# NOISE OF ONE POINT
+# The fallback with the least noise at the point, where there are fallbacks; a tie goes to the attempt
+# whose name sorts first.
+proc budget::noise_point {row fallbacks} {
+    variable noise_target
+    variable noise_limit
+    set result [dict create corner [dict get $row corner] temp [dict get $row temp]]
+    foreach name {noise_uvrms quads_uvrms cdba1_uvrms cdba2_uvrms cdba3_uvrms bench_uvrms} { dict set result $name [dict get $row $name] }
+    dict set result verdict [verdict [expr {[dict get $row noise_uvrms] * 1e-6}] $noise_target $noise_limit]
+    set best ""
+    foreach other $fallbacks {
+        if {[dict get $other corner] ne [dict get $row corner] || [dict get $other temp] != [dict get $row temp]} { continue }
+        set value [dict get $other noise_uvrms]
+        if {$best eq "" || $value < [dict get $best noise_uvrms] ||
+            ($value == [dict get $best noise_uvrms] && [string compare [dict get $other attempt] [dict get $best attempt]] < 0)} {
+            set best $other
+        }
     }
-    lappend result [dict create block total part "" basis "" peak_ua "" point "" class_a_ua $total_a class_ab_ua $total_ab]
-    return [dict create rows $result biases $biases total_a [expr {$total_a * 1e-6}] total_ab [expr {$total_ab * 1e-6}]]
+    if {$best eq ""} {
+        foreach name {best_attempt best_uvrms best_verdict} { dict set result $name "" }
+    } else {
+        dict set result best_attempt [dict get $best attempt]
+        dict set result best_uvrms [dict get $best noise_uvrms]
+        dict set result best_verdict [verdict [expr {[dict get $best noise_uvrms] * 1e-6}] $noise_target $noise_limit]
+    }
+    return $result
 }
 
 # HAND CHECK OF ONE PEAK
@@ -283,256 +287,6 @@ proc budget::hand_peak {rows corner temp {scale 1}} {
         result [expr {abs($error) <= $hand_tolerance ? "pass" : "fail"}]]
 }
 
-# INTEGRATION
-# The integrand is taken as a power of f between neighbouring points and each interval is integrated
-# exactly, the rule of ngspice's .noise. An interval that touches a zero falls back to a trapezoid.
-proc budget::integrate {frequencies values} {
-    if {[llength $frequencies] != [llength $values]} { error "[llength $frequencies] frequencies for [llength $values] values" }
-    if {[llength $frequencies] < 2} { error "fewer than two points to integrate" }
-    set sum 0.0
-    set f0 [lindex $frequencies 0]
-    set y0 [lindex $values 0]
-    foreach f1 [lrange $frequencies 1 end] y1 [lrange $values 1 end] {
-        if {![spice::number $f1] || ![spice::number $y1]} { error "integrand at $f1 is not a number: $y1" }
-        if {$f1 <= $f0} { error "frequencies do not rise at $f1" }
-        if {$y1 < 0 || $y0 < 0} { error "negative density at $f1" }
-        set ratio [expr {$f1 / $f0}]
-        if {$y0 == 0 || $y1 == 0} {
-            set part [expr {($y0 + $y1) / 2 * ($f1 - $f0)}]
-        } else {
-            set exponent [expr {log($y1 / $y0) / log($ratio)}]
-            if {abs($exponent + 1) < 1e-10} {
-                set part [expr {$y0 * $f0 * log($ratio)}]
-            } else {
-                set part [expr {$y0 * $f0 / ($exponent + 1) * (pow($ratio, $exponent + 1) - 1)}]
-            }
-        }
-        set sum [expr {$sum + $part}]
-        set f0 $f1
-        set y0 $y1
-    }
-    return $sum
-}
-
-# Log-log interpolation of a density onto a grid that the measured points span
-proc budget::interpolate {frequencies values grid} {
-    set count [llength $frequencies]
-    if {$count < 2 || $count != [llength $values]} { error "a density needs two or more points" }
-    set low [lindex $frequencies 0]
-    set high [lindex $frequencies end]
-    set result {}
-    set i 0
-    foreach f $grid {
-        if {$f < $low * (1 - 1e-6) || $f > $high * (1 + 1e-6)} { error "frequency $f lies outside the density's $low to $high Hz" }
-        while {$i < $count - 2 && $f > [lindex $frequencies [expr {$i + 1}]]} { incr i }
-        set fa [lindex $frequencies $i]
-        set fb [lindex $frequencies [expr {$i + 1}]]
-        set ya [lindex $values $i]
-        set yb [lindex $values [expr {$i + 1}]]
-        if {$ya <= 0 || $yb <= 0} { error "density is not positive near $f Hz" }
-        set x [expr {log($f / $fa) / log($fb / $fa)}]
-        lappend result [expr {exp(log($ya) + $x * (log($yb) - log($ya)))}]
-    }
-    return $result
-}
-
-# RUNS
-proc budget::run {deck} {
-    variable runs
-    incr runs
-    return [spice::run $deck]
-}
-
-proc budget::place {row} {
-    variable folder
-    return [file join $folder [dict get $row corner][expr {int([dict get $row temp])}]]
-}
-
-proc budget::point_params {loop row} {
-    set params [dict get $loop params]
-    dict set params c [expr {[dict get $row c_pf] * 1e-12}]
-    dict set params dv_f0 [dict get $row dv_f0_v]
-    dict set params dv_q [dict get $row dv_q_v]
-    dict set params dv_g4 [dict get $row dv_g4_v]
-    dict set params report 0
-    return $params
-}
-
-proc budget::formatted {params} {
-    set values {}
-    dict for {key value} $params { lappend values $key [format %.10g $value] }
-    return $values
-}
-
-# Drain-current densities of the kit bench's two devices, in A2/Hz
-proc budget::kit_noise {corner temp place} {
-    variable kit_bench
-    set deck [spice::deck $place kit_noise $corner $temp $kit_bench]
-    foreach file {kit_noise_n.txt kit_noise_p.txt} { file delete [file join $place $file] }
-    set figures [spice::figures [run $deck] {idn_ua idp_ua vovn_v vovp_v gmn_us gmp_us sn_10k sn_100k sn_1meg sn_10meg sp_10k sp_100k sp_1meg sp_10meg}]
-    set reference [dict get [loop::defaults $kit_bench] current]
-    foreach name {idn_ua idp_ua} {
-        if {abs([dict get $figures $name] * 1e-6 / $reference - 1) > 1e-3} {
-            error "[file tail $kit_bench] at [dict get $corner name] $temp C: $name is [dict get $figures $name], not the set current"
-        }
-    }
-    set result $figures
-    dict set result reference $reference
-    foreach device {n p} {
-        set data [ac::columns [file join $place kit_noise_$device.txt] [list frequency s$device]]
-        set squares {}
-        foreach value [dict get $data s$device] { lappend squares [expr {$value * $value}] }
-        dict set result frequency_$device [dict get $data frequency]
-        dict set result density_$device $squares
-    }
-    return $result
-}
-
-# |T|2 from each Z node and each buffer output to BP, by the difference from the run without injection
-proc budget::transfers {loop row place corner temp} {
-    variable bench
-    variable f0_tolerance
-    set params [point_params $loop $row]
-    set sources {base {} z1 ac_z1 z2 ac_z2 z3 ac_z3 out1 ac_out1 out2 ac_out2 out3 ac_out3}
-    set responses {}
-    foreach {name parameter} $sources {
-        set values $params
-        if {$parameter ne ""} { dict set values $parameter 1 }
-        set deck [spice::deck $place budget_$name $corner $temp $bench {} [formatted $values]]
-        file delete [file join $place khn_loop_ac.txt]
-        run $deck
-        set data [ac::columns [file join $place khn_loop_ac.txt] {frequency bp_real bp_imag}]
-        dict set responses $name $data
-        if {$name eq "base"} {
-            set shape [ac::response [dict get $data frequency] [dict get $data bp_real] [dict get $data bp_imag]]
-            set error [expr {[dict get $shape f0_hz] / [dict get $row f0_hz] - 1}]
-            if {abs($error) > $f0_tolerance} {
-                error [format "%s: f0 of %.1f kHz from the budget's deck is %.2f%% off the loop table" \
-                    [label $row] [expr {[dict get $shape f0_hz] / 1e3}] [expr {100 * $error}]]
-            }
-        }
-    }
-    set base [dict get $responses base]
-    set frequency [dict get $base frequency]
-    set result [dict create frequency $frequency]
-    foreach {name parameter} [lrange $sources 2 end] {
-        set data [dict get $responses $name]
-        if {[dict get $data frequency] ne $frequency} { error "[label $row]: the $name run has another frequency grid" }
-        set squares {}
-        foreach x [dict get $data bp_real] y [dict get $data bp_imag] x0 [dict get $base bp_real] y0 [dict get $base bp_imag] {
-            set a [expr {$x - $x0}]
-            set b [expr {$y - $y0}]
-            lappend squares [expr {$a * $a + $b * $b}]
-        }
-        dict set result $name $squares
-    }
-    return $result
-}
-
-proc budget::band_check {frequency} {
-    variable band
-    lassign $band low high
-    if {abs([lindex $frequency 0] / $low - 1) > 1e-6 || abs([lindex $frequency end] / $high - 1) > 1e-6} {
-        error "AC grid runs from [lindex $frequency 0] to [lindex $frequency end] Hz, not over the noise band"
-    }
-}
-
-# NOISE OF ONE POINT
-proc budget::noise_row {row transfer kit biases} {
-    variable injectors
-    variable buffer_white
-    variable buffer_corner
-    variable noise_target
-    variable noise_limit
-    set frequency [dict get $transfer frequency]
-    band_check $frequency
-    set reference [dict get $kit reference]
-    set sn [interpolate [dict get $kit frequency_n] [dict get $kit density_n] $frequency]
-    set sp [interpolate [dict get $kit frequency_p] [dict get $kit density_p] $frequency]
-    set floor [expr {[dict get $injectors nfet] * [lindex [dict get $kit density_n] end] + [dict get $injectors pfet] * [lindex [dict get $kit density_p] end]}]
-
-    set result [dict create corner [dict get $row corner] temp [dict get $row temp] quads_uvrms [dict get $row noise_uvrms] \
-        vovn_v [dict get $kit vovn_v] vovp_v [dict get $kit vovp_v]]
-    set cdba_power 0.0
-    set flicker_power 0.0
-    foreach cdba {1 2 3} {
-        set scale [expr {[dict get $biases $cdba] / $reference}]
-        set total {}
-        set flicker {}
-        foreach t [dict get $transfer z$cdba] n $sn p $sp {
-            set density [expr {[dict get $injectors nfet] * $n + [dict get $injectors pfet] * $p}]
-            lappend total [expr {$scale * $density * $t}]
-            lappend flicker [expr {$scale * max(0.0, $density - $floor) * $t}]
-        }
-        set power [integrate $frequency $total]
-        set cdba_power [expr {$cdba_power + $power}]
-        set flicker_power [expr {$flicker_power + [integrate $frequency $flicker]}]
-        dict set result cdba${cdba}_uvrms [expr {sqrt($power) * 1e6}]
-        dict set result ib${cdba}_ua [expr {[dict get $biases $cdba] * 1e6}]
-    }
-    dict set result cdba_flicker_uvrms [expr {sqrt($flicker_power) * 1e6}]
-
-    set buffer_power 0.0
-    foreach output {1 2 3} {
-        set values {}
-        foreach f $frequency t [dict get $transfer out$output] {
-            lappend values [expr {$buffer_white * $buffer_white * (1 + $buffer_corner / $f) * $t}]
-        }
-        set power [integrate $frequency $values]
-        set buffer_power [expr {$buffer_power + $power}]
-        dict set result buffer${output}_uvrms [expr {sqrt($power) * 1e6}]
-    }
-
-    set quads [expr {[dict get $row noise_uvrms] * 1e-6}]
-    set total [expr {sqrt($quads * $quads + $cdba_power + $buffer_power)}]
-    dict set result total_uvrms [expr {$total * 1e6}]
-    # Class AB at rest: twice the devices, each at the class-AB fraction of the bias
-    set resting [expr {2 * $budget::ab_fraction * $cdba_power}]
-    dict set result total_ab_uvrms [expr {sqrt($quads * $quads + $resting + $buffer_power) * 1e6}]
-    set room [expr {$noise_target * $noise_target - $quads * $quads - $buffer_power}]
-    dict set result cdba_room_uvrms [expr {$room > 0 ? sqrt($room) * 1e6 : "none"}]
-    dict set result verdict [verdict $total $noise_target $noise_limit]
-    return $result
-}
-
-# ONE-POINT COMPARISON WITH .NOISE
-# A noisy R at one Z node with a noiseless VCCS of -1/R leaves the loop as it was and adds 4kT/R there.
-proc budget::resistor_check {place corner temp node transfer} {
-    variable test_resistor
-    variable boltzmann
-    variable noise_tolerance
-    variable band
-    set deck [file join $place budget_base.sp]
-    if {![file readable $deck]} { error "deck $deck not readable" }
-    set channel [open $deck]
-    set text [read $channel]
-    close $channel
-    set anchor "* CONDUCTANCES\n"
-    if {[string first $anchor $text] < 0} { error "deck $deck has no conductance section" }
-    set inserted "rbudget $node cm [format %.10g $test_resistor]\ngbudget $node cm $node cm [format %.10g [expr {-1.0 / $test_resistor}]]\n"
-    set text [string map [list $anchor "$inserted$anchor"] $text]
-    lassign $band low high
-    set control ".control\noption numdgt=10\nop\nnoise v(bp) vin dec 200 $low $high 100000\nsetplot noise2\nprint onoise_total onoise_total_rbudget\nquit\n.endc"
-    if {![regsub {\.control.*\.endc} $text $control text]} { error "deck $deck has no control section" }
-    set copy [file join $place budget_resistor.sp]
-    set channel [open $copy w]
-    puts -nonewline $channel $text
-    close $channel
-    set figures [spice::figures [run $copy] {onoise_total onoise_total_rbudget}]
-
-    set frequency [dict get $transfer frequency]
-    set density [expr {4 * $boltzmann * ($temp + 273.15) / $test_resistor}]
-    set values {}
-    foreach t [dict get $transfer $node] { lappend values [expr {$density * $t}] }
-    set expected [expr {sqrt([integrate $frequency $values]) * 1e6}]
-    set simulated [expr {[dict get $figures onoise_total_rbudget] * 1e6}]
-    set error [expr {$simulated / $expected - 1}]
-    return [dict create check ".noise of 4kT/R with R = [format %g $test_resistor] ohm at $node against |T|2" \
-        point "[dict get $corner name] $temp C" expected $expected simulated $simulated \
-        error_pct [expr {100 * $error}] tolerance_pct [expr {100 * $noise_tolerance}] \
-        result [expr {abs($error) <= $noise_tolerance ? "pass" : "fail"}]]
-}
-
 # table::write does not quote, so a comma inside a field would shift the columns
 proc budget::plain {rows} {
     foreach row $rows {
@@ -545,11 +299,11 @@ proc budget::plain {rows} {
 
 # COMMAND LINE
 proc budget::options {arguments} {
-    set options [dict create loop $budget::loop_table mode tied out $budget::tables work $budget::folder]
+    set options [dict create cdba $budget::cdba_table loop $budget::loop_table out $budget::tables]
     while {[llength $arguments]} {
         set arguments [lassign $arguments option]
         switch -- $option {
-            -loop - -mode - -out - -work {
+            -cdba - -loop - -out {
                 if {![llength $arguments]} { error "option $option needs a value" }
                 set arguments [lassign $arguments value]
                 dict set options [string range $option 1 end] $value
@@ -557,86 +311,64 @@ proc budget::options {arguments} {
             default { error "unknown option $option" }
         }
     }
-    if {[dict get $options mode] ni {tied fixed}} { error "mode [dict get $options mode] is neither tied nor fixed" }
     return $options
 }
 
 proc budget::main {arguments} {
+    variable fixed_columns
     variable current_columns
     variable noise_columns
     variable check_columns
-    variable current_target
-    variable current_limit
     variable dac_f0
     variable dac_corners
     variable kit_res
-    variable kit_bench
-    variable folder
     set options [options $arguments]
-    # Each run has its own scratch folder, so that two runs at once do not share decks
-    set folder [file normalize [dict get $options work]]
-    set path [dict get $options loop]
-    set loop [read_loop $path [dict get $options mode]]
-    set rows [dict get $loop rows]
-    set origin "[file tail $path] ([dict get $loop mode] G4)"
+    set cdba [read_cdba [dict get $options cdba]]
+    set ideal [read_loop [dict get $options loop] tied]
+    set ideal_rows [dict get $ideal rows]
 
-    # CURRENT
     set string [string_current $dac_f0 $dac_corners $kit_res]
-    set current [current_rows $loop $string]
-    set scale [expr {[dict exists $loop params g2_scale] ? [dict get $loop params g2_scale] : 1}]
-    set checks [list [hand_peak $rows tt 27 $scale]]
-
-    # NOISE
-    set reference [dict get [loop::defaults $kit_bench] current]
+    set fixed [fixed_rows $string]
+    set current {}
     set noise {}
-    foreach row $rows {
-        set corner [spice::corner [dict get $row corner]]
-        set temp [dict get $row temp]
-        set place [place $row]
-        set kit [kit_noise $corner $temp $place]
-        set transfer [transfers $loop $row $place $corner $temp]
-        set result [noise_row $row $transfer $kit [dict get $current biases]]
-        lappend noise $result
-        puts [format "%-24s %4s C  quads %.1f  CDBAs %.1f %.1f %.1f  buffers %.1f %.1f %.1f  total %.1f uVrms, %s" \
-            [dict get $row corner] $temp [dict get $result quads_uvrms] \
-            [dict get $result cdba1_uvrms] [dict get $result cdba2_uvrms] [dict get $result cdba3_uvrms] \
-            [dict get $result buffer1_uvrms] [dict get $result buffer2_uvrms] [dict get $result buffer3_uvrms] \
-            [dict get $result total_uvrms] [dict get $result verdict]]
-        if {[dict get $row corner] eq "tt" && $temp == 27} {
-            lappend checks [resistor_check $place $corner $temp z1 $transfer]
-        }
+    foreach row [dict get $cdba design] {
+        set point [current_point $row $ideal_rows $fixed]
+        lappend current $point
+        set share [noise_point $row [dict get $cdba fallbacks]]
+        lappend noise $share
+        puts [format "%-24s %4s C  CDBAs %.1f / %.1f uA, shaper %.1f uA under the tone, %s  noise %.1f uVrms, %s" \
+            [dict get $row corner] [dict get $row temp] [dict get $point cdba_rest_ua] [dict get $point cdba_tone_ua] \
+            [dict get $point total_tone_ua] [dict get $point verdict] [dict get $share noise_uvrms] [dict get $share verdict]]
     }
-    if {[llength $checks] != 2} { error "loop table has no tt 27 C row for the .noise comparison" }
+    set scale [expr {[dict exists $ideal params g2_scale] ? [dict get $ideal params g2_scale] : 1}]
+    set checks [list [hand_peak $ideal_rows tt 27 $scale]]
 
-    # TABLES
     set out [dict get $options out]
     file mkdir $out
-    set kit_text "[file tail $kit_bench] at [format %g [expr {$reference * 1e6}]] uA a unit"
-    table::write [file join $out budget_current.csv] $current_columns [plain [dict get $current rows]] \
-        "sizing/budget.tcl from $origin, dac_f0.csv, dac_corners.csv and kit_res.csv"
-    table::write [file join $out budget_noise.csv] $noise_columns [plain $noise] \
-        "sizing/budget.tcl from $origin, khn_loop.sp and $kit_text"
-    table::write [file join $out budget_checks.csv] $check_columns [plain $checks] \
-        "sizing/budget.tcl from $origin and khn_loop.sp"
-    foreach name {budget_current budget_noise budget_checks} { puts "wrote [file join $out $name.csv]" }
+    set origin "[file tail [dict get $options cdba]] and [file tail [dict get $options loop]]"
+    table::write [file join $out budget_fixed.csv] $fixed_columns [plain $fixed] \
+        "sizing/budget.tcl from dac_f0.csv, dac_corners.csv, kit_res.csv and its estimates"
+    table::write [file join $out budget_current.csv] $current_columns [plain $current] \
+        "sizing/budget.tcl from $origin and budget_fixed.csv"
+    table::write [file join $out budget_noise.csv] $noise_columns [plain $noise] "sizing/budget.tcl from $origin"
+    table::write [file join $out budget_checks.csv] $check_columns [plain $checks] "sizing/budget.tcl from [file tail [dict get $options loop]]"
+    foreach name {budget_fixed budget_current budget_noise budget_checks} { puts "wrote [file join $out $name.csv]" }
 
-    # VERDICTS
     set failures {}
-    foreach class {a ab} name {"class A" "class AB"} {
-        set total [dict get $current total_$class]
-        set word [verdict $total $current_target $current_limit]
-        puts [format "supply current, %s: %.1f uA, %s" $name [expr {$total * 1e6}] $word]
-        if {$class eq "ab" && $word eq "misses limit"} { lappend failures "supply current of class AB over the limit" }
-    }
-    set worst [worst $noise total_uvrms]
-    puts [format "worst noise: %.1f uVrms at %s, %s" [dict get $worst total_uvrms] [label $worst] [dict get $worst verdict]]
+    set worst [worst $current total_tone_ua]
+    puts [format "worst shaper current under the tone: %.1f uA at %s, %s" [dict get $worst total_tone_ua] [label $worst] [dict get $worst verdict]]
+    if {[dict get $worst verdict] eq "misses limit"} { lappend failures "shaper current over the limit at [label $worst]" }
+    set worst [worst $current cdba_rest_ua]
+    puts [format "worst CDBA current at rest: %.1f uA at %s, %s" [dict get $worst cdba_rest_ua] [label $worst] [dict get $worst cdba_verdict]]
+    if {[dict get $worst cdba_verdict] eq "misses limit"} { lappend failures "three CDBAs over 210 uA at rest at [label $worst]" }
+    set worst [worst $noise noise_uvrms]
+    puts [format "worst noise: %.1f uVrms at %s, %s" [dict get $worst noise_uvrms] [label $worst] [dict get $worst verdict]]
     if {[dict get $worst verdict] eq "misses limit"} { lappend failures "noise over the limit at [label $worst]" }
     foreach check $checks {
         puts [format "%s at %s: %.3f against %.3f, %+.2f%% (%s within %g%%)" [dict get $check check] [dict get $check point] \
             [dict get $check simulated] [dict get $check expected] [dict get $check error_pct] [dict get $check result] [dict get $check tolerance_pct]]
         if {[dict get $check result] ne "pass"} { lappend failures "[dict get $check check] out of tolerance" }
     }
-    puts "$budget::runs ngspice runs"
     return $failures
 }
 

@@ -71,7 +71,7 @@ proc cdba::netlist {variant values} {
     variable lines
     variable ports
     set lines {}
-    foreach key {sensor_tail pair_fingers fold sensor_load x_resistor cm_reference snubber buffer_bias pullup_sinks} {
+    foreach key {sensor_tail pair_fingers fold sensor_load x_resistor cm_reference snubber buffer_bias buffer_cap pullup_sinks} {
         if {![dict exists $values $key]} { error "cdba($variant) has no $key" }
         set $key [dict get $values $key]
     }
@@ -152,7 +152,7 @@ proc cdba::netlist {variant values} {
     mos MBF d pbq pbf VDD p 4 2 [expr {$buffer_bias / 2}]
     res RBF VDD pbf [expr {200.0 / $buffer_bias}]
     mos MS O d VSS VSS n 4 0.5 10
-    cap CDD d VSS 1
+    cap CDD d VSS $buffer_cap
     mos MU O u pu VDD p 4 0.5 5
     res RPU VDD pu 5
     cap CB d u 1

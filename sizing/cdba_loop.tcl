@@ -1,31 +1,101 @@
-# Calibrated loop points with the transistor CDBAs, and the noise fallbacks at the same points
+# Calibrated loop points with the transistor CDBAs at the 15 points, the noise fallbacks where a point
+# misses the specification's noise row, and the start-up runs from zero supply
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. checks cdba.tcl]
+source [file join $here loop.tcl]
 
 namespace eval cdba_loop {
-    variable points {{tt 27} {ff_high_supply_low_rc 85}}
-    # Each attempt is {name about parameters}
+    variable temperatures {-40 27 85}
+    variable startup_points {{ss_low_supply_high_rc -40} {ff_high_supply_low_rc 85}}
+    # The specification's noise row, uVrms at BP; a point of the committed schematics past it gets the fallbacks
+    variable noise_limit 200
+    # Each attempt is {name about loop-parameters cell-values}. Cell values replace those of
+    # sizing/cdba_params.tcl for that attempt, per variant.
     variable attempts {
-        {design "the committed schematics" {}}
-        {quads_q "G1 and G5 of 4 fingers, so at a larger dV and a smaller r" {-param w_q=4 -param nf_q=4}}
-        {c15 "C1 and C2 at 15 pF" {-param c=15e-12}}
-        {quads_q_c15 "both" {-param w_q=4 -param nf_q=4 -param c=15e-12}}
+        {design "the committed schematics" {} {}}
+        {quiet "summer's sensor at 90 uA with 64 pair fingers, integrators' buffers at 16 uA" {}
+            {sum {sensor_tail 90 pair_fingers 64} int {buffer_bias 16}}}
+        {quads_q "G1 and G5 of 4 fingers, so at a larger dV and a smaller r" {-param w_q=4 -param nf_q=4} {}}
+        {c15 "C1 and C2 at 15 pF" {-param c=15e-12} {}}
+        {quads_q_c15 "G1 and G5 of 4 fingers and C1 and C2 at 15 pF" {-param w_q=4 -param nf_q=4 -param c=15e-12} {}}
     }
     variable jobs 2
     variable folder [file join $spice::root build cdba loop]
     variable table [file join $spice::root sizing tables cdba_loop.csv]
+    variable startup_table [file join $spice::root sizing tables cdba_startup.csv]
+    variable failed_table [file join $spice::root sizing tables cdba_loop_failed.csv]
+
+    # START-UP
+    # The levels at 100 us and at the end of the start-up run must be those of the operating point within
+    # reach, and still there at the end; the supply current at the end must be within settle of the rest
+    # current.
+    variable reach_mv 1.0
+    variable still_mv 0.5
+    variable settle 0.01
+    variable startup_columns {corner temp early_hp_mv early_bp_mv early_lp_mv start_hp_mv start_bp_mv start_lp_mv
+        rest_hp_mv rest_bp_mv rest_lp_mv early_reach_mv reach_mv start_hp_move_mv start_bp_move_mv start_lp_move_mv
+        start_xcm_mv early_idd_ua start_idd_ua rest_idd_ua reached current_settled}
+
+    # CHECK OF ONE COMMITTED ROW
+    # Each column of the committed row against a rerun: {pattern relative absolute}, the first pattern
+    # that matches the column's name decides, and a value passes within the larger of the two.
+    variable tolerances {
+        {f0_hz 1e-3 0} {q 5e-3 0} {*_dbc 0 0.5} {*_uvrms 0.01 0} {*_mv 0.01 0.5} {*_ua 0.01 0.05}
+        {*_ohm 0.02 0} {*_v 5e-3 0} {c_pf 1e-6 0} {r_f0 0.05 0} {vdd 0 0} {temp 0 0}
+    }
+    variable identity {attempt corner process runs}
 }
 
-proc cdba_loop::command {attempt point} {
+proc cdba_loop::points {} {
+    variable temperatures
+    set points {}
+    foreach corner [spice::corners] {
+        foreach temp $temperatures { lappend points [list [dict get $corner name] $temp] }
+    }
+    return $points
+}
+
+proc cdba_loop::attempt {name} {
+    variable attempts
+    foreach attempt $attempts {
+        if {[lindex $attempt 0] eq $name} { return $attempt }
+    }
+    error "no attempt $name"
+}
+
+# The CDBA netlists of an attempt that changes cell values, written into its folder
+proc cdba_loop::cells {place values} {
+    set cells [file join $place cells]
+    file mkdir $cells
+    foreach variant $cdba::variants {
+        source [file join $spice::root sizing cdba_params.tcl]
+        set merged $cdba($variant)
+        if {[dict exists $values $variant]} {
+            dict for {key value} [dict get $values $variant] {
+                if {![dict exists $merged $key]} { error "cdba($variant) has no $key" }
+                dict set merged $key $value
+            }
+        }
+        set channel [open [file join $cells cdba_$variant.spice] w]
+        puts -nonewline $channel "* written by sizing/cdba_loop.tcl for a fallback attempt\n[cdba::netlist $variant $merged]"
+        close $channel
+    }
+    return $cells
+}
+
+proc cdba_loop::command {attempt point {under ""}} {
     variable folder
-    lassign $attempt name about params
+    if {$under eq ""} { set under $folder }
+    lassign $attempt name about params values
     lassign $point corner temp
-    set place [file join $folder $name $corner$temp]
+    set place [file join $under $name $corner$temp]
     set out [file join $place point.csv]
     file mkdir $place
-    return [list $out [list [info nameofexecutable] [file join $spice::root sizing loop.tcl] -cdba -tied \
-        -corner $corner -temp $temp -folder $place -out $out -nodesets [file join $folder nodesets $corner$temp.spice] {*}$params]]
+    set words [list [info nameofexecutable] [file join $spice::root sizing loop.tcl] -cdba -tied \
+        -corner $corner -temp $temp -folder $place -out $out -nodesets [file join $under nodesets $corner$temp.spice] {*}$params]
+    if {[llength $values]} { lappend words -cells [cells $place $values] }
+    return [list $out $words]
 }
 
 # Nodesets of the loop's three CDBAs from the cells' own operating points at the corner, on the quads of
@@ -73,56 +143,329 @@ proc cdba_loop::translate {path instances} {
     return $lines
 }
 
-proc cdba_loop::main {arguments} {
-    variable attempts
-    variable points
-    variable jobs
-    variable table
-    if {[llength $arguments]} { set jobs [lindex $arguments 0] }
-    if {![string is integer -strict $jobs] || $jobs < 1} { error "jobs $jobs is not a whole number" }
+# A POOL OF WORKERS
+# Each job is {label out words}; the workers are closed in the order that they started. The result is
+# the rows read from each job's out file, each with the job's label, and a failed job is an error after
+# all have ended.
+proc cdba_loop::pool {queue jobs} {
+    lassign [work $queue $jobs] results failures
+    if {[llength $failures]} { error [join $failures "; "] }
+    return $results
+}
 
-    foreach point $points { nodesets $point }
-
-    # A pool of ngspice workers, each closed in the order that it started
-    set queue {}
-    foreach attempt $attempts {
-        foreach point $points { lappend queue [list $attempt $point] }
-    }
+# The same, returning the results and the failed jobs' messages
+proc cdba_loop::work {queue jobs} {
     set running {}
     set failures {}
     set results {}
     while {[llength $queue] || [llength $running]} {
         while {[llength $queue] && [llength $running] < $jobs} {
             set queue [lassign $queue job]
-            lassign [command {*}$job] out words
+            lassign $job label out words
             file delete $out
-            lappend running [list $job $out [open "|$words 2>@1"]]
+            lappend running [list $label $out [open "|$words 2>@1"]]
         }
         set running [lassign $running oldest]
-        lassign $oldest job out channel
+        lassign $oldest label out channel
         set text [read $channel]
         if {[catch {close $channel}] || ![file readable $out]} {
-            lappend failures "[lindex $job 0 0] at [join [lindex $job 1]]: [string trim [lindex [split [string trim $text] \n] end]]"
+            lappend failures "$label: [string trim [lindex [split [string trim $text] \n] end]]"
             continue
         }
-        set row [lindex [table::read $out] 0]
-        dict set row attempt [lindex $job 0 0]
-        lappend results $row
+        lappend results [list $label [lindex [table::read $out] 0]]
     }
-    if {[llength $failures]} { error [join $failures "; "] }
+    return [list $results $failures]
+}
 
-    set columns {attempt corner temp c_pf dv_f0_v dv_q_v f0_hz q bp_mv hd2_dbc hd3_dbc noise_uvrms settle_mv
-        hp_swing_mv lp_swing_mv lp_dc_mv xp1_ua xn1_ua out1_ua xp2_ua xn2_ua out2_ua xp3_ua xn3_ua out3_ua idd_rest_ua idd_tone_ua}
-    table::write $table $columns $results "sizing/cdba_loop.tcl from benches/cdba_loop.sp through sizing/loop.tcl -cdba -tied"
-    foreach row $results {
+# With reuse set, a job whose out file a run of the same inputs left is read and not run again. The
+# failed jobs' messages go to the caller's failures, or are an error where it gives none.
+proc cdba_loop::run_jobs {queue jobs reuse {failures ""}} {
+    set results {}
+    set waiting {}
+    foreach job $queue {
+        lassign $job label out words
+        if {$reuse && [file readable $out]} {
+            lappend results [list $label [lindex [table::read $out] 0]]
+        } else {
+            lappend waiting $job
+        }
+    }
+    if {$reuse} { puts "reused [llength $results] of [llength $queue] results" }
+    if {$failures eq ""} { return [concat $results [pool $waiting $jobs]] }
+    upvar 1 $failures failed
+    lassign [work $waiting $jobs] done failed
+    return [concat $results $done]
+}
+
+proc cdba_loop::loop_job {attempt point {under ""}} {
+    lassign [command $attempt $point $under] out words
+    return [list [list [lindex $attempt 0] $point] $out $words]
+}
+
+# A failed fallback job's label and message as a row; a start-up run that fails is an error
+proc cdba_loop::failed_attempts {failed} {
+    set rows {}
+    foreach failure $failed {
+        if {![regexp {^(\S+) \{(\S+) (\S+)\}: (.*)$} $failure -> attempt corner temp message]} { error "unreadable failure: $failure" }
+        if {$attempt eq "startup"} { error "start-up at $corner $temp C failed: $message" }
+        dict set row attempt $attempt
+        dict set row corner $corner
+        dict set row temp $temp
+        dict set row message [string map {, ";"} $message]
+        lappend rows $row
+    }
+    return $rows
+}
+
+# The design rows that miss the noise row, which the fallbacks then run at
+proc cdba_loop::missing {rows} {
+    variable noise_limit
+    set points {}
+    foreach row $rows {
+        if {[dict get $row attempt] ne "design"} { continue }
+        set noise [dict get $row noise_uvrms]
+        if {![spice::number $noise]} { error "noise at [dict get $row corner] [dict get $row temp] C is not a number: $noise" }
+        if {$noise > $noise_limit} { lappend points [list [dict get $row corner] [dict get $row temp]] }
+    }
+    return $points
+}
+
+# The rows whose summer still moves after the 10 mV input step by more than the loop study's limit
+proc cdba_loop::unsettled {rows} {
+    set found {}
+    foreach row $rows {
+        set settle [dict get $row settle_mv]
+        if {![spice::number $settle]} { error "settle at [dict get $row corner] [dict get $row temp] C is not a number: $settle" }
+        if {$settle > $loop::settle_limit} {
+            lappend found [format "%s at %s %s C (%.3g mV)" [dict get $row attempt] [dict get $row corner] [dict get $row temp] $settle]
+        }
+    }
+    return $found
+}
+
+proc cdba_loop::row_at {rows attempt corner temp} {
+    foreach row $rows {
+        if {[dict get $row attempt] eq $attempt && [dict get $row corner] eq $corner && [dict get $row temp] == $temp} { return $row }
+    }
+    error "no $attempt row at $corner $temp C"
+}
+
+# START-UP RUN
+# Every source rises from zero over 10 us, the run ends at 20 ms, and the loop's controls are those that
+# the design row calibrated at the point.
+proc cdba_loop::startup_job {row {under ""}} {
+    variable folder
+    if {$under eq ""} { set under $folder }
+    set corner [dict get $row corner]
+    set temp [dict get $row temp]
+    set place [file join $under startup $corner$temp]
+    file mkdir $place
+    set out [file join $place startup.csv]
+    set words [list [info nameofexecutable] [file join $spice::root sizing cdba_loop.tcl] -startup $corner $temp \
+        [dict get $row c_pf] [dict get $row dv_f0_v] [dict get $row dv_q_v] \
+        [dict get $row hp_rest_mv] [dict get $row bp_rest_mv] [dict get $row lp_rest_mv] [dict get $row idd_rest_ua] $place $out]
+    return [list [list startup [list $corner $temp]] $out $words]
+}
+
+proc cdba_loop::startup {corner temp c_pf dv_f0 dv_q hp_rest bp_rest lp_rest idd_rest place out} {
+    variable folder
+    variable startup_columns
+    foreach value [list $c_pf $dv_f0 $dv_q $hp_rest $bp_rest $lp_rest $idd_rest] {
+        if {![spice::number $value]} { error "start-up value $value is not a number" }
+    }
+    set nodesets [file join $folder nodesets $corner$temp.spice]
+    loop::use_cdba $place $nodesets
+    set params [dict merge [loop::defaults] [loop::chosen] \
+        [dict create c [expr {$c_pf * 1e-12}] dv_f0 $dv_f0 dv_g4 $dv_f0 dv_q $dv_q startup 1 tone 0]]
+    set output [spice::run [loop::deck $place khn_startup [spice::corner $corner] $temp $params] $loop::tolerated]
+    set names {start_hp_mv start_bp_mv start_lp_mv early_hp_mv early_bp_mv early_lp_mv start_hp_move_mv start_bp_move_mv
+        start_lp_move_mv start_xcm_mv early_idd_ua start_idd_ua}
+    set row [spice::figures $output $names]
+    dict set row corner $corner
+    dict set row temp $temp
+    foreach node {hp bp lp} value [list $hp_rest $bp_rest $lp_rest] { dict set row rest_${node}_mv $value }
+    dict set row rest_idd_ua $idd_rest
+    set row [judge_startup $row]
+    table::write $out $startup_columns [list $row] "sizing/cdba_loop.tcl -startup"
+    return $row
+}
+
+# Reach is the largest distance of a level from its operating point, at 100 us and at the end; the run
+# has reached the operating point when every level is within reach_mv of it at both times and moves by
+# less than still_mv at the end. The current has settled when it ends within settle of the rest current.
+proc cdba_loop::judge_startup {row} {
+    variable reach_mv
+    variable still_mv
+    variable settle
+    set reach 0.0
+    set early 0.0
+    set still 1
+    foreach name {start_idd_ua rest_idd_ua} {
+        if {![dict exists $row $name] || ![spice::number [dict get $row $name]]} { error "start-up row has no number for $name" }
+    }
+    foreach node {hp bp lp} {
+        foreach name [list start_${node}_mv early_${node}_mv rest_${node}_mv start_${node}_move_mv] {
+            if {![dict exists $row $name] || ![spice::number [dict get $row $name]]} { error "start-up row has no number for $name" }
+        }
+        set reach [expr {max($reach, abs([dict get $row start_${node}_mv] - [dict get $row rest_${node}_mv]))}]
+        set early [expr {max($early, abs([dict get $row early_${node}_mv] - [dict get $row rest_${node}_mv]))}]
+        if {[dict get $row start_${node}_move_mv] >= $still_mv} { set still 0 }
+    }
+    dict set row reach_mv $reach
+    dict set row early_reach_mv $early
+    dict set row reached [expr {$reach <= $reach_mv && $early <= $reach_mv && $still ? "yes" : "no"}]
+    set rest [dict get $row rest_idd_ua]
+    if {$rest <= 0} { error "rest current $rest is not positive" }
+    dict set row current_settled [expr {abs([dict get $row start_idd_ua] / $rest - 1) <= $settle ? "yes" : "no"}]
+    return $row
+}
+
+# The start-up runs alone, from the committed table's design rows
+proc cdba_loop::startups {jobs} {
+    variable table
+    if {![string is integer -strict $jobs] || $jobs < 1} { error "jobs $jobs is not a whole number" }
+    variable startup_points
+    variable startup_table
+    variable startup_columns
+    set rows [table::read $table {temp c_pf dv_f0_v dv_q_v hp_rest_mv bp_rest_mv lp_rest_mv idd_rest_ua}]
+    set queue {}
+    foreach point $startup_points {
+        nodesets $point
+        lappend queue [startup_job [row_at $rows design {*}$point]]
+    }
+    set starts {}
+    foreach result [pool $queue $jobs] { lappend starts [lindex $result 1] }
+    table::write $startup_table $startup_columns $starts "sizing/cdba_loop.tcl from benches/cdba_loop.sp with startup set"
+    show_startups $starts
+}
+
+proc cdba_loop::show_startups {starts} {
+    foreach row $starts {
+        puts [format "start-up at %s %s C: HP, BP, LP %.2f, %.2f, %.2f mV from Vcm, within %.3f mV of the operating point at 100 us and %.3f at the end, reached %s; %.1f uA at 100 us, %.1f at the end against %.1f at rest, settled %s" \
+            [dict get $row corner] [dict get $row temp] [dict get $row start_hp_mv] [dict get $row start_bp_mv] \
+            [dict get $row start_lp_mv] [dict get $row early_reach_mv] [dict get $row reach_mv] [dict get $row reached] \
+            [dict get $row early_idd_ua] [dict get $row start_idd_ua] [dict get $row rest_idd_ua] [dict get $row current_settled]]
+    }
+}
+
+# CHECK OF ONE POINT AGAINST THE COMMITTED TABLE
+proc cdba_loop::tolerance {column} {
+    variable tolerances
+    foreach entry $tolerances {
+        lassign $entry pattern relative absolute
+        if {[string match $pattern $column]} { return [list $relative $absolute] }
+    }
+    error "no tolerance for column $column"
+}
+
+# The differences between a committed row and a rerun, each as text; an empty list is a pass
+proc cdba_loop::compare {committed rerun} {
+    variable identity
+    set differences {}
+    dict for {column value} $committed {
+        if {![dict exists $rerun $column]} { lappend differences "$column missing from the rerun"; continue }
+        set again [dict get $rerun $column]
+        if {$column in $identity} {
+            if {$column ne "runs" && $again ne $value} { lappend differences "$column $again, committed $value" }
+            continue
+        }
+        if {![spice::number $value] || ![spice::number $again]} { lappend differences "$column not a number: $again, committed $value"; continue }
+        lassign [tolerance $column] relative absolute
+        set allowed [expr {max($absolute, $relative * abs($value))}]
+        if {abs($again - $value) > $allowed} {
+            lappend differences [format "%s %.6g, committed %.6g (allowed %.3g)" $column $again $value $allowed]
+        }
+    }
+    return $differences
+}
+
+proc cdba_loop::check {corner temp} {
+    variable table
+    set under [file join $spice::root build cdba check]
+    set point [list $corner $temp]
+    set committed [row_at [table::read $table {temp noise_uvrms}] design $corner $temp]
+    nodesets $point [file join $under nodesets]
+    set results [pool [list [loop_job [attempt design] $point $under]] 1]
+    set rerun [lindex $results 0 1]
+    dict set rerun attempt design
+    set differences [compare $committed $rerun]
+    if {[llength $differences]} { error "rerun at $corner $temp C differs from [file tail $table]: [join $differences {; }]" }
+    puts [format "cdba loop at %s %s C: the rerun matches the committed row (noise %.1f uVrms, HD3 %.1f dBc, %.1f uA)" \
+        $corner $temp [dict get $rerun noise_uvrms] [dict get $rerun hd3_dbc] [dict get $rerun idd_rest_ua]]
+}
+
+proc cdba_loop::main {arguments} {
+    variable attempts
+    variable jobs
+    variable table
+    variable startup_table
+    variable startup_points
+    variable startup_columns
+    variable failed_table
+    set reuse 0
+    if {[lindex $arguments end] eq "-reuse"} {
+        set reuse 1
+        set arguments [lrange $arguments 0 end-1]
+    }
+    if {[llength $arguments]} { set jobs [lindex $arguments 0] }
+    if {![string is integer -strict $jobs] || $jobs < 1} { error "jobs $jobs is not a whole number" }
+
+    foreach point [points] { nodesets $point }
+    set queue {}
+    foreach point [points] { lappend queue [loop_job [attempt design] $point] }
+    set rows {}
+    foreach result [run_jobs $queue $jobs $reuse] {
+        lassign $result label row
+        dict set row attempt [lindex $label 0]
+        lappend rows $row
+    }
+
+    # Fallbacks where the committed schematics miss the noise row, and the start-up runs
+    set queue {}
+    foreach point [missing $rows] {
+        foreach attempt [lrange $attempts 1 end] { lappend queue [loop_job $attempt $point] }
+    }
+    foreach point $startup_points {
+        lappend queue [startup_job [row_at $rows design {*}$point]]
+    }
+    # A fallback that fails is recorded with its message; a start-up run must not fail
+    set starts {}
+    set failed {}
+    foreach result [run_jobs $queue $jobs $reuse failed] {
+        lassign $result label row
+        if {[lindex $label 0] eq "startup"} { lappend starts $row; continue }
+        dict set row attempt [lindex $label 0]
+        lappend rows $row
+    }
+    set failures [failed_attempts $failed]
+
+    set columns [concat attempt $loop::columns $loop::cdba_columns]
+    table::write $table $columns $rows "sizing/cdba_loop.tcl from benches/cdba_loop.sp through sizing/loop.tcl -cdba -tied"
+    table::write $startup_table $startup_columns $starts "sizing/cdba_loop.tcl from benches/cdba_loop.sp with startup set"
+    table::write $failed_table {attempt corner temp message} $failures "sizing/cdba_loop.tcl, the fallbacks that ended without a row"
+    foreach row $rows {
         puts [format "%-12s %-24s %4s C  noise %.1f uVrms  HD3 %.1f dBc  HD2 %.1f dBc  idd %.1f / %.1f uA" [dict get $row attempt] \
             [dict get $row corner] [dict get $row temp] [dict get $row noise_uvrms] [dict get $row hd3_dbc] [dict get $row hd2_dbc] \
             [dict get $row idd_rest_ua] [dict get $row idd_tone_ua]]
     }
+    show_startups $starts
+    foreach failure $failures { puts "fallback [dict get $failure attempt] at [dict get $failure corner] [dict get $failure temp] C ended without a row: [dict get $failure message]" }
+    set found [unsettled $rows]
+    if {[llength $found]} { puts "HP still moves more than $loop::settle_limit mV from 1.9 to 2 us after a 10 mV input step: [join $found {, }]" }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {cdba_loop::main $argv} message]} {
+    set mode [lindex $argv 0]
+    if {$mode eq "-startup"} {
+        set code [catch {cdba_loop::startup {*}[lrange $argv 1 end]} message]
+    } elseif {$mode eq "-startups"} {
+        set code [catch {cdba_loop::startups {*}[lrange $argv 1 end]} message]
+    } elseif {$mode eq "-check"} {
+        set code [catch {cdba_loop::check {*}[lrange $argv 1 end]} message]
+    } else {
+        set code [catch {cdba_loop::main $argv} message]
+    }
+    if {$code} {
         puts "FAIL cdba loop: $message"
         exit 1
     }

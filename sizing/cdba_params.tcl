@@ -10,6 +10,7 @@ dict set cdba(sum) x_resistor 83
 dict set cdba(sum) cm_reference 0.375
 dict set cdba(sum) snubber 0 ;# Xp - Xn RC, 0 for none
 dict set cdba(sum) buffer_bias 10
+dict set cdba(sum) buffer_cap 1 ;# follower's drain to ground
 dict set cdba(sum) pullup_sinks 3 ;# class-AB rest current of 2.5 uA each
 
 # INTEGRATOR
@@ -21,4 +22,6 @@ dict set cdba(int) x_resistor 62.5
 dict set cdba(int) cm_reference 0.5
 dict set cdba(int) snubber 1 ;# 25 kohm and 120 fF
 dict set cdba(int) buffer_bias 12
+# With 1 pF the LP buffer went into a 29 MHz cycle of 300 mV after a 10 mV input step at -40 C
+dict set cdba(int) buffer_cap 2
 dict set cdba(int) pullup_sinks 3

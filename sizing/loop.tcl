@@ -23,6 +23,7 @@ namespace eval loop {
     variable netlists {}
     variable tolerated {} ;# messages that the transistor CDBAs' bench accepts, see loop::use_cdba
     variable runs 0
+    variable solved {} ;# folder to the nodesets of its last working operating point
     variable last {}
     variable columns {
         corner process vdd temp c_pf dv_g4_v dv_f0_v dv_q_v va_f0_v r_f0 f0_hz q
@@ -31,6 +32,12 @@ namespace eval loop {
         xp1_ua xn1_ua out1_ua xp2_ua xn2_ua out2_ua xp3_ua xn3_ua out3_ua
         xcm1_high_mv xcm1_low_mv xcm1_shift_mv xcm2_high_mv xcm2_low_mv xcm2_shift_mv
         xcm3_high_mv xcm3_low_mv xcm3_shift_mv runs
+    }
+    # Columns that only the transistor CDBAs' bench prints: supply current, DC levels at rest, Rx in the
+    # loop at 1 MHz and the noise at BP split between the CDBAs, the quads and the bench's bias
+    variable cdba_columns {
+        idd_rest_ua idd_tone_ua hp_rest_mv bp_rest_mv lp_rest_mv rx1_ohm rx2_ohm rx3_ohm
+        quads_uvrms cdba1_uvrms cdba2_uvrms cdba3_uvrms bench_uvrms
     }
 }
 
@@ -129,20 +136,38 @@ proc loop::simulate {folder name corner temp params} {
     set extra {}
     if {[llength $loop::netlists]} { set extra [list [operating_point $folder $corner $temp $params]] }
     set deck [deck $folder $name $corner $temp $params $extra]
-    foreach file {khn_loop_ac.txt khn_loop_tran.txt} { file delete [file join $folder $file] }
+    foreach file {khn_loop_ac.txt khn_loop_tran.txt cdba_loop_noise.txt} { file delete [file join $folder $file] }
     return [spice::run $deck $loop::tolerated]
 }
 
-# The transistor CDBAs' loop first finds its working point from the cells' levels in a run of its own,
-# whose solution is the nodesets of the run that follows (see benches/cdba_loop.sp)
+# The transistor CDBAs' loop first finds its working point in a run of its own, whose solution is the
+# nodesets of the run that follows (see benches/cdba_loop.sp). Each run starts from the last working
+# solution in its folder, because from the cells' levels the search ended on the second operating point
+# or failed at some steps of the calibration (ss, 1.235 V, 27 C and sf, -40 C); where that start fails,
+# the run is repeated from the cells' levels.
 proc loop::operating_point {folder corner temp params} {
     variable start
+    variable solved
     dict set params oponly 1
     set solution [file join $folder khn_loop_op.txt]
-    file delete $solution
-    set output [spice::run [deck $folder khn_op $corner $temp $params [list $start]] $loop::tolerated]
-    working $output
-    return [cdba::nodesets $solution [file join $folder khn_loop_nodeset.spice]]
+    set begins [list $start]
+    if {[dict exists $solved $folder]} { set begins [list [dict get $solved $folder] $start] }
+    set messages {}
+    foreach begin $begins {
+        file delete $solution
+        if {![catch {
+            set output [spice::run [deck $folder khn_op $corner $temp $params [list $begin]] $loop::tolerated]
+            working $output
+        } message]} {
+            set nodesets [cdba::nodesets $solution [file join $folder khn_loop_nodeset.spice]]
+            set kept [file join $folder khn_loop_solved.spice]
+            file copy -force $nodesets $kept
+            dict set solved $folder $kept
+            return $nodesets
+        }
+        lappend messages "from [file tail $begin]: $message"
+    }
+    error [join $messages "; "]
 }
 
 # The transistor CDBAs' bench has a second operating point with HP far from Vcm, which it reports
@@ -233,6 +258,52 @@ proc loop::peak {values {centre 0.0}} {
         set largest [expr {max($largest, abs($value - $centre))}]
     }
     return $largest
+}
+
+# NOISE SHARES OF THE TRANSISTOR CDBAS' LOOP
+# The noise summary at BP names each MOS finger onoise_total.m.PATH.MODEL, with its parts (.id, .1overf
+# and others) after the model, and each resistor onoise_total_r.PATH, with its parts ending _thermal and
+# _1overf. Whole devices are grouped by the first instance of their path: xc1 to xc3 are the CDBAs, xg1
+# to xg6 the quads, and the rest belongs to the bench. The groups must add up to the total in power.
+proc loop::noise_shares {path} {
+    if {![file readable $path]} { error "noise summary $path not readable" }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set groups [dict create quads 0.0 cdba1 0.0 cdba2 0.0 cdba3 0.0 bench 0.0]
+    set total ""
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} { continue }
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value]} { error "unreadable noise summary line: $line" }
+        if {![spice::number $value]} { error "noise summary $name is not a number: $value" }
+        if {[string match inoise_total* $name]} { continue }
+        if {$name eq "onoise_total"} { set total $value; continue }
+        if {[regexp {^onoise_total\.m\.(.+)$} $name -> rest]} {
+            set parts [split $rest .]
+            if {![string match msky130_* [lindex $parts end]]} { continue }
+            set first [lindex $parts 0]
+        } elseif {[regexp {^onoise_total_r\.(.+)$} $name -> rest]} {
+            if {[regexp {_(thermal|1overf)$} $rest]} { continue }
+            set first [lindex [split $rest .] 0]
+        } else {
+            error "noise summary entry $name is neither a MOS nor a resistor"
+        }
+        switch -regexp -matchvar found -- $first {
+            {^xc([123])$} { set group cdba[lindex $found 1] }
+            {^xg[1-6]$} { set group quads }
+            default { set group bench }
+        }
+        dict set groups $group [expr {[dict get $groups $group] + $value * $value}]
+    }
+    if {$total eq ""} { error "noise summary $path has no onoise_total" }
+    set sum 0.0
+    dict for {group power} $groups { set sum [expr {$sum + $power}] }
+    if {$total <= 0 || abs(sqrt($sum) / $total - 1) > 0.01} {
+        error [format "noise summary %s: the devices add up to %.4g V, the total is %.4g V" $path [expr {sqrt($sum)}] $total]
+    }
+    set result {}
+    dict for {group power} $groups { dict set result ${group}_uvrms [expr {sqrt($power) * 1e6}] }
+    return $result
 }
 
 # SECANT SEARCH
@@ -353,7 +424,9 @@ proc loop::report {corner temp params check} {
     for {set attempt 0} {$attempt < 2} {incr attempt} {
         set output [simulate $place khn_report $corner $temp $params]
         set figures [spice::figures $output {noise_uvrms settle_mv hp_offset_mv bp_offset_mv lp_offset_mv}]
-        if {[dict get $figures settle_mv] > $loop::settle_limit} {
+        # The ideal loop must settle. The transistor CDBAs' loop records the figure, and the generator of
+        # its table lists every point that does not settle.
+        if {![llength $loop::netlists] && [dict get $figures settle_mv] > $loop::settle_limit} {
             error [format "the summer does not settle: HP moves by %.3g mV in the window after a 10 mV input step" [dict get $figures settle_mv]]
         }
         set response [read_ac $place $output]
@@ -376,7 +449,10 @@ proc loop::report {corner temp params check} {
     set harmonics [bandpass_distortion [dict get $window bp_v] [expr {$periods - $settle_periods}]]
     set fundamental [dict get $harmonics fundamental]
     set supply {}
-    if {[llength $loop::netlists]} { set supply [spice::figures $output {idd_rest_ua idd_tone_ua}] }
+    if {[llength $loop::netlists]} {
+        set supply [spice::figures $output {idd_rest_ua idd_tone_ua hp_rest_mv bp_rest_mv lp_rest_mv rx1_ohm rx2_ohm rx3_ohm}]
+        set supply [dict merge $supply [noise_shares [file join $place cdba_loop_noise.txt]]]
+    }
 
     set vcm [dict get $params vcm]
     set row [dict create f0_hz [dict get $response f0_hz] q [dict get $response q] \
@@ -438,11 +514,11 @@ proc loop::point {name temp params {tied 0}} {
 
 # COMMAND LINE
 proc loop::options {arguments} {
-    set options [dict create corner tt temp 27 params {} out "" all 0 tied 0 float 0 cdba 0 folder "" nodesets ""]
+    set options [dict create corner tt temp 27 params {} out "" all 0 tied 0 float 0 cdba 0 folder "" nodesets "" cells ""]
     while {[llength $arguments]} {
         set arguments [lassign $arguments option]
         switch -- $option {
-            -corner - -temp - -out - -folder - -nodesets {
+            -corner - -temp - -out - -folder - -nodesets - -cells {
                 if {![llength $arguments]} { error "option $option needs a value" }
                 set arguments [lassign $arguments value]
                 dict set options [string range $option 1 end] $value
@@ -466,6 +542,7 @@ proc loop::options {arguments} {
     if {[dict get $options cdba] && [dict get $options float]} { error "-float sets the ideal CDBAs' X common mode, and -cdba has none" }
     if {[dict get $options cdba] && [dict get $options all]} { error "-cdba runs one point, whose nodesets sizing/cdba_loop.tcl prepares" }
     if {[dict get $options cdba] != ([dict get $options nodesets] ne "")} { error "-cdba and -nodesets go together" }
+    if {[dict get $options cells] ne "" && ![dict get $options cdba]} { error "-cells names the CDBA netlists of -cdba" }
     return $options
 }
 
@@ -473,7 +550,7 @@ proc loop::options {arguments} {
 # The bench of the transistor CDBAs takes their noise views, which add the res_xhigh_po body noise. The
 # views are written into the run's own folder, so that runs in parallel never share a netlist. The
 # nodesets give every node of the three CDBAs its level in the cells' own operating point.
-proc loop::use_cdba {place nodesets} {
+proc loop::use_cdba {place nodesets {cells ""}} {
     variable bench
     variable netlists
     source [file join $spice::root sizing cdba.tcl]
@@ -482,7 +559,10 @@ proc loop::use_cdba {place nodesets} {
     set netlists {}
     foreach variant $cdba::variants {
         set view [file join $place noise_$variant.spice]
-        cdba::noise_view [file join $spice::root cells cdba_$variant.spice] $view
+        if {$cells eq ""} { set cells [file join $spice::root cells] }
+        set source [file join $cells cdba_$variant.spice]
+        if {![file readable $source]} { error "CDBA netlist $source not readable" }
+        cdba::noise_view $source $view
         lappend netlists $view
     }
     if {![file readable $nodesets]} { error "nodesets $nodesets not readable" }
@@ -526,8 +606,8 @@ proc loop::main {arguments} {
     if {[dict get $options cdba]} { set loop::folder [file join $spice::root build cdba loop] }
     if {[dict get $options folder] ne ""} { set loop::folder [file normalize [dict get $options folder]] }
     if {[dict get $options cdba]} {
-        use_cdba $loop::folder [dict get $options nodesets]
-        lappend columns idd_rest_ua idd_tone_ua
+        use_cdba $loop::folder [dict get $options nodesets] [dict get $options cells]
+        lappend columns {*}$loop::cdba_columns
     }
     set tied [dict get $options tied]
     if {[dict get $options float]} { dict set params xfloat 1 }

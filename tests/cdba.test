@@ -215,7 +215,7 @@ test cdba-netlist-missing {a variant without a size is an error} -body {
     cdba::netlist sum {sensor_tail 70}
 } -returnCodes error -match glob -result {*has no pair_fingers*}
 test cdba-netlist-odd-tail {a tail that is not whole fingers of 2 uA is an error} -body {
-    cdba::netlist sum {sensor_tail 71 pair_fingers 50 fold 6 sensor_load 0.3 x_resistor 83 cm_reference 0.375 snubber 0 buffer_bias 10 pullup_sinks 3}
+    cdba::netlist sum {sensor_tail 71 pair_fingers 50 fold 6 sensor_load 0.3 x_resistor 83 cm_reference 0.375 snubber 0 buffer_bias 10 buffer_cap 1 pullup_sinks 3}
 } -returnCodes error -match glob -result {*even*}
 test cdba-netlist-short-length {a finger below L = 0.35 um is an error} -body {
     set cdba::lines {}
@@ -302,7 +302,7 @@ test cdba-loop-jobs {a garbled worker count is an error} -body {
     cdba_loop::main {two}
 } -returnCodes error -match glob -result {jobs two*}
 test cdba-loop-command {each attempt runs the loop script with the transistor CDBAs in its own folder} -body {
-    lassign [cdba_loop::command [lindex $cdba_loop::attempts 2] {tt 27}] out words
+    lassign [cdba_loop::command [cdba_loop::attempt c15] {tt 27}] out words
     list [file tail [file dirname [file dirname $out]]] [file tail [file dirname $out]] [lrange $words 2 4] [file tail [lindex $words [lsearch $words -nodesets]+1]] [lrange $words end-1 end]
 } -result {c15 tt27 {-cdba -tied -corner} tt27.spice {-param c=15e-12}}
 

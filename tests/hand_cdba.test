@@ -241,4 +241,61 @@ test hand_cdba-zeta-garbled {a margin that is not a number fails} -body {
     hand::zeta nan
 } -returnCodes error -match glob -result {phase margin nan is not between*}
 
+
+# LOOP NOISE FROM THE CELL DENSITIES
+test hand_cdba-parts-white {a flat density is all white} -body {
+    lassign [hand::density_parts 2e-12 2e-12] white flicker
+    list [format %.3g $white] [format %.3g $flicker]
+} -result {4e-24 0}
+test hand_cdba-parts-corner {ten times the power at 5 kHz than at 500 kHz puts the 1/f corner at 50 kHz} -body {
+    lassign [hand::density_parts [expr {sqrt(10) * 1e-12}] 1e-12] white flicker
+    format %.1f [expr {$flicker / $white / 1e3}]
+} -result 50.0
+test hand_cdba-parts-rising {a density that rises with frequency fails} -body {
+    hand::density_parts 1e-12 1.01e-12
+} -returnCodes error -match glob -result {*rises*}
+test hand_cdba-parts-no-white {a density that falls faster than 1/f has no white part and fails} -body {
+    hand::density_parts 1e-11 1e-13
+} -returnCodes error -match glob -result {*no white part}
+test hand_cdba-parts-garbled {a density that is not a positive number fails} -body {
+    hand::density_parts 0 1e-12
+} -returnCodes error -match glob -result {*not a positive number}
+test hand_cdba-transfer-centre {at f0 a current at Z1 reaches BP as 1/G5, one at Z3 as 1/G5 too and one at Z2 as G/(G5 G)} -body {
+    set c 11e-12
+    set g [expr {2 * acos(-1) * 500e3 * $c}]
+    set g5 [expr {$g / 0.707}]
+    lassign [hand::transfers 500e3 $g $g5 $c 0] t1 t2 t3 t4 t5 t6
+    list [format %.4f [expr {sqrt($t1) * $g5}]] [format %.4f [expr {sqrt($t2) * $g5}]] [format %.4f [expr {sqrt($t3) * $g5}]] \
+        [format %.4f $t4] [format %.4f [expr {sqrt($t5) * $g5 / $g}]] [format %.4f [expr {sqrt($t6) * $g5 / $g}]]
+} -result {1.0000 1.0000 1.0000 0.0000 1.0000 1.0000}
+test hand_cdba-noise-closed-form {white current at Z1 integrates to the bandpass noise bandwidth, 1/(4 C^2 w0/Q) in power} -body {
+    set c 11e-12
+    set q 0.707
+    set w0 [expr {2 * acos(-1) * 500e3}]
+    set density 1e-24
+    set parts [list [list $density 0] {0 0} {0 0} {0 0} {0 0} {0 0}]
+    set closed [expr {sqrt($density / (4 * $c * $c * $w0 / $q))}]
+    set band $hand::noise_band
+    set steps $hand::noise_steps
+    set hand::noise_band {100 1e9}
+    set hand::noise_steps 20000
+    set wide [expr {[hand::noise_at_bp $parts 500e3 $q $c 0] / $closed}]
+    set hand::noise_band $band
+    set hand::noise_steps $steps
+    # The band of 10 kHz to 10 MHz leaves out the tails, 4.5% of the power
+    set narrow [expr {[hand::noise_at_bp $parts 500e3 $q $c 0] / $closed}]
+    list [format %.3f $wide] [format %.3f $narrow]
+} -result {1.000 0.977}
+test hand_cdba-noise-twice {four times the density gives twice the noise} -body {
+    set one [hand::noise_at_bp [list {1e-24 1e-20} {1e-24 0} {0 0} {0 0} {1e-16 0} {0 0}] 500e3 0.707 11e-12 1.3e-12]
+    set four [hand::noise_at_bp [list {4e-24 4e-20} {4e-24 0} {0 0} {0 0} {4e-16 0} {0 0}] 500e3 0.707 11e-12 1.3e-12]
+    format %.6f [expr {$four / $one}]
+} -result 2.000000
+test hand_cdba-noise-count {five densities fail} -body {
+    hand::noise_at_bp [list {1e-24 0} {0 0} {0 0} {0 0} {0 0}] 500e3 0.707 11e-12 0
+} -returnCodes error -match glob -result {six densities are needed*}
+test hand_cdba-noise-garbled {a loop value that is not a positive number fails} -body {
+    hand::noise_at_bp [list {1e-24 0} {0 0} {0 0} {0 0} {0 0} {0 0}] 500e3 -0.7 11e-12 0
+} -returnCodes error -match glob -result {loop value -0.7*}
+
 cleanupTests

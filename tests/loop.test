@@ -291,4 +291,14 @@ test loop-point-tt-float {the floating X common mode at tt, 27 C with G4 tied} -
     set found
 } -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
 
+test loop-options-cells {-cells names the CDBA netlists and goes with -cdba} -body {
+    list [dict get [loop::options {-cdba -tied -nodesets n.spice -cells build/x}] cells] \
+        [catch {loop::options {-tied -cells build/x}} message] $message
+} -result {build/x 1 {-cells names the CDBA netlists of -cdba}}
+test loop-use-cdba-cells {a CDBA netlist folder without the netlists is an error} -body {
+    set place [file join $root build test loop_cells]
+    file mkdir $place
+    loop::use_cdba $place [file join $root tests cases cdba_loop_noise.txt] $place
+} -returnCodes error -match glob -result {CDBA netlist */cdba_sum.spice not readable}
+
 cleanupTests

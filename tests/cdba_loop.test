@@ -1,0 +1,238 @@
+package require tcltest 2.5
+namespace import -force ::tcltest::*
+
+# The loop table's generator: the noise split of the loop's summary, the fallback points, the start-up
+# verdict, and the check of one rerun against the committed row
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root sizing cdba_loop.tcl]
+set scratch [file join $root build test cdba_loop]
+file delete -force $scratch
+file mkdir $scratch
+set cases [file join $root tests cases]
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+proc read_file {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+proc rounded {values} {
+    set result {}
+    dict for {key value} $values { lappend result $key [format %.2f $value] }
+    return $result
+}
+
+# NOISE SHARES
+set summary [file join $cases cdba_loop_noise.txt]
+test loop-shares-groups {whole devices are grouped by instance and their parts are left out} -body {
+    rounded [loop::noise_shares $summary]
+} -result {quads_uvrms 30.00 cdba1_uvrms 32.31 cdba2_uvrms 9.00 cdba3_uvrms 12.00 bench_uvrms 16.00}
+test loop-shares-short {groups that fall short of the total by more than 1% are an error} -body {
+    set text [string map {"onoise_total = 4.9244289009e-05" "onoise_total = 4.98e-05"} [read_file $summary]]
+    loop::noise_shares [write_file [file join $scratch short.txt] $text]
+} -returnCodes error -match glob -result {*add up to 4.924e-05 V, the total is 4.98e-05 V}
+test loop-shares-within {groups within 1% of the total pass} -body {
+    set text [string map {"onoise_total = 4.9244289009e-05" "onoise_total = 4.97e-05"} [read_file $summary]]
+    rounded [loop::noise_shares [write_file [file join $scratch within.txt] $text]]
+} -result {quads_uvrms 30.00 cdba1_uvrms 32.31 cdba2_uvrms 9.00 cdba3_uvrms 12.00 bench_uvrms 16.00}
+test loop-shares-no-total {a summary without the total is an error} -body {
+    set text [regsub -line {^onoise_total = .*$} [read_file $summary] {}]
+    loop::noise_shares [write_file [file join $scratch nototal.txt] $text]
+} -returnCodes error -match glob -result {*has no onoise_total}
+test loop-shares-garbled {a garbled line is an error} -body {
+    loop::noise_shares [write_file [file join $scratch garbled.txt] "[read_file $summary]onoise_total.m.xc1.xm2 3e-5\n"]
+} -returnCodes error -match glob -result {unreadable noise summary line*}
+test loop-shares-not-number {a value that is not a number is an error} -body {
+    loop::noise_shares [write_file [file join $scratch nan.txt] "[read_file $summary]onoise_total_r.xc1.rnxrlb_0 = nan\n"]
+} -returnCodes error -match glob -result {*is not a number: nan}
+test loop-shares-unknown {an entry that is neither a MOS nor a resistor is an error} -body {
+    loop::noise_shares [write_file [file join $scratch unknown.txt] "[read_file $summary]onoise_total.d.xc1.d1 = 1e-6\n"]
+} -returnCodes error -match glob -result {*neither a MOS nor a resistor}
+test loop-shares-missing {a missing summary is an error} -body {
+    loop::noise_shares [file join $scratch none.txt]
+} -returnCodes error -match glob -result {*not readable}
+
+# FALLBACK POINTS
+proc design_row {corner temp noise {attempt design}} {
+    return [dict create attempt $attempt corner $corner temp $temp noise_uvrms $noise]
+}
+test loop-missing-just-past {a design point just past 200 uVrms gets the fallbacks, one at 200 does not} -body {
+    cdba_loop::missing [list [design_row tt 27 200.0] [design_row ff 85 200.01]]
+} -result {{ff 85}}
+test loop-missing-order {the fallback points follow the table's order, in both orders} -body {
+    list [cdba_loop::missing [list [design_row ff 85 236] [design_row ff -40 215]]] \
+        [cdba_loop::missing [list [design_row ff -40 215] [design_row ff 85 236]]]
+} -result {{{ff 85} {ff -40}} {{ff -40} {ff 85}}}
+test loop-missing-attempts {only the committed schematics' rows choose the points} -body {
+    cdba_loop::missing [list [design_row ff 85 190] [design_row ff 85 236 c15]]
+} -result {}
+test loop-missing-garbled {a noise that is not a number is an error} -body {
+    cdba_loop::missing [list [design_row ff 85 n/a]]
+} -returnCodes error -match glob -result {*not a number: n/a}
+
+# SUMMER STEP
+test loop-unsettled-just-past {a summer that moves just past 2 mV after the step is listed, at 2 mV it is not} -body {
+    cdba_loop::unsettled [list [dict create attempt design corner tt temp -40 settle_mv 2.01] [dict create attempt design corner tt temp 27 settle_mv 2.0]]
+} -result {{design at tt -40 C (2.01 mV)}}
+test loop-unsettled-order {every unsettled row is listed in the table's order, in both orders} -body {
+    set a [dict create attempt design corner tt temp -40 settle_mv 13.9]
+    set b [dict create attempt c15 corner ff temp -40 settle_mv 5]
+    list [cdba_loop::unsettled [list $a $b]] [cdba_loop::unsettled [list $b $a]]
+} -result {{{design at tt -40 C (13.9 mV)} {c15 at ff -40 C (5 mV)}} {{c15 at ff -40 C (5 mV)} {design at tt -40 C (13.9 mV)}}}
+test loop-unsettled-garbled {a settle figure that is not a number is an error} -body {
+    cdba_loop::unsettled [list [dict create attempt design corner tt temp -40 settle_mv ringing]]
+} -returnCodes error -match glob -result {*not a number: ringing}
+
+# START-UP VERDICT
+proc start_row {hp bp lp {move 0.1} {early 0.3} {idd 217.7}} {
+    return [dict create start_hp_mv $hp start_bp_mv $bp start_lp_mv $lp early_hp_mv $early early_bp_mv 0.3 early_lp_mv -0.6 \
+        rest_hp_mv 0.3 rest_bp_mv 0.3 rest_lp_mv -0.6 start_hp_move_mv $move start_bp_move_mv 0 start_lp_move_mv 0 \
+        start_idd_ua $idd rest_idd_ua 217.6]
+}
+test loop-startup-reached {levels within 1 mV of the operating point at 100 us and at the end, and still, have reached it} -body {
+    set row [cdba_loop::judge_startup [start_row 1.29 0.3 -0.6 0.1 -0.69]]
+    list [format %.2f [dict get $row reach_mv]] [format %.2f [dict get $row early_reach_mv]] [dict get $row reached]
+} -result {0.99 0.99 yes}
+test loop-startup-just-past {a level just past 1 mV from its operating point at the end has not reached it} -body {
+    dict get [cdba_loop::judge_startup [start_row 0.3 0.3 -1.61]] reached
+} -result no
+test loop-startup-early {a level just past 1 mV from its operating point at 100 us has not reached it in time} -body {
+    dict get [cdba_loop::judge_startup [start_row 0.3 0.3 -0.6 0.1 1.31]] reached
+} -result no
+test loop-startup-largest {the reach is the largest distance, in both orders} -body {
+    list [format %.2f [dict get [cdba_loop::judge_startup [start_row 0.8 0.3 -0.9]] reach_mv]] \
+        [format %.2f [dict get [cdba_loop::judge_startup [start_row 0.6 0.3 -1.1]] reach_mv]]
+} -result {0.50 0.50}
+test loop-startup-moving {a level that still moves by 0.5 mV has not settled} -body {
+    dict get [cdba_loop::judge_startup [start_row 0.3 0.3 -0.6 0.5]] reached
+} -result no
+test loop-startup-current {a current 1% and a little above or below the rest current has not settled} -body {
+    list [dict get [cdba_loop::judge_startup [start_row 0.3 0.3 -0.6 0.1 0.3 219.8]] current_settled] \
+        [dict get [cdba_loop::judge_startup [start_row 0.3 0.3 -0.6 0.1 0.3 215.4]] current_settled] \
+        [dict get [cdba_loop::judge_startup [start_row 0.3 0.3 -0.6 0.1 0.3 219.7]] current_settled]
+} -result {no no yes}
+test loop-startup-missing {a row without a level is an error} -body {
+    cdba_loop::judge_startup [dict remove [start_row 0.3 0.3 -0.6] early_bp_mv]
+} -returnCodes error -match glob -result {*no number for early_bp_mv}
+test loop-startup-missing-current {a row without the rest current is an error} -body {
+    cdba_loop::judge_startup [dict remove [start_row 0.3 0.3 -0.6] rest_idd_ua]
+} -returnCodes error -match glob -result {*no number for rest_idd_ua}
+test loop-startup-garbled {a start-up value that is not a number is an error} -body {
+    cdba_loop::startup tt 27 11.157 0.158 0.14 x 0.3 -0.6 217.6 $scratch [file join $scratch s.csv]
+} -returnCodes error -match glob -result {*x is not a number}
+test loop-startups-jobs {a garbled worker count for the start-up runs is an error} -body {
+    cdba_loop::startups many
+} -returnCodes error -match glob -result {jobs many*}
+
+# REUSE OF EARLIER RESULTS
+set writer [write_file [file join $scratch writer.tcl] {
+    set channel [open [lindex $argv 0] w]
+    puts $channel "# generated by a test\nnoise_uvrms\n[lindex $argv 1]"
+    close $channel
+}]
+proc job {name value} {
+    set out [file join $::scratch $name.csv]
+    return [list $name $out [list [info nameofexecutable] $::writer $out $value]]
+}
+test loop-reuse-read {with reuse an existing result is read and a missing one is run, in the queue's order} -body {
+    file delete [file join $scratch a.csv] [file join $scratch b.csv]
+    write_file [file join $scratch a.csv] "# generated by a test\nnoise_uvrms\n150\n"
+    set results [cdba_loop::run_jobs [list [job a 999] [job b 160]] 1 1]
+    lmap result $results { list [lindex $result 0] [dict get [lindex $result 1] noise_uvrms] }
+} -result {{a 150} {b 160}}
+test loop-reuse-off {without reuse every job runs again} -body {
+    write_file [file join $scratch a.csv] "# generated by a test\nnoise_uvrms\n150\n"
+    set results [cdba_loop::run_jobs [list [job a 170]] 1 0]
+    dict get [lindex $results 0 1] noise_uvrms
+} -result 170
+test loop-pool-failure {a job that leaves no result is an error after the others have ended} -body {
+    cdba_loop::pool [list [list bad [file join $scratch none.csv] [list [info nameofexecutable] [file join $scratch absent.tcl]]] [job c 180]] 2
+} -returnCodes error -match glob -result {bad: *}
+
+test loop-failed-fallback {a failed fallback becomes a row with its message, commas taken out} -body {
+    cdba_loop::failed_attempts [list "c15 {fs 85}: FAIL loop: a half-power point, outside the sweep"]
+} -result {{attempt c15 corner fs temp 85 message {FAIL loop: a half-power point; outside the sweep}}}
+test loop-failed-startup {a failed start-up run is an error} -body {
+    cdba_loop::failed_attempts [list "startup {ss_low_supply_high_rc -40}: FAIL cdba loop: no figure"]
+} -returnCodes error -result {start-up at ss_low_supply_high_rc -40 C failed: FAIL cdba loop: no figure}
+test loop-failed-garbled {a failure without its label is an error} -body {
+    cdba_loop::failed_attempts [list "it broke"]
+} -returnCodes error -result {unreadable failure: it broke}
+test loop-reuse-failures {with a failures variable a failed job is recorded and the others kept} -body {
+    file delete [file join $scratch d.csv]
+    set results [cdba_loop::run_jobs [list [list bad [file join $scratch none.csv] [list [info nameofexecutable] [file join $scratch absent.tcl]]] [job d 190]] 2 0 failed]
+    list [llength $results] [llength $failed] [string match "bad: *" [lindex $failed 0]]
+} -result {1 1 1}
+
+# CHECK OF A RERUN
+set committed [dict create attempt design corner tt process tt temp 27 f0_hz 500000 q 0.7070 hd3_dbc -58.9 \
+    noise_uvrms 178.2 hp_rest_mv 0.30 idd_rest_ua 217.6 rx1_ohm 153.6 dv_f0_v 0.1583 runs 9]
+test loop-compare-same {a rerun with the same figures and another run count passes} -body {
+    cdba_loop::compare $committed [dict replace $committed runs 11]
+} -result {}
+test loop-compare-f0 {f0 just past 0.1% fails, just within passes} -body {
+    list [llength [cdba_loop::compare $committed [dict replace $committed f0_hz 500510]]] \
+        [llength [cdba_loop::compare $committed [dict replace $committed f0_hz 499510]]]
+} -result {1 0}
+test loop-compare-noise {noise 1% and a little above the committed row fails, in both senses} -body {
+    list [cdba_loop::compare $committed [dict replace $committed noise_uvrms 180.0]] \
+        [llength [cdba_loop::compare $committed [dict replace $committed noise_uvrms 176.4]]] \
+        [llength [cdba_loop::compare $committed [dict replace $committed noise_uvrms 176.5]]]
+} -result {{{noise_uvrms 180, committed 178.2 (allowed 1.78)}} 1 0}
+test loop-compare-hd3 {HD3 0.5 dB away fails, in both senses} -body {
+    list [llength [cdba_loop::compare $committed [dict replace $committed hd3_dbc -58.39]]] \
+        [llength [cdba_loop::compare $committed [dict replace $committed hd3_dbc -59.41]]] \
+        [llength [cdba_loop::compare $committed [dict replace $committed hd3_dbc -59.3]]]
+} -result {1 1 0}
+test loop-compare-level {a DC level holds an absolute 0.5 mV} -body {
+    list [llength [cdba_loop::compare $committed [dict replace $committed hp_rest_mv 0.81]]] \
+        [llength [cdba_loop::compare $committed [dict replace $committed hp_rest_mv -0.19]]]
+} -result {1 0}
+test loop-compare-current {the supply current holds 1%} -body {
+    list [llength [cdba_loop::compare $committed [dict replace $committed idd_rest_ua 219.8]]] \
+        [llength [cdba_loop::compare $committed [dict replace $committed idd_rest_ua 219.7]]]
+} -result {1 0}
+test loop-compare-identity {another corner is a difference} -body {
+    cdba_loop::compare $committed [dict replace $committed corner ff]
+} -result {{corner ff, committed tt}}
+test loop-compare-missing {a column missing from the rerun is a difference} -body {
+    cdba_loop::compare $committed [dict remove $committed rx1_ohm]
+} -result {{rx1_ohm missing from the rerun}}
+test loop-compare-garbled {a value that is not a number is a difference} -body {
+    cdba_loop::compare $committed [dict replace $committed q nan]
+} -result {{q not a number: nan, committed 0.7070}}
+test loop-compare-unknown {a column without a tolerance is an error} -body {
+    cdba_loop::compare [dict create width 3] [dict create width 3]
+} -returnCodes error -result {no tolerance for column width}
+test loop-check-no-row {a check at a point that the table lacks is an error} -body {
+    set cdba_loop::table [write_file [file join $scratch table.csv] "# generated by a test\nattempt,corner,temp,noise_uvrms\ndesign,tt,27,178\n"]
+    cdba_loop::check ff_high_supply_low_rc 85
+} -returnCodes error -result {no design row at ff_high_supply_low_rc 85 C}
+test loop-check-garbled-table {a garbled committed table is an error} -body {
+    set cdba_loop::table [write_file [file join $scratch garbled.csv] "# generated by a test\nattempt,corner,temp,noise_uvrms\ndesign,tt,27,loud\n"]
+    cdba_loop::check tt 27
+} -returnCodes error -match glob -result {*loud*}
+
+# ATTEMPTS
+test loop-attempt-unknown {an unknown attempt is an error} -body {
+    cdba_loop::attempt louder
+} -returnCodes error -result {no attempt louder}
+test loop-attempt-cells {an attempt that changes cell values writes its own netlists and names them} -body {
+    set cdba_loop::folder $scratch
+    lassign [cdba_loop::command [cdba_loop::attempt quiet] {tt 27}] out words
+    set cells [lindex $words [lsearch $words -cells]+1]
+    list [file tail $cells] [regexp -all -line {^XM1_} [read_file [file join $cells cdba_sum.spice]]] \
+        [regexp -all -line {^XMBF_} [read_file [file join $cells cdba_int.spice]]]
+} -result {cells 64 8}
+test loop-attempt-bad-value {a cell value that the circuit does not have is an error} -body {
+    cdba_loop::cells $scratch {sum {sensor_gain 3}}
+} -returnCodes error -result {cdba(sum) has no sensor_gain}
+
+cleanupTests

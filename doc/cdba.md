@@ -16,7 +16,7 @@ A PMOS pair senses Xp - Xn. Its drains fold into two res_xhigh_po resistors to g
 
 The bias balance senses the X devices' mean current through two small copies of them (W = 1.5 um against 24 um), whose drains meet in a PMOS diode. Its copy into node E works against a reference sink, and E sets the gate of the sensor's PMOS loads, so the loop fixes the X devices' bias current and leaves the X voltage to the quads. A 1 Mohm resistor from E to a replica of the load bias bounds the range of E, and a 1 pF plate with 300 kohm from E to VDD slows the loop. The copies take 1/17 of each X current away from Z, which is the main part of the current gain error below.
 
-The buffer is a flipped voltage follower: an NMOS follower of L = 4 um with its body at O, biased from VDD, whose drain drives an NMOS pull-down at O. A PMOS pull-up at O is driven from the follower's drain through 1 pF, and its rest current is set from a replica diode through two reverse-biased PMOS devices, so it adds current where O must source more than its bias.
+The buffer is a flipped voltage follower: an NMOS follower of L = 4 um with its body at O, biased from VDD, whose drain drives an NMOS pull-down at O. A MiM plate from the follower's drain to ground (1 pF in the summer, 2 pF in the integrators) compensates its loop. A PMOS pull-up at O is driven from the follower's drain through 1 pF, and its rest current is set from a replica diode through two reverse-biased PMOS devices, so it adds current where O must source more than its bias.
 
 | Block | Devices (fingers of W x L um, per side where paired) | Summer | Integrator |
 |---|---|---|---|
@@ -43,6 +43,7 @@ The plan asks that every device whose current reaches Z run at a large overdrive
 These choices were made in prototype runs of this issue in the loop bench with earlier netlists of the same circuit (ideal resistors and capacitors, nf devices). Those runs are not committed, so their figures are given here only as the reasons for the choices.
 
 - A class-A follower at O was the largest cause of HD3 in the loop at first (HP buffer of 20 uA, -45.7 dBc at tt, 27 C, and -54.3 dBc at 35 uA), so the buffers have the class-AB pull-up instead of more bias.
+- At tt and ff at -40 C, with 1 pF at the follower's drain in the integrators as in the summer, LP went into a cycle of 29 MHz and 300 mV peak to peak after the loop bench's 10 mV input step, and HP still moved by 13 to 15 mV from 1.9 to 2 us (`benches/cdba_loop.sp`, the first runs of the 15 points). The summer's Xp - Xn snubber of the integrators and twice the summer's sensor load left it at 13.2 to 14.8 mV, 1 pF more at LP made it 33.9 mV, and 2 pF at the integrators' follower drain brought it to 0.02 mV at tt, -40 C, so the integrators have 2 pF there. The cost is in the integrators' output resistance, whose worst rose from 114 to 160 ohm (limits below). These probes are runs of the report deck on copies of the netlists and are not committed.
 - The bias balance rang at HP after a 10 mV input step at ff, 1.365 V, 85 C until E had a slow pole. A plain 1 pF at E raised the noise at BP from 179 to 201 uVrms at tt, 27 C, and 1 pF with 300 kohm kept 180 uVrms and settled, so E has the lag.
 - At ff, 1.365 V, 85 C, HD3 stayed at -41.6 dBc with an ideal summer (-44.0 and -43.6 dBc with its Cz at 20 and 200 fF), at -41.0, -39.4 and -38.8 dBc with four times the bias in the HP, BP and LP buffer in turn, and at -42.0 dBc with twice the X devices' bias in the integrators, so its cause is not in any one of these. On the committed circuit, a run of `sizing/cdba_loop.tcl` (design attempt only) on a copy of the tree with the integrators' sensing tail at 32 uA in `sizing/cdba_params.tcl` gave -43.1 dBc there as well, with 229.9 uVrms and 249.5 uA (-58.5 dBc, 173.6 uVrms and 246.7 uA at tt, 27 C), so the integrators' sensor is not its cause either. That copy is not committed. It is open below.
 
@@ -60,9 +61,9 @@ These choices were made in prototype runs of this issue in the loop bench with e
 | Rz at the integrator Z | 100/(w0 C) = 2.853 Mohm or more | 2.459 Mohm (2.46 to 4.13 Mohm) | integrator, ss, 1.235 V, -40 C | no |
 | Cz of the summer | 70 fF or less | 344.0 fF (155 to 344 fF) | summer, sf, 85 C | no |
 | Buffer gain | within 0.5% of 1 | 1.59% low (0.984 to 0.989) | integrator, sf, 85 C | no |
-| Buffer output resistance, 1 kHz to 1 MHz | 20 ohm or less | 113.8 ohm (45 to 114 ohm) | summer, ss, 1.235 V, 85 C | no |
+| Buffer output resistance, 1 kHz to 1 MHz | 20 ohm or less | 160.3 ohm (56 to 114 ohm in the summer, 78 to 160 in the integrator) | integrator, ss, 1.235 V, 85 C | no |
 | X current within 1% of linear | 1.5 times the loop peak | 1.03 times (2.6 uA against 2.52 uA) | integrator, ss, 1.235 V, -40 C | no |
-| Buffer error at 1.5 times its loop peak | 2 times its linear error or less | 3.11 times | integrator, sf, 85 C | no |
+| Buffer error at 1.5 times its loop peak | 2 times its linear error or less | 2.86 times (the integrator 1.19 to 1.89) | summer, sf, 85 C | no |
 | BP buffer output noise at 500 kHz | 10 nV/rtHz or less | 12.3 nV/rtHz (8.1 to 12.3) | integrator, ff, 1.365 V, 85 C | no |
 | BP buffer flicker corner | 100 kHz or less | 71.8 kHz | integrator, ff, 1.365 V, -40 C | yes |
 | Three CDBAs at rest | 210 uA or less | 220.4 uA (197.7 to 220.4, past 210 at 13 points) | ff, 1.365 V, 85 C | no |
@@ -74,26 +75,98 @@ The offset is far from its target for a reason that the kit sets. The kit gives 
 
 ## In the loop
 
-`make cdba-loop` (`sizing/cdba_loop.tcl`) puts both variants into the loop bench (`benches/cdba_loop.sp`) with the sized quads and calibrates f0 to 500 kHz and Q to 0.707 through `sizing/loop.tcl -cdba -tied` at tt, 27 C and at ff, 1.365 V, 85 C, for the committed schematics and for the noise fallbacks. The summer has 1 pF of MiM at Z1 until the biquad's Y compensation. The figures below are `sizing/tables/cdba_loop.csv` of this commit, from one run of 1126 s with eight workers. Noise is 10 kHz to 10 MHz at BP, HD3 and HD2 at 100 mV peak BP, the DC level of LP with 0.9 mV offsets at all three CDBAs, supply current of the three CDBAs at rest and under the tone. The 15 points are the next issue's.
+`make cdba-loop` (`sizing/cdba_loop.tcl`) puts both variants into the loop bench (`benches/cdba_loop.sp`) with the sized quads and calibrates f0 to 500 kHz and Q to 0.707 through `sizing/loop.tcl -cdba -tied` at each of the 15 points, with the control voltages from the bench's sources. It then runs the noise fallbacks at every point where the committed schematics pass the 200 uVrms noise limit, and a start-up from zero supply at ss, 1.235 V, -40 C and at ff, 1.365 V, 85 C. The summer has 1 pF of MiM at Z1 until the biquad's Y compensation. The tables are `sizing/tables/cdba_loop.csv` and `sizing/tables/cdba_startup.csv`, both generated. CI reruns the point at tt, 27 C (`make cdba-loop-check`) and compares every column with the committed row.
 
-| Attempt | Point | Noise, uVrms | HD3, dBc | HD2, dBc | HP / LP peak, mV | LP DC, mV | Current, uA |
-|---|---|---|---|---|---|---|---|
-| committed schematics | tt, 27 C | 178.2 | -58.9 | -41.6 | 115.2 / 98.4 | -14.2 | 217.6 / 217.7 |
-| committed schematics | ff, 1.365 V, 85 C | 236.2 | -43.1 | -39.6 | 108.9 / 100.6 | -4.0 | 220.1 / 220.1 |
-| G1 and G5 of 4 fingers (smaller r) | tt, 27 C | 170.0 | -55.6 | -40.2 | 118.9 / 100.9 | -13.2 | 217.6 / 217.7 |
-| G1 and G5 of 4 fingers | ff, 1.365 V, 85 C | 225.5 | -43.1 | -37.9 | 109.3 / 100.3 | -3.1 | 220.1 / 220.1 |
-| C1 and C2 at 15 pF | tt, 27 C | 148.2 | -58.8 | -41.3 | 114.2 / 100.3 | -12.3 | 217.6 / 217.9 |
-| C1 and C2 at 15 pF | ff, 1.365 V, 85 C | 195.6 | -41.4 | -40.3 | 108.6 / 99.2 | -4.5 | 220.1 / 220.1 |
-| both | tt, 27 C | 142.1 | -60.1 | -40.4 | 114.2 / 100.4 | -11.5 | 217.6 / 217.8 |
-| both | ff, 1.365 V, 85 C | 187.5 | -41.9 | -39.3 | 108.8 / 98.9 | -3.8 | 220.1 / 220.1 |
+The tables of this commit were written by `tclsh sizing/cdba_loop.tcl 7 -reuse`, which reads back the rows that earlier runs of the same inputs left in `build/cdba/loop` and runs the rest. Three runs made them, 42, 51 and 2 minutes long with seven workers. The first ran 11 design points and was stopped because three points had failed their operating point at a step of the calibration (ss, 1.235 V, 27 C ended with HP 98 mV from Vcm, sf, -40 C gave no solution, and ff, 1.365 V, 85 C failed at a later step). Since then each operating-point run starts from the last working solution at its point, and from the cells' levels only where that fails (`loop::operating_point`). The second ran the other four design points, the fallbacks and the start-ups, and ended on the one fallback that failed, and the third recorded that failure (`sizing/tables/cdba_loop_failed.csv`). The rerun at tt, 27 C in CI uses the new start against a row of the first run.
 
-With the committed schematics the loop meets the 200 uVrms noise limit at tt, 27 C and misses it at ff, 1.365 V, 85 C, and it misses the 150 uVrms target at both. The first of the plan's noise fallbacks, more transconductance in the summer's sensor, is built into the schematics (its tail of 70 uA, see Choices), and the next ones were run in the plan's order: the smaller r of G1 and G5 takes 8 to 11 uVrms off, 15 pF takes 30 to 41, and both together give 187.5 uVrms at ff, 1.365 V, 85 C, within the limit and not the target. HD3 misses the -45 dBc limit at ff, 1.365 V, 85 C in every attempt (-41.4 to -43.1 dBc), and its cause is not traced (see Choices). The summer's HP moves by 0.11 mV or less from 1.9 to 2 us after a 10 mV input step (`settle_mv`).
+Each row holds f0 and Q, the noise at BP from 10 kHz to 10 MHz with its split between the quads, the three CDBAs and the bench's bias replica, HD3 and HD2 at 100 mV peak BP, the supply current of the three CDBAs at rest and under the tone, the peak excursion of HP and LP from Vcm, the DC levels of HP, BP and LP at rest and with 0.9 mV offsets in all three CDBAs, the X common mode of each CDBA under the tone, Rx at 1 MHz in the loop (Xp - Xn over the Xp - Xn current of each CDBA, under the bench's AC input), and the movement of HP from 1.9 to 2 us after a 10 mV input step.
 
-The peaks at the X terminals are 1.1 uA at the summer and 3.4 uA at the integrators at tt, 27 C (0.39 and 2.6 to 2.9 uA at ff, 1.365 V, 85 C), above the 2.52 uA of the ideal loop that the cell's X range limit is taken against, so the integrators' X range of 4.4 and 3.6 uA at these points is 1.28 and 1.26 times their peaks in the loop. The buffers' peaks are 18.1, 19.1 and 11.2 uA at HP, BP and LP at tt, 27 C.
+| Corner | T (C) | f0 (kHz) | Q | Noise (uVrms) | HD3 / HD2 (dBc) | Current at rest / tone (uA) | HP / LP peak (mV) | HP, BP, LP at rest (mV) | LP with 0.9 mV offsets (mV) | X common mode (mV) | Rx at 1 MHz, summer / integrators (ohm) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 500.02 | 0.7070 | 160.6 | -56.1 / -40.1 | 215.8 / 215.9 | 127.5 / 102.1 | 1.8, 1.7, -5.5 | -21.5 | -41 to +43 | 111 / 195 |
+| tt | 27 | 499.96 | 0.7070 | 179.6 | -57.5 / -40.8 | 217.6 / 217.7 | 115.3 / 98.4 | 0.3, 0.3, -0.6 | -14.2 | -42 to +43 | 154 / 271 |
+| tt | 85 | 499.90 | 0.7070 | 198.3 | -46.8 / -42.4 | 219.1 / 219.1 | 111.0 / 96.4 | -0.8, -0.8, 3.0 | -9.2 | -43 to +42 | 201 / 356 |
+| ss, 1.235 V | -40 | 500.03 | 0.7070 | 146.6 | -58.1 / -47.3 | 196.8 / 196.9 | 125.5 / 108.4 | 3.4, 3.3, -10.8 | -24.9 | -28 to +41 | 120 / 285 |
+| ss, 1.235 V | 27 | 499.99 | 0.7070 | 160.3 | -69.6 / -46.1 | 210.1 / 210.2 | 116.1 / 106.2 | 1.9, 1.8, -6.0 | -18.0 | -27 to +55 | 156 / 287 |
+| ss, 1.235 V | 85 | 499.94 | 0.7070 | 176.8 | -52.0 / -47.2 | 214.9 / 215.0 | 111.8 / 103.0 | 0.9, 0.8, -2.5 | -13.5 | -29 to +60 | 199 / 351 |
+| ff, 1.365 V | -40 | 499.97 | 0.7070 | 192.3 | -50.2 / -37.3 | 217.3 / 217.3 | 129.9 / 95.6 | 0.0, 0.0, 0.3 | -18.3 | -50 to +28 | 125 / 212 |
+| ff, 1.365 V | 27 | 499.87 | 0.7070 | 214.1 | -48.5 / -37.2 | 218.6 / 218.6 | 115.9 / 99.4 | -1.5, -1.5, 5.3 | -10.2 | -52 to +26 | 173 / 299 |
+| ff, 1.365 V | 85 | 499.75 | 0.7071 | 237.6 | -42.8 / -38.8 | 220.1 / 220.1 | 108.9 / 100.5 | -2.8, -2.7, 9.7 | -4.0 | -53 to +24 | 230 / 401 |
+| sf | -40 | 500.06 | 0.7076 | 160.6 | -48.7 / -44.1 | 209.2 / 209.5 | 129.8 / 103.6 | 2.5, 2.4, -7.8 | -24.0 | -41 to +33 | 115 / 213 |
+| sf | 27 | 499.97 | 0.7070 | 176.1 | -46.2 / -44.0 | 215.9 / 216.0 | 116.9 / 100.1 | 1.0, 1.0, -3.0 | -16.6 | -42 to +38 | 150 / 267 |
+| sf | 85 | 499.88 | 0.7070 | 192.9 | -41.2 / -51.2 | 218.3 / 218.4 | 109.2 / 94.6 | 0.0, 0.0, 0.4 | -11.7 | -44 to +39 | 191 / 340 |
+| fs | -40 | 500.00 | 0.7070 | 165.1 | -60.8 / -39.0 | 216.1 / 216.1 | 125.3 / 100.1 | 1.0, 1.0, -3.0 | -18.9 | -40 to +49 | 117 / 206 |
+| fs | 27 | 499.95 | 0.7070 | 186.3 | -71.9 / -39.7 | 217.7 / 217.7 | 116.0 / 98.8 | -0.6, -0.5, 2.2 | -11.3 | -41 to +47 | 167 / 292 |
+| fs | 85 | 499.89 | 0.7070 | 219.3 | -56.5 / -39.3 | 219.3 / 219.2 | 108.7 / 102.5 | -2.1, -2.0, 7.4 | -4.8 | -43 to +44 | 258 / 420 |
 
-`checks/hand_cdba.tcl` reruns the loop at tt, 27 C with a noise summary of every device. There the summer gives 108.0 uVrms at BP, the BP integrator 84.1 and the LP integrator 65.5, against 78.9 uVrms from the summer's four quads and 36.8 and 34.0 from G2 and G3, so every CDBA misses the plan's share of no more than the quads that feed it. The summer's Xp - Xn sensing path alone (M1 to M6, RLA, RLB, R5, R6) gives 99.5 uVrms.
+- Noise. 146.6 to 237.6 uVrms. The 200 uVrms limit is passed at ff, 1.365 V, 27 C and 85 C and at fs, 85 C, and the 150 uVrms target is met at ss, 1.235 V, -40 C alone. The split is in `doc/sizing_budget.md`: every CDBA gives more than the quads that feed it.
+- HD3. -71.9 to -41.2 dBc. The -45 dBc limit is passed at sf, 85 C (-41.2) and ff, 1.365 V, 85 C (-42.8), and the -50 dBc target at tt, 85 C, sf, -40 C and 27 C and ff, 1.365 V, 27 C as well. HD3 grows with temperature. Its main cause is traced below.
+- Current. The three CDBAs take 196.8 to 220.1 uA at rest, past 210 uA at 12 points, and within 0.3 uA of that under the tone. The whole shaper with the estimates of `doc/sizing_budget.md` takes 224.9 to 244.1 uA under the tone.
+- Headroom. HP peaks at 125 to 130 mV from Vcm at every -40 C point, past the 120 mV headroom, and at 109 to 117 mV elsewhere. LP stays within 108.4 mV.
+- DC levels. At rest HP, BP and LP sit within 10.9 mV of Vcm (LP at -10.8 mV at ss, 1.235 V, -40 C), within the 20 mV budget. With 0.9 mV offsets in all three CDBAs LP moves by up to -24.9 mV, past 20 mV at the three -40 C points of tt, ss and sf. The cells' own offset sigma of 4.2 to 4.5 mV is five times that.
+- X common mode. -53 to +60 mV from Vcm. It passes the +55 mV end of the range over which the CMRR is measured at ss, 1.235 V, 85 C (+60 mV) and reaches it at 27 C.
+- Rx at 1 MHz. 111 to 258 ohm at the summer and 195 to 420 ohm at the integrators, 120 and 285 ohm at ss, 1.235 V, -40 C, against 50 ohm.
+- Settling. HP moves by 0.040 mV or less from 1.9 to 2 us after the step at every point.
+- Damping, CMRR and Rz are cell figures, in the limits table above.
 
-The loop's operating point needed care. The loop has a second operating point with HP near ground, and from the cells' own levels as nodesets no one stepping method reached the working point at all eight runs: at tt, 27 C gmin stepping first ended on the second point, and at ff, 1.365 V, 85 C with 15 pF the direct steps failed, gmin stepping ended there, and source stepping reached the working point. An AC or noise analysis that solved its operating point again after gmin stepping also found the second point. So `sizing/cdba_loop.tcl` writes nodesets for every CDBA node from the cells' operating points at the corner, each loop run first finds its working point in a run of its own (direct steps, then source stepping, then gmin stepping, while HP is more than 50 mV from Vcm), and the run that follows starts from that solution. Every run is checked for HP within 50 mV of Vcm. The loop runs accept the same singular-matrix messages inside the CDBAs' resistors as `benches/cdba_op.sp` (`cdba::tolerated`).
+The peaks at the integrators' X terminals are 2.6 to 5.7 uA, largest at ss, 1.235 V, -40 C, where the cell's X range within 1% is 2.6 uA, 0.46 times the peak. The summer's peaks are 0.6 to 3.3 uA. The buffers carry 14.8 to 23.9 uA at HP, 15.6 to 24.5 uA at BP and 8.1 to 15.9 uA at LP.
+
+### Noise fallbacks
+
+The plan's noise fallbacks ran at the three points past the limit, in its order: a quieter sensor and BP buffer, then a smaller r at the summer's G1 and G5, then C towards 15 pF. G4 cannot run at a larger dV than the f0 quads while it is tied to them in this loop, so it is not among them.
+
+| Attempt | Point | Noise (uVrms) | Quads / CDBA1 / CDBA2 / CDBA3 | HD3 / HD2 (dBc) | Current at rest (uA) |
+|---|---|---|---|---|---|
+| committed schematics | ff, 1.365 V, 27 C | 214.1 | 106.1 / 129.8 / 102.7 / 84.5 | -48.5 / -37.2 | 218.6 |
+| committed schematics | ff, 1.365 V, 85 C | 237.6 | 112.4 / 145.7 / 117.0 / 94.0 | -42.8 / -38.8 | 220.1 |
+| committed schematics | fs, 85 C | 219.3 | 100.0 / 143.7 / 104.1 / 80.9 | -56.5 / -39.3 | 219.3 |
+| summer's sensor at 90 uA with 64 pair fingers, integrators' buffers at 16 uA | ff, 1.365 V, 27 C | 204.9 | 105.7 / 117.9 / 99.8 / 83.4 | -48.3 / -37.3 | 244.6 |
+| the same | ff, 1.365 V, 85 C | 227.2 | 111.8 / 133.0 / 113.3 / 92.5 | -42.5 / -37.7 | 246.3 |
+| the same | fs, 85 C | 209.6 | 99.4 / 133.3 / 100.0 / 78.9 | -57.4 / -39.5 | 245.5 |
+| G1 and G5 of 4 fingers (larger dV, smaller r) | ff, 1.365 V, 27 C | 203.7 | 101.4 / 116.4 / 102.6 / 84.4 | -47.8 / -36.0 | 218.6 |
+| the same | ff, 1.365 V, 85 C | 226.9 | 107.8 / 131.9 / 116.9 / 93.9 | -42.9 / -37.3 | 220.1 |
+| the same | fs, 85 C | 208.8 | 96.0 / 130.5 / 104.0 / 80.8 | -57.6 / -38.4 | 219.3 |
+| C1 and C2 at 15 pF | ff, 1.365 V, 27 C | 174.7 | 83.3 / 108.4 / 84.4 / 68.6 | -49.8 / -37.7 | 218.6 |
+| the same | ff, 1.365 V, 85 C | 196.5 | 89.0 / 123.7 / 96.9 / 77.2 | -41.0 / -39.6 | 220.1 |
+| the same | fs, 85 C | no row | | | |
+| G1 and G5 of 4 fingers and C at 15 pF | ff, 1.365 V, 27 C | 167.0 | 80.0 / 98.4 / 84.3 / 68.6 | -49.7 / -36.9 | 218.6 |
+| the same | ff, 1.365 V, 85 C | 188.5 | 85.8 / 113.4 / 96.8 / 77.1 | -41.6 / -38.8 | 220.1 |
+| the same | fs, 85 C | 177.8 | 77.1 / 114.6 / 88.6 / 68.4 | -55.9 / -40.0 | 219.3 |
+
+The quieter sensor and BP buffer take 9 to 10 uVrms off for 26 uA more, and the smaller r of G1 and G5 as much for no current. Neither meets the limit at any of the three points. C at 15 pF meets it at both ff points (174.7 and 196.5 uVrms), and its calibration at fs, 85 C stopped without a row (`sizing/tables/cdba_loop_failed.csv`: a half-power point of the bandpass fell outside the AC sweep at a step of the search). With the smaller r as well, all three points meet the limit, at 167.0 to 188.5 uVrms, and none meets the 150 uVrms target. HD3 is not moved by any attempt, as the distortion section below explains.
+
+We keep the committed schematics and C of 11.16 pF for now. C at 15 pF changes the sizing point of `sizing/params.tcl`, and with it the MiM array, the quads' dV and the ideal loop's tables, so it is a change of the sizing study and not of the CDBA, and the noise limit stays open with its best figure of 188.5 uVrms at ff, 1.365 V, 85 C until that change is made and run at all 15 points.
+
+### Start-up
+
+`benches/cdba_loop.sp` with startup set ramps the supply, Vcm, the bias currents and the gate controls from zero over 10 us with every node at zero, at the controls that the design row calibrated at the point, and runs to 20 ms with steps of at most 1 us. A run of 10 ns steps gave the same levels and current at 100 us to five digits (tt, 27 C, on the netlists before the 2 pF change). `sizing/cdba_loop.tcl` compares HP, BP and LP at 100 us and over the last 2 ms with the operating point of the report, and the supply current at the end with the rest current.
+
+| Point | HP, BP, LP at 100 us (mV from Vcm) | Largest distance from the operating point, at 100 us / at the end | Supply current at 100 us / at the end / at rest (uA) | Levels reached | Current settled |
+|---|---|---|---|---|---|
+| ss, 1.235 V, -40 C | 3.42, 3.28, -10.85 | 2.3 uV / 2.2 uV | 186.6 / 186.7 / 196.8 | yes | no |
+| ff, 1.365 V, 85 C | -2.84, -2.74, 9.68 | 1.0 uV / 0.03 uV | 229.0 / 220.1 / 220.1 | yes | yes |
+
+The outputs reach their DC levels within 100 us at both points, and nothing latches on the second operating point. The supply current does not settle at ss, 1.235 V, -40 C: it stays 10.2 uA below the operating point's value for the whole 20 ms. At ff, 1.365 V, 85 C it starts 8.9 uA above and settles. The class-AB pull-ups of the buffers take their gate bias through the reverse-biased PMOS devices MR1 and MR2, whose resistance is far too high for the node to follow the supply ramp, so the pull-ups' rest current after start-up depends on the charge that the ramp leaves on their 1 pF, and recovers only as fast as those devices leak. At tt, 27 C with the earlier netlists the current was 281 uA at 100 us and 228 uA after 20 ms against 217.6 uA at rest. A start-up reset of that node, or a lower resistance in its bias, is the fix; neither is built.
+
+### Distortion
+
+At ff, 1.365 V, 85 C we probed the loop deck of the committed controls with one change at a time, most without recalibration (one ngspice run each, on copies of the netlists from before the integrators' follower drain had 2 pF, not committed). BP's HD3 (-43.1 dBc there) comes in from HP. The X2 differential current, which G2 feeds from HP, had HD3 of -31.2 dBc, as HP itself (-31.0 dBc, against -40.9 dBc in the ideal loop). At Z1 the summer's follower MF (40 fingers of 4 x 4 um) draws a gate current whose third harmonic (0.100 uA) is close to the summer's whole X current at 3 f0 (0.128 uA). MF's drain-source voltage swings from 70 to 325 mV over the cycle, so it likely leaves saturation near the top of the swing, though its region was not read.
+
+| Change at ff, 1.365 V, 85 C | HD3 at BP (dBc) |
+|---|---|
+| none | -43.1 |
+| X common mode of all three CDBAs held at its rest level (AC) | -41.7 |
+| CDBA2's Z current taken from its X currents, or its Z mirror made ideal | -45.0, -43.2 |
+| MF's gate driven from an ideal copy of Z in the summer | -43.7 |
+| the same in all three CDBAs, tone scaled to 100 mV at BP | -47.4 |
+| and all three buffer outputs taken out of the loop | -51.5 |
+| MS at L = 1 um in every cell | -43.3 |
+
+The buffers' followers therefore account for about 8 of the 15 dB between the transistor loop and the ideal loop's -58 dBc. The distortion is spread over all three buffers, which is why one buffer at a time with more bias made no difference in the earlier probes (Choices). The remaining 5 to 6 dB is not traced, and the last two probes ran 10 to 17 kHz above f0 at Q = 0.725. The buffer needs MF to stay saturated over the swing, for example with a level shift between MF's drain and MS's gate, or a much smaller gate. That change is not made, and HD3 stays open.
+
+### Operating point
+
+The loop has a second operating point with HP near ground. From the cells' own levels as nodesets no one stepping method reached the working point at every run, so `sizing/cdba_loop.tcl` writes nodesets for every CDBA node from the cells' operating points at the corner, and each loop run first finds its working point in a run of its own (direct steps, then source stepping, then gmin stepping first, while HP is more than 50 mV from Vcm). That run starts from the last working solution at the point, and from the cells' levels where that fails. The run that follows starts from its solution, and every run is checked for HP within 50 mV of Vcm. The loop runs accept the same singular-matrix messages inside the CDBAs' resistors as `benches/cdba_op.sp` (`cdba::tolerated`).
 
 ## Hand checks
 
@@ -101,17 +174,17 @@ The loop's operating point needed care. The loop has a second operating point wi
 
 | Figure | Simulated | Hand | Ratio | How |
 |---|---|---|---|---|
-| Summer's sensing path noise at BP | 99.5 uVrms | 87.1 uVrms | 1.14 | e_x of the sensing devices from `benches/cdba_ex.sp` (10.4 nV/rtHz), times r SUM(G)/G5 (404.7 and 50.8 uS from `benches/cdba_rsg.sp`), times sqrt(pi/2 f0/Q), against the same devices' share in the loop's noise summary |
+| Summer's sensing path noise at BP | 99.6 uVrms | 87.0 uVrms | 1.14 | e_x of the sensing devices from `benches/cdba_ex.sp` (10.4 nV/rtHz), times r SUM(G)/G5 (404.7 and 50.8 uS from `benches/cdba_rsg.sp`), times sqrt(pi/2 f0/Q), against the same devices' share in the loop's noise summary |
 | Rx at Xp at 1 MHz | 136.9 ohm | 133.2 ohm | 1.03 | open-loop Rx of 1905 ohm over the return difference of the X loop (gain 13.8 at -62.8 degrees at 1 MHz), from the loop broken at the X devices' gates with replicas that keep the gates' load on the sensor; against `benches/cdba_ac.sp` |
-
 | Summer's X loop damping | 0.927 | 1 | 0.93 | the step figure of `make cdba` against the damping of a two-pole loop with the broken loop's phase margin (81.8 degrees at 15.5 MHz, so 1.31), capped at 1 as the step's figure is where it does not overshoot; both say that the loop is damped past 0.9, which the step figure resolves only coarsely |
 | Xp - Xn offset sigma, summer | 4.21 mV | 4.00 mV | 1.05 | 20 mismatch seeds of `make cdba`, against the sum in power over the matched pairs of the offset that 1 mV at one side's gates or 1% on one side's resistor gives at the operating point, times the sigma of that pair's difference from the kit's coefficients (`models_global.spice`) |
 | Xp - Xn offset sigma, integrator | 4.50 mV | 5.12 mV | 0.88 | the same |
-| Excess of the f0 quads' dV in the loop over the ideal loop | 0.0944 | 0.0984 | 0.96 | (1 + Cz/C)/(g b) - 1 from the integrator's current gain g (mean of both sides), buffer gain b and Cz of `make cdba`, since f0 goes with G g b over C + Cz at each integrator and G with dV; against `sizing/tables/cdba_loop.csv` over `sizing/tables/loop.csv` |
-| The same at ff, 1.365 V, 85 C | 0.1223 | 0.1229 | 0.995 | the same |
+| Excess of the f0 quads' dV in the loop over the ideal loop | 0.0945 | 0.0985 | 0.96 | (1 + Cz/C)/(g b) - 1 from the integrator's current gain g (mean of both sides), buffer gain b and Cz of `make cdba`, since f0 goes with G g b over C + Cz at each integrator and G with dV; against `sizing/tables/cdba_loop.csv` over `sizing/tables/loop.csv` |
+| The same at ff, 1.365 V, 85 C | 0.1224 | 0.1231 | 0.994 | the same |
 | Three CDBAs' supply current at rest | 217.6 uA | 217.6 uA | 1.000 | the summer and twice the integrator of `make cdba`, against the loop (220.1 against 220.4 uA at ff, 1.365 V, 85 C) |
+| Noise at BP in the loop | 179.6 uVrms | 152.1 uVrms | 1.18 | each CDBA's Z current density and buffer output density of `make cdba` (5 kHz and 500 kHz, taken as white plus 1/f) through the loop's transfer functions with ideal CDBAs: with G = w0 (C + Cz), G5 = G/Q and the summer's Z node at G + s Cz1 (1 pF and its Cz), D = Y4 C'² s² + G G5 C' s + G³, a current at Z1, Z2, Z3 reaches BP as G C' s/D, Y4 C' s/D and G²/D, and a voltage at O1, O2, O3 as G C' Cz1 s²/D, Y4 C'² s²/D and G² C' s/D, integrated from 10 kHz to 10 MHz; against `sizing/tables/cdba_loop.csv` |
 
-Without the replicas the broken loop's gain read 17.5 at -54.4 degrees and the hand Rx 105.1 ohm, 1.30 times low. The offset sum leaves out the resistors' heads and the quads' mismatch, and 20 seeds know a sigma to about 16%.
+The cell benches hold Z and load X with the quads that meet it in the loop, so their densities carry the quads' noise once each. The hand noise is 15% low, about what the cell benches' gate voltages (from the ideal loop, about 9% below those of the calibrated transistor loop) and the 1/f fit through two points leave. A check at 30% catches a factor of two in either direction. Without the replicas the broken loop's gain read 17.5 at -54.4 degrees and the hand Rx 105.1 ohm, 1.30 times low. The offset sum leaves out the resistors' heads and the quads' mismatch, and 20 seeds know a sigma to about 16%.
 
 ## Finger leaves
 
