@@ -59,7 +59,7 @@ The figures below name the run that made each. The signed-off cells are the size
      - open (120 mV headroom missed at -40 C with the transistor CDBAs)
    * - DR12
      - The input transconductance that the Xp to Xn noise path needs costs most of the current budget in flipped voltage followers, and CDBA1 gives 4 times its quads' noise power.
-     - CDBA schematics (``cells/cdba_sum.spice``, ``cells/cdba_int.spice``, ``doc/cdba.md``) with one PMOS pair that senses Xp - Xn and drives the X devices, and a slow loop that balances their bias. Cell noise (``make cdba``): e_x 8.0 to 14.9 nV/rtHz at the summer and 20 to 35 at the integrators at 500 kHz. Loop with the transistor CDBAs at the 15 points (``make cdba-loop``, ``sizing/tables/cdba_loop.csv``): 146.6 to 237.6 uVrms for 196.8 to 220.1 uA at rest, past 200 uVrms at ff, 1.365 V, 27 C and 85 C and fs, 85 C, where the best fallback (C at 15 pF and G1, G5 of 4 fingers) gives 167.0 to 188.5 uVrms. Each CDBA gives more than its quads at every point (``doc/sizing_budget.md``). ``checks/hand_cdba.tcl``: the summer's sensing path gives 99.6 uVrms at BP against 87.0 by hand, and the loop's noise at tt, 27 C is 179.6 against 152.1 uVrms from the cells' densities through the hand transfer functions.
+     - CDBA schematics (``cells/cdba_sum.spice``, ``cells/cdba_int.spice``, ``doc/cdba.md``) with one PMOS pair that senses Xp - Xn and drives the X devices, and a slow loop that balances their bias. Cell noise (``make cdba``): e_x 8.0 to 14.9 nV/rtHz at the summer and 20 to 35 at the integrators at 500 kHz. Loop with the transistor CDBAs at the 15 points (``make cdba-loop``, ``sizing/tables/cdba_loop.csv``): 146.6 to 237.6 uVrms for 196.8 to 220.1 uA at rest, past 200 uVrms at ff, 1.365 V, 27 C and 85 C and fs, 85 C, where the best fallback (C at 15 pF and G1, G5 of 4 fingers) gives 167.0 to 188.5 uVrms. The summer alone gives more than all six quads at every point (``doc/sizing_budget.md``). ``checks/hand_cdba.tcl``: the summer's sensing path gives 99.6 uVrms at BP against 87.0 by hand, and the loop's noise at tt, 27 C is 179.6 against 152.1 uVrms from the cells' densities through the hand transfer functions.
      - open (200 uVrms missed at three points; the CDBAs exceed their quads)
    * - DR13
      - An NMOS pull device at X with its drain at 0.25 V has a peak-to-rest ratio of 6.7 at ss, 1.235 V, -40 C, so CDBA2's Xp either clips below the loop peak or costs noise.
@@ -87,7 +87,7 @@ The figures below name the run that made each. The signed-off cells are the size
      - open (CMRR missed)
    * - DR20
      - With the CDBAs at 220 uA at rest, the buffers' class-AB peaks add 17.6 uA under the tone, which with 70 uA of servo, string and bias gives 307.6 uA against the 300 uA limit.
-     - Supply current of the loop with the transistor CDBAs at the 15 points (``make cdba-loop``): the three CDBAs take 196.8 to 220.1 uA at rest and within 0.3 uA of that under the tone, past 210 uA at 12 points. With the budget's estimates for the servo, string and bias the shaper takes 224.9 to 244.1 uA under the tone (``tclsh sizing/budget.tcl``), and 290.1 uA at most with the review's 70 uA. The ``idd`` rows wait for the shaper.
+     - Supply current of the loop with the transistor CDBAs at the 15 points (``make cdba-loop``): the three CDBAs take 196.8 to 220.1 uA at rest and within 0.3 uA of that under the tone, past 210 uA at 13 points. With the budget's estimates for the servo, string and bias the shaper takes 224.9 to 244.1 uA under the tone (``tclsh sizing/budget.tcl``), and 290.1 uA at most with the review's 70 uA. The ``idd`` rows wait for the shaper.
      - open (within 300 uA under the tone; the CDBAs past 210 uA at rest)
    * - SR1
      - A detector step that gives a 100 mV bandpass pulse needs LP 219 mV from Vcm, which G6 cannot carry.

@@ -77,7 +77,7 @@ The offset is far from its target for a reason that the kit sets. The kit gives 
 
 `make cdba-loop` (`sizing/cdba_loop.tcl`) puts both variants into the loop bench (`benches/cdba_loop.sp`) with the sized quads and calibrates f0 to 500 kHz and Q to 0.707 through `sizing/loop.tcl -cdba -tied` at each of the 15 points, with the control voltages from the bench's sources. It then runs the noise fallbacks at every point where the committed schematics pass the 200 uVrms noise limit, and a start-up from zero supply at ss, 1.235 V, -40 C and at ff, 1.365 V, 85 C. The summer has 1 pF of MiM at Z1 until the biquad's Y compensation. The tables are `sizing/tables/cdba_loop.csv` and `sizing/tables/cdba_startup.csv`, both generated. CI reruns the point at tt, 27 C (`make cdba-loop-check`) and compares every column with the committed row.
 
-The tables of this commit were written by `tclsh sizing/cdba_loop.tcl 7 -reuse`, which reads back the rows that earlier runs of the same inputs left in `build/cdba/loop` and runs the rest. Three runs made them, 42, 51 and 2 minutes long with seven workers. The first ran 11 design points and was stopped because three points had failed their operating point at a step of the calibration (ss, 1.235 V, 27 C ended with HP 98 mV from Vcm, sf, -40 C gave no solution, and ff, 1.365 V, 85 C failed at a later step). Since then each operating-point run starts from the last working solution at its point, and from the cells' levels only where that fails (`loop::operating_point`). The second ran the other four design points, the fallbacks and the start-ups, and ended on the one fallback that failed, and the third recorded that failure (`sizing/tables/cdba_loop_failed.csv`). The rerun at tt, 27 C in CI uses the new start against a row of the first run.
+The tables of this commit were written by `tclsh sizing/cdba_loop.tcl 7 -reuse`, which reads back the rows that earlier runs of the same inputs left in `build/cdba/loop` and runs the rest. Three runs made them, 42, 50 and 1 minutes long with seven workers. The first ran 11 design points and was stopped because three points had failed their operating point at a step of the calibration (ss, 1.235 V, 27 C ended with HP 98 mV from Vcm, sf, -40 C gave no solution, and ff, 1.365 V, 85 C failed at a later step). Since then each operating-point run starts from the last working solution at its point, and from the cells' levels only where that fails (`loop::operating_point`). The second ran the other four design points, the fallbacks and the start-ups, and ended on the one fallback that failed, and the third recorded that failure (`sizing/tables/cdba_loop_failed.csv`). The rerun at tt, 27 C in CI uses the new start against a row of the first run.
 
 Each row holds f0 and Q, the noise at BP from 10 kHz to 10 MHz with its split between the quads, the three CDBAs and the bench's bias replica, HD3 and HD2 at 100 mV peak BP, the supply current of the three CDBAs at rest and under the tone, the peak excursion of HP and LP from Vcm, the DC levels of HP, BP and LP at rest and with 0.9 mV offsets in all three CDBAs, the X common mode of each CDBA under the tone, Rx at 1 MHz in the loop (Xp - Xn over the Xp - Xn current of each CDBA, under the bench's AC input), and the movement of HP from 1.9 to 2 us after a 10 mV input step.
 
@@ -99,9 +99,9 @@ Each row holds f0 and Q, the noise at BP from 10 kHz to 10 MHz with its split be
 | fs | 27 | 499.95 | 0.7070 | 186.3 | -71.9 / -39.7 | 217.7 / 217.7 | 116.0 / 98.8 | -0.6, -0.5, 2.2 | -11.3 | -41 to +47 | 167 / 292 |
 | fs | 85 | 499.89 | 0.7070 | 219.3 | -56.5 / -39.3 | 219.3 / 219.2 | 108.7 / 102.5 | -2.1, -2.0, 7.4 | -4.8 | -43 to +44 | 258 / 420 |
 
-- Noise. 146.6 to 237.6 uVrms. The 200 uVrms limit is passed at ff, 1.365 V, 27 C and 85 C and at fs, 85 C, and the 150 uVrms target is met at ss, 1.235 V, -40 C alone. The split is in `doc/sizing_budget.md`: every CDBA gives more than the quads that feed it.
+- Noise. 146.6 to 237.6 uVrms. The 200 uVrms limit is passed at ff, 1.365 V, 27 C and 85 C and at fs, 85 C, and the 150 uVrms target is met at ss, 1.235 V, -40 C alone. The split is in `doc/sizing_budget.md`, where the summer alone gives more than all six quads at every point.
 - HD3. -71.9 to -41.2 dBc. The -45 dBc limit is passed at sf, 85 C (-41.2) and ff, 1.365 V, 85 C (-42.8), and the -50 dBc target at tt, 85 C, sf, -40 C and 27 C and ff, 1.365 V, 27 C as well. HD3 grows with temperature. Its main cause is traced below.
-- Current. The three CDBAs take 196.8 to 220.1 uA at rest, past 210 uA at 12 points, and within 0.3 uA of that under the tone. The whole shaper with the estimates of `doc/sizing_budget.md` takes 224.9 to 244.1 uA under the tone.
+- Current. The three CDBAs take 196.8 to 220.1 uA at rest, past 210 uA at 13 points, and within 0.3 uA of that under the tone. The whole shaper with the estimates of `doc/sizing_budget.md` takes 224.9 to 244.1 uA under the tone.
 - Headroom. HP peaks at 125 to 130 mV from Vcm at every -40 C point, past the 120 mV headroom, and at 109 to 117 mV elsewhere. LP stays within 108.4 mV.
 - DC levels. At rest HP, BP and LP sit within 10.9 mV of Vcm (LP at -10.8 mV at ss, 1.235 V, -40 C), within the 20 mV budget. With 0.9 mV offsets in all three CDBAs LP moves by up to -24.9 mV, past 20 mV at the three -40 C points of tt, ss and sf. The cells' own offset sigma of 4.2 to 4.5 mV is five times that.
 - X common mode. -53 to +60 mV from Vcm. It passes the +55 mV end of the range over which the CMRR is measured at ss, 1.235 V, 85 C (+60 mV) and reaches it at 27 C.

@@ -36,7 +36,7 @@ The loop bench supplies only the three CDBAs and their 1 uA reference currents f
 | fs | 27 | 217.7 | 217.7 | 8.0 | 3.5 | 14.2 | 243.4 |
 | fs | 85 | 219.3 | 219.2 | 7.2 | 3.5 | 14.2 | 244.0 |
 
-Currents in uA. The shaper takes 224.9 to 244.1 uA under the tone, within the 250 uA target and the 300 uA limit at every point, with the estimates as they stand. The three CDBAs take 196.8 to 220.1 uA at rest and pass the plan's 210 uA at 12 of the 15 points. The tone adds 0.3 uA at most, because the class-AB pull-ups of the buffers carry the peaks from a rest current that the tone hardly moves. The second review's case DR20 took 70 uA for the servo, string and bias; with that figure the shaper would take 290.1 uA at ff, 1.365 V, 85 C, still within the limit. The servo, string and bias are estimates until their cells exist.
+Currents in uA. The shaper takes 224.9 to 244.1 uA under the tone, within the 250 uA target and the 300 uA limit at every point, with the estimates as they stand. The three CDBAs take 196.8 to 220.1 uA at rest and pass the plan's 210 uA at 13 of the 15 points. The tone adds 0.3 uA at most, because the class-AB pull-ups of the buffers carry the peaks from a rest current that the tone hardly moves. The second review's case DR20 took 70 uA for the servo, string and bias; with that figure the shaper would take 290.1 uA at ff, 1.365 V, 85 C, still within the limit. The servo, string and bias are estimates until their cells exist.
 
 ## Noise
 
@@ -60,7 +60,7 @@ The loop's `.noise` at BP from 10 kHz to 10 MHz at every point, with each device
 | fs | 27 | 186.3 | 94.1 | 114.9 | 88.4 | 69.4 | 5.8 |
 | fs | 85 | 219.3 | 100.0 | 143.7 | 104.1 | 80.9 | 7.3 |
 
-Noise in uVrms at BP. The total is 146.6 to 237.6 uVrms. It meets the 150 uVrms target at ss, 1.235 V, -40 C alone and passes the 200 uVrms limit at ff, 1.365 V, 27 C and 85 C and at fs, 85 C. Every CDBA gives more than the quads that feed it, and the summer alone gives more than all six quads at every point. The noise rises with temperature by 20 to 45 uVrms from -40 C to 85 C, most of it in the CDBAs. The quads give 79 to 112 uVrms, more than the 72 to 97 uVrms of the ideal loop (`sizing/tables/loop.csv`), because the transistor CDBAs' current gains below one need larger gate drives for the same f0. The noise fallbacks at the three points past the limit are in `doc/cdba.md`.
+Noise in uVrms at BP. The total is 146.6 to 237.6 uVrms. It meets the 150 uVrms target at ss, 1.235 V, -40 C alone and passes the 200 uVrms limit at ff, 1.365 V, 27 C and 85 C and at fs, 85 C. The summer alone gives more than all six quads at every point, and at tt, 27 C each CDBA gives more than the quads that feed it (`checks/hand_cdba.tcl`). The noise rises by 30 to 54 uVrms from -40 C to 85 C at each corner, most of it in the CDBAs. The quads give 79 to 112 uVrms, more than the 72 to 97 uVrms of the ideal loop (`sizing/tables/loop.csv`), because the transistor CDBAs' current gains below one need larger gate drives for the same f0. The noise fallbacks at the three points past the limit are in `doc/cdba.md`.
 
 ## Checks
 
