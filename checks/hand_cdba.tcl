@@ -20,19 +20,12 @@ namespace eval hand {
 # onoise_total.m.PATH.xNAME_i.MODEL, a resistor segment its body as onoise_total_r.PATH.rnxNAME_i and
 # its heads as onoise_total_r.PATH.xNAME_i.rend1 and rend2. Parts of a sum (.id, _thermal) are skipped.
 proc hand::contributions {path prefix} {
-    if {![file readable $path]} { error "noise summary $path not readable" }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
     set at [string map {. \\.} $prefix]
     set patterns [list "^onoise_total\\.m\\.$at\\.x(\[a-z0-9\]+)_\\d+\\.msky130_fd_pr__\[np\]fet_01v8_lvt\$" \
         "^onoise_total_r\\.$at\\.rnx(\[a-z0-9\]+)_\\d+\$" "^onoise_total_r\\.$at\\.x(\[a-z0-9\]+)_\\d+\\.rend\[12\]\$"]
     set groups {}
     set count 0
-    foreach line [split $text \n] {
-        if {[string trim $line] eq ""} { continue }
-        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value]} { error "unreadable noise summary line: $line" }
-        if {![spice::number $value]} { error "noise summary $name is not a number: $value" }
+    foreach {name value} [loop::summary $path] {
         foreach pattern $patterns {
             if {[regexp -nocase $pattern $name -> device]} {
                 set device [string toupper $device]

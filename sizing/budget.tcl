@@ -1,5 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] spice.tcl]
 source [file join [file dirname [file normalize [info script]]] table.tcl]
+source [file join [file dirname [file normalize [info script]]] loop.tcl]
 
 # Supply current and noise of the shaper on the loop with the transistor CDBAs at the 15 points: the
 # three CDBAs as the loop measured them, the blocks that are not drawn yet as estimates, and the noise
@@ -12,7 +13,6 @@ namespace eval budget {
     variable dac_corners [file join $spice::root sizing tables dac_corners.csv]
     variable kit_res [file join $spice::root sizing tables kit_res.csv]
     variable tables [file join $spice::root sizing tables]
-    variable temperatures {-40 27 85}
 
     # ESTIMATES OF THE BLOCKS NOT YET DRAWN
     variable servo_amplifier 4e-6
@@ -156,7 +156,6 @@ proc budget::string_current {f0_path corners_path res_path} {
 # noise fallbacks at the points that the committed schematics miss.
 proc budget::read_cdba {path} {
     variable cdba_columns
-    variable temperatures
     set text [generator $path]
     if {![string match "sizing/cdba_loop.tcl from *" $text]} { error "table $path was not written by sizing/cdba_loop.tcl" }
     set rows [table::read $path $cdba_columns]
@@ -168,7 +167,7 @@ proc budget::read_cdba {path} {
     }
     set missing {}
     foreach corner [spice::corners] {
-        foreach temp $temperatures {
+        foreach temp $loop::temperatures {
             set count 0
             foreach row $design {
                 if {[dict get $row corner] eq [dict get $corner name] && [dict get $row temp] == $temp} { incr count }
@@ -177,7 +176,7 @@ proc budget::read_cdba {path} {
         }
     }
     if {[llength $missing]} { error "table $path does not hold one design row at each point: [join $missing {, }]" }
-    if {[llength $design] != [llength [spice::corners]] * [llength $temperatures]} { error "table $path holds design rows off the 15 points" }
+    if {[llength $design] != [llength [spice::corners]] * [llength $loop::temperatures]} { error "table $path holds design rows off the 15 points" }
     return [dict create design $design fallbacks $fallbacks]
 }
 

@@ -6,7 +6,6 @@ source [file join $here .. checks cdba.tcl]
 source [file join $here loop.tcl]
 
 namespace eval cdba_loop {
-    variable temperatures {-40 27 85}
     variable startup_points {{ss_low_supply_high_rc -40} {ff_high_supply_low_rc 85}}
     # The specification's noise row, uVrms at BP; a point of the committed schematics past it gets the fallbacks
     variable noise_limit 200
@@ -48,10 +47,9 @@ namespace eval cdba_loop {
 }
 
 proc cdba_loop::points {} {
-    variable temperatures
     set points {}
     foreach corner [spice::corners] {
-        foreach temp $temperatures { lappend points [list [dict get $corner name] $temp] }
+        foreach temp $loop::temperatures { lappend points [list [dict get $corner name] $temp] }
     }
     return $points
 }
@@ -69,8 +67,7 @@ proc cdba_loop::cells {place values} {
     set cells [file join $place cells]
     file mkdir $cells
     foreach variant $cdba::variants {
-        source [file join $spice::root sizing cdba_params.tcl]
-        set merged $cdba($variant)
+        set merged [cdba::values $variant]
         if {[dict exists $values $variant]} {
             dict for {key value} [dict get $values $variant] {
                 if {![dict exists $merged $key]} { error "cdba($variant) has no $key" }

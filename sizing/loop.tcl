@@ -260,22 +260,32 @@ proc loop::peak {values {centre 0.0}} {
     return $largest
 }
 
+# NOISE SUMMARY
+# The lines of ngspice's print all after a noise analysis, as name value pairs
+proc loop::summary {path} {
+    if {![file readable $path]} { error "noise summary $path not readable" }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set pairs {}
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} { continue }
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value]} { error "unreadable noise summary line: $line" }
+        if {![spice::number $value]} { error "noise summary $name is not a number: $value" }
+        lappend pairs $name $value
+    }
+    return $pairs
+}
+
 # NOISE SHARES OF THE TRANSISTOR CDBAS' LOOP
 # The noise summary at BP names each MOS finger onoise_total.m.PATH.MODEL, with its parts (.id, .1overf
 # and others) after the model, and each resistor onoise_total_r.PATH, with its parts ending _thermal and
 # _1overf. Whole devices are grouped by the first instance of their path: xc1 to xc3 are the CDBAs, xg1
 # to xg6 the quads, and the rest belongs to the bench. The groups must add up to the total in power.
 proc loop::noise_shares {path} {
-    if {![file readable $path]} { error "noise summary $path not readable" }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
     set groups [dict create quads 0.0 cdba1 0.0 cdba2 0.0 cdba3 0.0 bench 0.0]
     set total ""
-    foreach line [split $text \n] {
-        if {[string trim $line] eq ""} { continue }
-        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value]} { error "unreadable noise summary line: $line" }
-        if {![spice::number $value]} { error "noise summary $name is not a number: $value" }
+    foreach {name value} [summary $path] {
         if {[string match inoise_total* $name]} { continue }
         if {$name eq "onoise_total"} { set total $value; continue }
         if {[regexp {^onoise_total\.m\.(.+)$} $name -> rest]} {
@@ -557,9 +567,9 @@ proc loop::use_cdba {place nodesets {cells ""}} {
     set bench [file join $spice::root benches cdba_loop.sp]
     file mkdir $place
     set netlists {}
+    if {$cells eq ""} { set cells [file join $spice::root cells] }
     foreach variant $cdba::variants {
         set view [file join $place noise_$variant.spice]
-        if {$cells eq ""} { set cells [file join $spice::root cells] }
         set source [file join $cells cdba_$variant.spice]
         if {![file readable $source]} { error "CDBA netlist $source not readable" }
         cdba::noise_view $source $view
