@@ -49,7 +49,7 @@ build/extracted/%.spice: build/mag/%.mag cells/%.spice
 	signoff extract $(CONFIG) $*
 
 # Study tables, parameter file and quad schematics; minutes of simulation, run by hand
-sizing:
+sizing: $(VENV)/ready
 	tclsh sizing/kit.tcl
 	tclsh sizing/quad.tcl
 	tclsh sizing/cells.tcl
@@ -84,11 +84,11 @@ cdba: $(CDBA_POINTS:%=build/cdba/rows/%.row) build/cdba/rows/offset_sum.row buil
 # The calibrated loop with the transistor CDBAs at the 15 points, the noise fallbacks where a point misses
 # the noise row, and the two start-up runs, in two workers (tclsh sizing/cdba_loop.tcl 8 for eight). Not
 # part of make or CI, whose hand checks read the committed tables and which reruns one point below.
-cdba-loop: $(CDBA_CELLS)
+cdba-loop: $(CDBA_CELLS) $(VENV)/ready
 	tclsh sizing/cdba_loop.tcl
 
 # One point of sizing/tables/cdba_loop.csv rerun and compared with its committed row; CI runs it
-cdba-loop-check: $(CDBA_CELLS)
+cdba-loop-check: $(CDBA_CELLS) $(VENV)/ready
 	tclsh sizing/cdba_loop.tcl -check tt 27
 
 # Supply current and noise of the shaper from the committed loop tables; fails while the three CDBAs

@@ -5,10 +5,12 @@
 .param g2_scale=1 g3_scale=1 g4_scale=1 g6_scale=1
 .param dv_f0=0.1448 dv_q=0.12 dv_g4=0.1448
 .param vos1=0 vos2=0 vos3=0 vos_test=0.9m
-.param tone=0.1 ftone=500k periods=20 samples=200 report=0 summary=0 oponly=0
+.param tone=0.1 ftone=500k periods=20 samples=200 report=0 toneonly=0 summary=0 oponly=0
+.param ac_start=10k ac_stop=10meg
 .param startup=0 tramp=10u tstart=20m
 .param ac_z1=0 ac_z2=0 ac_z3=0 ac_out1=0 ac_out2=0 ac_out3=0
-.csparam report={report} summary={summary} oponly={oponly} vos_test={vos_test} vcm={vcm}
+.csparam report={report} toneonly={toneonly} summary={summary} oponly={oponly} vos_test={vos_test} vcm={vcm}
+.csparam ac_start={ac_start} ac_stop={ac_stop}
 .csparam startup={startup} tstart={tstart} tmeasure={tstart*0.9}
 .csparam tstep={1/(ftone*samples)} tstop={periods/ftone} tsettle={10/ftone}
 
@@ -156,14 +158,23 @@ if oponly > 0
   quit
 end
 
-* BIAS AND AC RESPONSE OF BP
+* BIAS, QUAD CONDUCTANCES AND AC RESPONSE OF BP
+* Each quad's G is the channel conductance of its Va device less that of the Vb device on the same
+* input, both at the operating point, where their drain and source sit within millivolts of each other.
 let vb_v = v(vb)
 let idd_rest_ua = -i(vsup) * 1e6
 let hp_rest_mv = op_hp_mv
 let bp_rest_mv = (v(bp) - vcm) * 1e3
 let lp_rest_mv = (v(lp) - vcm) * 1e3
 print vb_v idd_rest_ua hp_rest_mv bp_rest_mv lp_rest_mv
-ac dec 200 10k 3meg
+let g1_s = @m.xg1.xm1.msky130_fd_pr__nfet_01v8_lvt[gds] - @m.xg1.xm2.msky130_fd_pr__nfet_01v8_lvt[gds]
+let g2_s = @m.xg2.xm1.msky130_fd_pr__nfet_01v8_lvt[gds] - @m.xg2.xm2.msky130_fd_pr__nfet_01v8_lvt[gds]
+let g3_s = @m.xg3.xm1.msky130_fd_pr__nfet_01v8_lvt[gds] - @m.xg3.xm2.msky130_fd_pr__nfet_01v8_lvt[gds]
+let g4_s = @m.xg4.xm1.msky130_fd_pr__nfet_01v8_lvt[gds] - @m.xg4.xm2.msky130_fd_pr__nfet_01v8_lvt[gds]
+let g5_s = @m.xg5.xm1.msky130_fd_pr__nfet_01v8_lvt[gds] - @m.xg5.xm2.msky130_fd_pr__nfet_01v8_lvt[gds]
+let g6_s = @m.xg6.xm1.msky130_fd_pr__nfet_01v8_lvt[gds] - @m.xg6.xm2.msky130_fd_pr__nfet_01v8_lvt[gds]
+print g1_s g2_s g3_s g4_s g5_s g6_s
+ac dec 200 $&ac_start $&ac_stop
 let bp_real = real(v(bp))
 let bp_imag = imag(v(bp))
 wrdata khn_loop_ac.txt bp_real bp_imag
@@ -187,11 +198,13 @@ end
 
 if report > 0
   * NOISE AT BP, WITH EACH DEVICE'S SHARE FOR THE TABLE'S SPLIT
-  noise v(bp) vin dec 50 10k 10meg 1
-  setplot noise2
-  print all > cdba_loop_noise.txt
-  let noise_uvrms = onoise_total * 1e6
-  print noise_uvrms
+  if toneonly = 0
+    noise v(bp) vin dec 50 10k 10meg 1
+    setplot noise2
+    print all > cdba_loop_noise.txt
+    let noise_uvrms = onoise_total * 1e6
+    print noise_uvrms
+  end
 
   * TONE AT F0
   * Gear, because the CDBAs' inner poles are stiff at 10 ns steps
@@ -217,6 +230,9 @@ if report > 0
   let xcm2_v = (v(xp2) + v(xn2)) / 2
   let xcm3_v = (v(xp3) + v(xn3)) / 2
   wrdata khn_loop_tran.txt hp_v bp_v lp_v xp1_a xn1_a out1_a xp2_a xn2_a out2_a xp3_a xn3_a out3_a xcm1_v xcm2_v xcm3_v
+  if toneonly > 0
+    quit
+  end
 
   * SUMMER STEP
   * AC cannot show an unstable summer or bias balance, and an oscillation after a 10 mV step took more

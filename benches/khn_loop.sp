@@ -5,9 +5,11 @@
 .param g2_scale=1 g3_scale=1 g4_scale=1 g6_scale=1
 .param dv_f0=0.1448 dv_q=0.12 dv_g4=0.1448
 .param vos1=0 vos2=0 vos3=0 vos_test=0.9m
-.param tone=0.1 ftone=500k periods=20 samples=200 report=0 xfloat=0
+.param tone=0.1 ftone=500k periods=20 samples=200 report=0 toneonly=0 xfloat=0
+.param ac_start=10k ac_stop=10meg
 .param ac_z1=0 ac_z2=0 ac_z3=0 ac_out1=0 ac_out2=0 ac_out3=0
-.csparam report={report} vos_test={vos_test} vcm={vcm}
+.csparam report={report} toneonly={toneonly} vos_test={vos_test} vcm={vcm}
+.csparam ac_start={ac_start} ac_stop={ac_stop}
 .csparam tstep={1/(ftone*samples)} tstop={periods/ftone}
 
 * STUDY QUAD
@@ -107,21 +109,32 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 
-* BIAS AND AC RESPONSE OF BP
+* BIAS, QUAD CONDUCTANCES AND AC RESPONSE OF BP
+* Each quad's G is the channel conductance of its Va device less that of the Vb device on the same
+* input, both at the operating point, where their drain and source sit within millivolts of each other.
 op
 let vb_v = v(vb)
 print vb_v
-ac dec 200 10k 10meg
+let g1_s = @m.xg1.xm1.msky130_fd_pr__nfet_01v8_lvt[gds] - @m.xg1.xm2.msky130_fd_pr__nfet_01v8_lvt[gds]
+let g2_s = @m.xg2.xm1.msky130_fd_pr__nfet_01v8_lvt[gds] - @m.xg2.xm2.msky130_fd_pr__nfet_01v8_lvt[gds]
+let g3_s = @m.xg3.xm1.msky130_fd_pr__nfet_01v8_lvt[gds] - @m.xg3.xm2.msky130_fd_pr__nfet_01v8_lvt[gds]
+let g4_s = @m.xg4.xm1.msky130_fd_pr__nfet_01v8_lvt[gds] - @m.xg4.xm2.msky130_fd_pr__nfet_01v8_lvt[gds]
+let g5_s = @m.xg5.xm1.msky130_fd_pr__nfet_01v8_lvt[gds] - @m.xg5.xm2.msky130_fd_pr__nfet_01v8_lvt[gds]
+let g6_s = @m.xg6.xm1.msky130_fd_pr__nfet_01v8_lvt[gds] - @m.xg6.xm2.msky130_fd_pr__nfet_01v8_lvt[gds]
+print g1_s g2_s g3_s g4_s g5_s g6_s
+ac dec 200 $&ac_start $&ac_stop
 let bp_real = real(v(bp))
 let bp_imag = imag(v(bp))
 wrdata khn_loop_ac.txt bp_real bp_imag
 
 if report > 0
   * NOISE AT BP
-  noise v(bp) vin dec 50 10k 10meg
-  setplot noise2
-  let noise_uvrms = onoise_total * 1e6
-  print noise_uvrms
+  if toneonly = 0
+    noise v(bp) vin dec 50 10k 10meg
+    setplot noise2
+    let noise_uvrms = onoise_total * 1e6
+    print noise_uvrms
+  end
 
   * TONE AT F0
   * Gear, because the summer pole near 250 MHz is stiff at 10 ns steps. Trapezoidal integration rang
@@ -145,6 +158,9 @@ if report > 0
   let xcm2_v = (v(xp2) + v(xn2)) / 2
   let xcm3_v = (v(xp3) + v(xn3)) / 2
   wrdata khn_loop_tran.txt hp_v bp_v lp_v xp1_a xn1_a out1_a xp2_a xn2_a out2_a xp3_a xn3_a out3_a xcm1_v xcm2_v xcm3_v
+  if toneonly > 0
+    quit
+  end
 
   * SUMMER STEP
   * AC cannot show an unstable summer, so HP must hold still from 6 to 11 ns after a 10 mV step.

@@ -1,6 +1,13 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] sizing spice.tcl]
 
-namespace eval ac {}
+namespace eval ac {
+    variable fit_limit_db 0.05      ;# rms error of the fit over its band
+    variable peak_limit 0.01        ;# peak reading against the fit, f0 and Q alike
+    variable band [expr {sqrt(2.0)}] ;# the fit covers f0/band to band f0
+    variable band_points 5          ;# fewest samples in the fit band
+    variable rounds 30              ;# band updates before the fit is called unsettled
+    variable db [expr {20 / log(10)}]
+}
 
 # COLUMNS WRITTEN BY WRDATA
 proc ac::columns {path names} {
@@ -27,7 +34,6 @@ proc ac::columns {path names} {
     return $data
 }
 
-# BANDPASS RESPONSE
 proc ac::between {x0 y0 x1 y1 y} {
     return [expr {$x0 + ($y - $y0) * ($x1 - $x0) / ($y1 - $y0)}]
 }
@@ -41,54 +47,328 @@ proc ac::parabola {xs ys x} {
         + $y2 * ($x - $x0) * ($x - $x1) / (($x2 - $x0) * ($x2 - $x1))}]
 }
 
-# f0 is the phase zero and Q comes from the half-power points around it, both interpolated in log frequency
-proc ac::response {frequency real imag} {
-    set phase {}
-    set level {}
-    foreach x $real y $imag {
-        if {$x == 0 && $y == 0} { error "bandpass response is zero" }
-        lappend phase [expr {atan2($y, $x)}]
-        lappend level [expr {10 * log10($x * $x + $y * $y)}]
+# SAMPLES
+# Log frequency, level in dB and phase in radians of a response, with the sweep's own checks
+proc ac::samples {frequency real imag} {
+    if {[llength $frequency] != [llength $real] || [llength $frequency] != [llength $imag]} {
+        error "response columns differ in length"
     }
+    if {[llength $frequency] < 3} { error "response holds fewer than three samples" }
     set lnf {}
-    foreach f $frequency { lappend lnf [expr {log($f)}] }
-    set count [llength $frequency]
+    set level {}
+    set phase {}
+    set previous ""
+    foreach f $frequency x $real y $imag {
+        foreach value [list $f $x $y] {
+            if {![spice::number $value]} { error "response value is not a number: $value" }
+        }
+        if {$f <= 0} { error "sweep frequency $f is not positive" }
+        if {$previous ne "" && $f <= $previous} { error "sweep frequencies do not rise at $f Hz" }
+        set previous $f
+        if {$x == 0 && $y == 0} { error "bandpass response is zero at $f Hz" }
+        lappend lnf [expr {log($f)}]
+        lappend level [expr {10 * log10($x * $x + $y * $y)}]
+        lappend phase [expr {atan2($y, $x)}]
+    }
+    return [list $lnf $level $phase]
+}
 
-    set centre -1
-    for {set i 0} {$i < $count - 1} {incr i} {
-        set p0 [lindex $phase $i]
-        set p1 [lindex $phase [expr {$i + 1}]]
-        if {$p0 > 0 && $p1 <= 0 && $p0 < acos(-1) / 2 && $p1 > -acos(-1) / 2} {
-            if {$centre >= 0} { error "bandpass phase crosses zero more than once" }
-            set centre $i
+# SECOND-ORDER BANDPASS
+# Level in dB of K (x/Q) / sqrt((1 - x^2)^2 + (x/Q)^2) at x = f/f0, and its derivatives in ln f0, ln Q
+# and ln K
+proc ac::model {lnf u v k} {
+    variable db
+    set x [expr {exp($lnf - $u)}]
+    set q [expr {exp($v)}]
+    set x2 [expr {$x * $x}]
+    set d [expr {(1 - $x2) * (1 - $x2) + $x2 / ($q * $q)}]
+    set level [expr {$db * ($k + log($x / $q) - 0.5 * log($d))}]
+    set du [expr {$db * (-1 - (2 * $x2 * (1 - $x2) - $x2 / ($q * $q)) / $d)}]
+    set dv [expr {$db * (-1 + $x2 / ($q * $q * $d))}]
+    return [list $level $du $dv $db]
+}
+
+# Solution of a 3 x 3 system by Cramer's rule
+proc ac::det3 {m} {
+    lassign $m r0 r1 r2
+    lassign $r0 a b c
+    lassign $r1 d e f
+    lassign $r2 g h i
+    return [expr {$a * ($e * $i - $f * $h) - $b * ($d * $i - $f * $g) + $c * ($d * $h - $e * $g)}]
+}
+
+proc ac::solve3 {a b} {
+    set det [det3 $a]
+    if {$det == 0} { error "singular fit" }
+    set x {}
+    foreach column {0 1 2} {
+        set m {}
+        foreach row $a value $b { lappend m [lreplace $row $column $column $value] }
+        lappend x [expr {[det3 $m] / $det}]
+    }
+    return $x
+}
+
+# Start of the fit from 1/|H|^2 = (1 + Q^2 (x - 1/x)^2) / K^2, which is linear in 1, w^2 and 1/w^2
+proc ac::linear_start {lnf level indices centre} {
+    set a {{0 0 0} {0 0 0} {0 0 0}}
+    set b {0 0 0}
+    foreach i $indices {
+        set w [expr {exp([lindex $lnf $i] - $centre)}]
+        set basis [list 1.0 [expr {$w * $w}] [expr {1 / ($w * $w)}]]
+        set y [expr {pow(10, -[lindex $level $i] / 10)}]
+        foreach r {0 1 2} {
+            foreach c {0 1 2} {
+                lset a $r $c [expr {[lindex $a $r $c] + [lindex $basis $r] * [lindex $basis $c]}]
+            }
+            lset b $r [expr {[lindex $b $r] + [lindex $basis $r] * $y}]
         }
     }
-    if {$centre < 0} { error "bandpass phase does not cross zero in the sweep" }
-    set i $centre
-    set j [expr {$i + 1}]
-    set x [between [lindex $lnf $i] [lindex $phase $i] [lindex $lnf $j] [lindex $phase $j] 0.0]
-    # A chord under a sharp peak reads it low and Q with it (2% at Q = 10 and 100 points a decade),
-    # so the peak level comes from a parabola through the nearest sample and its neighbours.
-    set near [expr {$x - [lindex $lnf $i] < [lindex $lnf $j] - $x ? $i : $j}]
-    if {$near < 1 || $near > $count - 2} { error "bandpass peak lies at the end of the sweep" }
-    set peak [parabola [lrange $lnf [expr {$near - 1}] [expr {$near + 1}]] [lrange $level [expr {$near - 1}] [expr {$near + 1}]] $x]
+    lassign [solve3 $a $b] p0 p2 pm2
+    if {$p2 <= 0 || $pm2 <= 0 || $p0 + 2 * sqrt($p2 * $pm2) <= 0} { return "" }
+    set u [expr {$centre + 0.25 * log($pm2 / $p2)}]
+    set gain2 [expr {1 / ($p0 + 2 * sqrt($p2 * $pm2))}]
+    set q [expr {sqrt(sqrt($p2 * $pm2) * $gain2)}]
+    return [list $u [expr {log($q)}] [expr {0.5 * log($gain2)}]]
+}
+
+# Damped Gauss-Newton steps on the level in dB; returns the parameters and the rms error
+proc ac::refine {lnf level indices start} {
+    lassign $start u v k
+    set lambda 1e-3
+    set error [rms $lnf $level $indices $u $v $k]
+    for {set step 0} {$step < 100} {incr step} {
+        set a {{0 0 0} {0 0 0} {0 0 0}}
+        set b {0 0 0}
+        foreach i $indices {
+            lassign [model [lindex $lnf $i] $u $v $k] value du dv dk
+            set r [expr {[lindex $level $i] - $value}]
+            set g [list $du $dv $dk]
+            foreach row {0 1 2} {
+                foreach column {0 1 2} {
+                    lset a $row $column [expr {[lindex $a $row $column] + [lindex $g $row] * [lindex $g $column]}]
+                }
+                lset b $row [expr {[lindex $b $row] + [lindex $g $row] * $r}]
+            }
+        }
+        set moved 0
+        while {$lambda < 1e12} {
+            set damped $a
+            foreach row {0 1 2} { lset damped $row $row [expr {[lindex $a $row $row] * (1 + $lambda)}] }
+            lassign [solve3 $damped $b] du dv dk
+            set trial [rms $lnf $level $indices [expr {$u + $du}] [expr {$v + $dv}] [expr {$k + $dk}]]
+            if {$trial <= $error} {
+                set u [expr {$u + $du}]
+                set v [expr {$v + $dv}]
+                set k [expr {$k + $dk}]
+                set change [expr {$error - $trial}]
+                set error $trial
+                set lambda [expr {max(1e-9, $lambda / 10)}]
+                set moved 1
+                break
+            }
+            set lambda [expr {$lambda * 10}]
+        }
+        if {!$moved || (abs($du) < 1e-12 && abs($dv) < 1e-12) || $change < 1e-14} { break }
+    }
+    return [list $u $v $k $error]
+}
+
+proc ac::rms {lnf level indices u v k} {
+    set sum 0.0
+    foreach i $indices {
+        set r [expr {[lindex $level $i] - [lindex [model [lindex $lnf $i] $u $v $k] 0]}]
+        set sum [expr {$sum + $r * $r}]
+    }
+    return [expr {sqrt($sum / [llength $indices])}]
+}
+
+# Indices of the samples from f0/band to band f0; the sweep must cover the band
+proc ac::band_indices {lnf u} {
+    variable band
+    variable band_points
+    set low [expr {$u - log($band)}]
+    set high [expr {$u + log($band)}]
+    if {$low < [lindex $lnf 0] || $high > [lindex $lnf end]} {
+        error [format "the fit band %.4g to %.4g Hz lies outside the sweep from %.4g to %.4g Hz" \
+            [expr {exp($low)}] [expr {exp($high)}] [expr {exp([lindex $lnf 0])}] [expr {exp([lindex $lnf end])}]]
+    }
+    set indices {}
+    set i 0
+    foreach x $lnf {
+        if {$x >= $low && $x <= $high} { lappend indices $i }
+        incr i
+    }
+    if {[llength $indices] < $band_points} { error "the fit band holds [llength $indices] samples, fewer than $band_points" }
+    return $indices
+}
+
+# FIT
+# f0, Q and the centre gain of the second-order bandpass magnitude fitted in dB over f0/sqrt(2) to
+# sqrt(2) f0, the band following the fitted f0 until it holds still, and the rms error over it. It starts
+# at the largest sample. The search steers on this alone.
+proc ac::fit {frequency real imag} {
+    variable rounds
+    lassign [samples $frequency $real $imag] lnf level
+    set top 0
+    for {set i 1} {$i < [llength $level]} {incr i} {
+        if {[lindex $level $i] > [lindex $level $top]} { set top $i }
+    }
+    set u [lindex $lnf $top]
+    set indices [band_indices $lnf $u]
+    set start [linear_start $lnf $level $indices $u]
+    if {$start eq ""} { set start [list $u 0.0 [expr {[lindex $level $top] / $ac::db}]] }
+    # A band that comes back is a cycle between neighbouring samples at its edges, which ends the search
+    set seen {}
+    for {set round 0} {$round < $rounds} {incr round} {
+        lassign [refine $lnf $level $indices $start] u v k error
+        set start [list $u $v $k]
+        lappend seen $indices
+        set next [band_indices $lnf $u]
+        if {$next in $seen} {
+            return [dict create f0_hz [expr {exp($u)}] q [expr {exp($v)}] gain [expr {exp($k)}] fit_db $error \
+                band_low_hz [expr {exp([lindex $lnf [lindex $indices 0]])}] band_high_hz [expr {exp([lindex $lnf [lindex $indices end]])}]]
+        }
+        set indices $next
+    }
+    error "the fit band did not settle in $rounds rounds"
+}
+
+# PEAK READING
+# The magnitude peak searched inside the fit band, on a parabola in log frequency through the largest
+# sample and its neighbours, and its Q as f0 over the bandwidth between the half-power points.
+proc ac::peak {frequency real imag fitted} {
+    lassign [samples $frequency $real $imag] lnf level
+    set low [expr {log([dict get $fitted band_low_hz])}]
+    set high [expr {log([dict get $fitted band_high_hz])}]
+    set inside {}
+    set i 0
+    foreach x $lnf {
+        if {$x >= $low && $x <= $high} { lappend inside $i }
+        incr i
+    }
+    if {[llength $inside] < 3} { error "the fit band holds fewer than three samples" }
+    set top [lindex $inside 0]
+    foreach i $inside {
+        if {[lindex $level $i] > [lindex $level $top]} { set top $i }
+    }
+    if {$top == [lindex $inside 0] || $top == [lindex $inside end]} {
+        error "the magnitude peak lies at an end of the fit band"
+    }
+    lassign [lrange $lnf [expr {$top - 1}] [expr {$top + 1}]] x0 x1 x2
+    lassign [lrange $level [expr {$top - 1}] [expr {$top + 1}]] y0 y1 y2
+    set x [expr {$x1 - 0.5 * (($x1 - $x0) ** 2 * ($y1 - $y2) - ($x1 - $x2) ** 2 * ($y1 - $y0)) \
+        / (($x1 - $x0) * ($y1 - $y2) - ($x1 - $x2) * ($y1 - $y0))}]
+    set x [expr {min(max($x, $x0), $x2)}]
+    set peak [parabola [list $x0 $x1 $x2] [list $y0 $y1 $y2] $x]
     set half [expr {$peak - 10 * log10(2.0)}]
 
-    set low ""
-    for {set k $i} {$k > 0} {incr k -1} {
+    set lower ""
+    for {set k $top} {$k > 0} {incr k -1} {
         if {[lindex $level [expr {$k - 1}]] < $half && [lindex $level $k] >= $half} {
-            set low [between [lindex $lnf [expr {$k - 1}]] [lindex $level [expr {$k - 1}]] [lindex $lnf $k] [lindex $level $k] $half]
+            set lower [between [lindex $lnf [expr {$k - 1}]] [lindex $level [expr {$k - 1}]] [lindex $lnf $k] [lindex $level $k] $half]
             break
         }
     }
-    set high ""
-    for {set k $j} {$k < $count - 1} {incr k} {
+    set upper ""
+    for {set k $top} {$k < [llength $lnf] - 1} {incr k} {
         if {[lindex $level $k] >= $half && [lindex $level [expr {$k + 1}]] < $half} {
-            set high [between [lindex $lnf $k] [lindex $level $k] [lindex $lnf [expr {$k + 1}]] [lindex $level [expr {$k + 1}]] $half]
+            set upper [between [lindex $lnf $k] [lindex $level $k] [lindex $lnf [expr {$k + 1}]] [lindex $level [expr {$k + 1}]] $half]
             break
         }
     }
-    if {$low eq "" || $high eq ""} { error "a half-power point of the bandpass lies outside the sweep" }
+    if {$lower eq "" || $upper eq ""} { error "a half-power point of the bandpass lies outside the sweep" }
     set f0 [expr {exp($x)}]
-    return [dict create f0_hz $f0 gain [expr {pow(10, $peak / 20)}] q [expr {$f0 / (exp($high) - exp($low))}]]
+    return [dict create f0_peak_hz $f0 q_peak [expr {$f0 / (exp($upper) - exp($lower))}]]
+}
+
+# PHASE
+# The phase at the fitted f0 in degrees, a diagnostic of the loop's excess phase
+proc ac::phase_at {frequency real imag f0} {
+    lassign [samples $frequency $real $imag] lnf level phase
+    set x [expr {log($f0)}]
+    set j [lsearch -real -sorted -increasing -bisect $lnf $x]
+    if {$j < 0 || $j >= [llength $lnf] - 1} { error "f0 $f0 Hz lies outside the sweep" }
+    set p0 [lindex $phase $j]
+    set p1 [lindex $phase [expr {$j + 1}]]
+    set pi [expr {acos(-1)}]
+    if {$p1 - $p0 > $pi} { set p1 [expr {$p1 - 2 * $pi}] }
+    if {$p0 - $p1 > $pi} { set p1 [expr {$p1 + 2 * $pi}] }
+    set p [expr {$p0 + ($p1 - $p0) * ($x - [lindex $lnf $j]) / ([lindex $lnf [expr {$j + 1}]] - [lindex $lnf $j])}]
+    set degrees [expr {$p * 180 / $pi}]
+    return [expr {fmod($degrees + 540.0, 360.0) - 180.0}]
+}
+
+# The frequency where the phase falls through zero, which is f0 only without excess phase
+proc ac::phase_zero {frequency real imag} {
+    lassign [samples $frequency $real $imag] lnf level phase
+    set found ""
+    set half [expr {acos(-1) / 2}]
+    for {set i 0} {$i < [llength $phase] - 1} {incr i} {
+        set p0 [lindex $phase $i]
+        set p1 [lindex $phase [expr {$i + 1}]]
+        if {$p0 > 0 && $p1 <= 0 && $p0 < $half && $p1 > -$half} {
+            if {$found ne ""} { error "bandpass phase crosses zero more than once" }
+            set found [expr {exp([between [lindex $lnf $i] $p0 [lindex $lnf [expr {$i + 1}]] $p1 0.0])}]
+        }
+    }
+    if {$found eq ""} { error "bandpass phase does not cross zero in the sweep" }
+    return $found
+}
+
+# READING
+# Every figure of the response, unjudged: the fit, the peak reading, the phase at f0 and the phase
+# zero. A part that cannot be read leaves its figures out and names itself in failures.
+proc ac::reading {frequency real imag} {
+    set result [fit $frequency $real $imag]
+    set failures {}
+    if {[catch {peak $frequency $real $imag $result} peak]} {
+        lappend failures "peak reading: $peak"
+    } else {
+        set result [dict merge $result $peak]
+    }
+    dict set result excess_phase_deg [phase_at $frequency $real $imag [dict get $result f0_hz]]
+    if {[catch {phase_zero $frequency $real $imag} zero]} {
+        lappend failures "phase zero: $zero"
+    } else {
+        dict set result phase_zero_hz $zero
+    }
+    dict set result failures $failures
+    return $result
+}
+
+# The gates of the reading: an upright bandpass, the fit within fit_limit_db, and the peak and its Q
+# within peak_limit of the fit. The phase zero is no gate. Returns the failures, an empty list where every gate holds.
+proc ac::gates {result} {
+    variable fit_limit_db
+    variable peak_limit
+    set failures {}
+    foreach failure [dict get $result failures] {
+        if {![string match "phase zero:*" $failure]} { lappend failures $failure }
+    }
+    # A phase past 90 degrees at f0 is an inverted bandpass, whose magnitude alone would fit
+    if {abs([dict get $result excess_phase_deg]) > 90} {
+        lappend failures [format "phase %.1f degrees at f0: the bandpass is inverted" [dict get $result excess_phase_deg]]
+    }
+    if {[dict get $result fit_db] > $fit_limit_db} {
+        lappend failures [format "fit error %.4g dB past %g dB" [dict get $result fit_db] $fit_limit_db]
+    }
+    foreach {peak fitted name} {f0_peak_hz f0_hz "peak f0" q_peak q "peak Q"} {
+        if {![dict exists $result $peak]} { continue }
+        set apart [expr {[dict get $result $peak] / [dict get $result $fitted] - 1}]
+        if {abs($apart) > $peak_limit} {
+            lappend failures [format "%s %.5g is %+.2f%% from the fit's %.5g (limit %g%%)" $name \
+                [dict get $result $peak] [expr {100 * $apart}] [dict get $result $fitted] [expr {100 * $peak_limit}]]
+        }
+    }
+    return $failures
+}
+
+# The judged reading: an error that names every failed gate
+proc ac::response {frequency real imag} {
+    set result [reading $frequency $real $imag]
+    set failures [gates $result]
+    if {[llength $failures]} { error "bandpass reading fails: [join $failures {; }]" }
+    dict unset result failures
+    return $result
 }

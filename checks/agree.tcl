@@ -22,7 +22,7 @@ proc agree::hand {values} {
 }
 
 # MEASURED FIGURES OF AN AC RUN
-# A BP of the sign that the hand analysis gives has its phase zero at f0 once it is turned upright.
+# A BP of the sign that the hand analysis gives is upright at f0 once the sign is applied.
 proc agree::measured {data {sign 1}} {
     if {$sign ni {1 -1}} { error "BP sign $sign is neither 1 nor -1" }
     set columns [ac::columns $data {frequency bp_real bp_imag}]

@@ -162,14 +162,16 @@ proc hand::zeta {pm} {
 }
 
 # CELL FIGURES AGAINST THE LOOP
-# The integrators' current gain g, buffer gain b and Cz from the cell benches set how much larger the
-# f0 quads' dV must be in the loop of transistor CDBAs than in the ideal loop: f0 goes with G g b over
-# C + Cz at each integrator, and G with dV. The excess of the calibrated dV ratio over 1 is compared
-# with (1 + Cz/C)/(g b) - 1. The three CDBAs' supply current of the cell benches, summer and twice the
+# The loop's fitted f0 and Q against a hand model of the same point: the quads' G of the sympy model
+# (G = w0 C and G5 = G/Q from its f0 and Q, since the loop ties G4 to the f0 quads), the integrators
+# with the cell's current gain g and buffer gain b and C + Cz, and the summer's Z node at
+# G + s Cz1 with the bench's 1 pF plate and the summer's Cz. With k = g b and C' = C + Cz,
+# D = Cz1 C'^2 s^3 + G C'^2 s^2 + k G G5 C' s + k^2 G^3 and BP = G5 k G C' s/D, whose magnitude is
+# fitted as the loop's is. The three CDBAs' supply current of the cell benches, summer and twice the
 # integrator, is compared with the loop's at rest.
 namespace eval hand {
     variable cell_table [file join $spice::root sizing tables cdba.csv]
-    variable ideal_table [file join $spice::root sizing tables loop.csv]
+    variable plate 1e-12 ;# Cz1 of benches/cdba_loop.sp
 }
 
 proc hand::row_at {rows corner temp {key ""} {value ""}} {
@@ -179,19 +181,49 @@ proc hand::row_at {rows corner temp {key ""} {value ""}} {
     error "no row for $corner at $temp C[expr {$key eq "" ? "" : " with $key $value"}]"
 }
 
+# Reading of the hand model's BP on the loop bench's sweep, 200 points a decade from 10 kHz to 10 MHz
+proc hand::model_reading {f0 q c k cprime cz1} {
+    foreach value [list $f0 $q $c $k $cprime] {
+        if {![spice::number $value] || $value <= 0} { error "hand model value $value is not a positive number" }
+    }
+    set g [expr {2 * acos(-1) * $f0 * $c}]
+    set g5 [expr {$g / $q}]
+    set frequency {}
+    set real {}
+    set imag {}
+    for {set i 0} {$i <= 600} {incr i} {
+        set f [expr {1e4 * pow(10, $i / 200.0)}]
+        set w [expr {2 * acos(-1) * $f}]
+        set dre [expr {-$g * $cprime * $cprime * $w * $w + $k * $k * $g * $g * $g}]
+        set dim [expr {-$cz1 * $cprime * $cprime * $w * $w * $w + $k * $g * $g5 * $cprime * $w}]
+        set numerator [expr {$g5 * $k * $g * $cprime * $w}]
+        set d2 [expr {$dre * $dre + $dim * $dim}]
+        lappend frequency $f
+        lappend real [expr {$numerator * $dim / $d2}]
+        lappend imag [expr {$numerator * $dre / $d2}]
+    }
+    return [ac::reading $frequency $real $imag]
+}
+
 proc hand::against_loop {corner temp} {
     variable cell_table
-    variable ideal_table
     variable loop_table
+    variable plate
     set cells [table::read $cell_table {temp gain_p gain_n buffer_gain cz_ff idd_ua}]
     set integrator [row_at $cells $corner $temp variant int]
     set summer [row_at $cells $corner $temp variant sum]
-    set ideal [row_at [table::read $ideal_table {temp dv_f0_v}] $corner $temp]
-    set real [row_at [table::read $loop_table {temp c_pf dv_f0_v idd_rest_ua}] $corner $temp attempt design]
+    set real [row_at [table::read $loop_table {temp c_pf f0_hz q f0_model_hz q_model excess_phase_deg idd_rest_ua}] $corner $temp attempt design]
     set gain [expr {(abs([dict get $integrator gain_p]) + abs([dict get $integrator gain_n])) / 2}]
-    set expected [expr {(1 + [dict get $integrator cz_ff] * 1e-3 / [dict get $real c_pf]) / ($gain * [dict get $integrator buffer_gain]) - 1}]
-    set measured [expr {[dict get $real dv_f0_v] / [dict get $ideal dv_f0_v] - 1}]
-    set ok [compare "excess of dV_f0 at $corner $temp C" $measured $expected]
+    set c [expr {[dict get $real c_pf] * 1e-12}]
+    set cprime [expr {$c + [dict get $integrator cz_ff] * 1e-15}]
+    set cz1 [expr {$plate + [dict get $summer cz_ff] * 1e-15}]
+    set hand [model_reading [dict get $real f0_model_hz] [dict get $real q_model] $c \
+        [expr {$gain * [dict get $integrator buffer_gain]}] $cprime $cz1]
+    puts [format "hand model at %s %s C: f0 %.1f kHz, Q %.4f, %.1f degrees at f0, against %.1f kHz, %.4f, %.1f degrees in the loop" \
+        $corner $temp [expr {[dict get $hand f0_hz] / 1e3}] [dict get $hand q] [dict get $hand excess_phase_deg] \
+        [expr {[dict get $real f0_hz] / 1e3}] [dict get $real q] [dict get $real excess_phase_deg]]
+    set ok [compare "fitted f0 at $corner $temp C, kHz" [expr {[dict get $real f0_hz] / 1e3}] [expr {[dict get $hand f0_hz] / 1e3}]]
+    set ok [expr {[compare "fitted Q at $corner $temp C" [dict get $real q] [dict get $hand q]] && $ok}]
     set cells_idd [expr {[dict get $summer idd_ua] + 2 * [dict get $integrator idd_ua]}]
     return [expr {[compare "three CDBAs' current at $corner $temp C, uA" [dict get $real idd_rest_ua] $cells_idd] && $ok}]
 }
@@ -205,7 +237,6 @@ proc hand::against_loop {corner temp} {
 # D = Y4 C'^2 s^2 + G G5 C' s + G^3, BP over the current at Z1, Z2, Z3 is G C' s/D, Y4 C' s/D and G^2/D,
 # and over the voltage at O1, O2, O3 it is G C' Cz1 s^2/D, Y4 C'^2 s^2/D and G^2 C' s/D.
 namespace eval hand {
-    variable plate 1e-12 ;# Cz1 of benches/cdba_loop.sp
     variable noise_band {10e3 10e6}
     variable noise_steps 3000 ;# log-spaced intervals of the integration
 }

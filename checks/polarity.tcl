@@ -131,11 +131,13 @@ proc polarity::simulate {folder row signs} {
     set place [file join $folder row$row]
     file delete -force [file join $place khn_ideal_ac.txt]
     set deck [spice::deck $place row$row [spice::corner tt] 27 $bench {} $params]
-    set f0 [dict get [spice::figures [spice::run $deck] f0_hz] f0_hz]
+    spice::run $deck
     set names frequency
     foreach output $outputs { lappend names ${output}_real ${output}_imag }
     set data [ac::columns [file join $place khn_ideal_ac.txt] $names]
-    if {[catch {measure $data $f0} result]} { error "row $row: $result" }
+    # BP's sign is read at the f0 that the bandpass fit gives, since its phase at f0 is the question
+    if {[catch {ac::fit [dict get $data frequency] [dict get $data bp_real] [dict get $data bp_imag]} fitted]} { error "row $row: $fitted" }
+    if {[catch {measure $data [dict get $fitted f0_hz]} result]} { error "row $row: $result" }
     return $result
 }
 

@@ -42,8 +42,15 @@ namespace eval cdba_loop {
     variable tolerances {
         {f0_hz 1e-3 0} {q 5e-3 0} {*_dbc 0 0.5} {*_uvrms 0.01 0} {*_mv 0.01 0.5} {*_ua 0.01 0.05}
         {*_ohm 0.02 0} {*_v 5e-3 0} {c_pf 1e-6 0} {r_f0 0.05 0} {vdd 0 0} {temp 0 0}
+        {*fit_db 0 0.005} {*_hz 5e-3 0} {q_* 5e-3 0} {excess_phase_deg 0 0.2} {int_gain 1e-6 0}
     }
-    variable identity {attempt corner process runs}
+    # Columns that must read the same, and the counts of runs, which need not
+    variable identity {attempt corner process runs tone_runs reading}
+
+    # SECOND READING
+    # The fitted f0 and Q of the rerun against the pole pair of a complex fit with one extra real pole
+    # (analysis/poles.py) on the same AC data
+    variable second_limits {f0_hz 0.10 q 0.10}
 }
 
 proc cdba_loop::points {} {
@@ -363,9 +370,16 @@ proc cdba_loop::compare {committed rerun} {
         if {![dict exists $rerun $column]} { lappend differences "$column missing from the rerun"; continue }
         set again [dict get $rerun $column]
         if {$column in $identity} {
-            if {$column ne "runs" && $again ne $value} { lappend differences "$column $again, committed $value" }
+            if {$column in {runs tone_runs}} { continue }
+            # A reading that fails compares by its being a failure, since its text carries figures
+            if {$column eq "reading"} {
+                if {($again eq "ok") != ($value eq "ok")} { lappend differences "reading $again, committed $value" }
+                continue
+            }
+            if {$again ne $value} { lappend differences "$column $again, committed $value" }
             continue
         }
+        if {$value eq "none" && $again eq "none"} { continue }
         if {![spice::number $value] || ![spice::number $again]} { lappend differences "$column not a number: $again, committed $value"; continue }
         lassign [tolerance $column] relative absolute
         set allowed [expr {max($absolute, $relative * abs($value))}]
@@ -387,8 +401,27 @@ proc cdba_loop::check {corner temp} {
     dict set rerun attempt design
     set differences [compare $committed $rerun]
     if {[llength $differences]} { error "rerun at $corner $temp C differs from [file tail $table]: [join $differences {; }]" }
+    set second [second_reading $rerun [file join $under design $corner$temp $corner$temp khn_loop_ac.txt]]
     puts [format "cdba loop at %s %s C: the rerun matches the committed row (noise %.1f uVrms, HD3 %.1f dBc, %.1f uA)" \
         $corner $temp [dict get $rerun noise_uvrms] [dict get $rerun hd3_dbc] [dict get $rerun idd_rest_ua]]
+    puts $second
+}
+
+proc cdba_loop::second_reading {row data} {
+    variable second_limits
+    set status [catch {exec [agree::python] [file join $spice::root analysis poles.py] $data 2>@1} output]
+    if {$status} { error "complex fit failed on $data: [string trim $output]" }
+    set poles [spice::figures $output {f0_hz q pole_hz}]
+    set words {}
+    dict for {name limit} $second_limits {
+        set apart [expr {[dict get $row $name] / [dict get $poles $name] - 1}]
+        if {abs($apart) > $limit} {
+            error [format "fitted %s %.6g is %+.1f%% from the complex fit's %.6g, past %g%%" $name \
+                [dict get $row $name] [expr {100 * $apart}] [dict get $poles $name] [expr {100 * $limit}]]
+        }
+        lappend words [format "%s %.6g against %.6g (%+.1f%%)" $name [dict get $row $name] [dict get $poles $name] [expr {100 * $apart}]]
+    }
+    return [format "second reading: %s, real pole %.4g MHz" [join $words ", "] [expr {[dict get $poles pole_hz] / 1e6}]]
 }
 
 proc cdba_loop::main {arguments} {
@@ -449,6 +482,11 @@ proc cdba_loop::main {arguments} {
     foreach failure $failures { puts "fallback [dict get $failure attempt] at [dict get $failure corner] [dict get $failure temp] C ended without a row: [dict get $failure message]" }
     set found [unsettled $rows]
     if {[llength $found]} { puts "HP still moves more than $loop::settle_limit mV from 1.9 to 2 us after a 10 mV input step: [join $found {, }]" }
+    foreach row $rows {
+        if {[dict get $row reading] ne "ok"} {
+            puts "the reading at the final controls fails for [dict get $row attempt] at [dict get $row corner] [dict get $row temp] C: [dict get $row reading]"
+        }
+    }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

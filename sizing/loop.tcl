@@ -1,6 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] spice.tcl]
 source [file join [file dirname [file normalize [info script]]] table.tcl]
-source [file join [file dirname [file dirname [file normalize [info script]]]] checks ac.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] checks agree.tcl]
 
 namespace eval loop {
     variable bench [file join $spice::root benches khn_loop.sp]
@@ -14,7 +14,10 @@ namespace eval loop {
     variable f0_tolerance 1e-3
     variable q_tolerance 5e-3
     variable bp_peak 0.1
-    variable peak_tolerance 0.02
+    variable peak_tolerance 0.005
+    variable tone_runs 4 ;# transients that may rescale the tone
+    variable sweep {10e3 10e6}
+    variable wide_sweep {1e3 100e6} ;# for a probe whose fit band leaves the sweep
     variable periods 20
     variable settle_periods 10
     variable samples 200
@@ -27,7 +30,8 @@ namespace eval loop {
     variable last {}
     variable columns {
         corner process vdd temp c_pf dv_g4_v dv_f0_v dv_q_v va_f0_v r_f0 f0_hz q
-        tone_mv bp_mv hd2_dbc hd3_dbc noise_uvrms settle_mv hp_swing_mv lp_swing_mv
+        fit_db f0_peak_hz q_peak excess_phase_deg phase_zero_hz reading f0_model_hz q_model
+        f0_top_hz q_top top_fit_db tone_mv tone_runs bp_mv hd2_dbc hd3_dbc noise_uvrms settle_mv hp_swing_mv lp_swing_mv
         hp_dc_mv bp_dc_mv lp_dc_mv
         xp1_ua xn1_ua out1_ua xp2_ua xn2_ua out2_ua xp3_ua xn3_ua out3_ua
         xcm1_high_mv xcm1_low_mv xcm1_shift_mv xcm2_high_mv xcm2_low_mv xcm2_shift_mv
@@ -37,8 +41,9 @@ namespace eval loop {
     # loop at 1 MHz and the noise at BP split between the CDBAs, the quads and the bench's bias
     variable cdba_columns {
         idd_rest_ua idd_tone_ua hp_rest_mv bp_rest_mv lp_rest_mv rx1_ohm rx2_ohm rx3_ohm
-        quads_uvrms cdba1_uvrms cdba2_uvrms cdba3_uvrms bench_uvrms
+        quads_uvrms cdba1_uvrms cdba2_uvrms cdba3_uvrms bench_uvrms int_gain f0_model_gain_hz
     }
+    variable cdba_table [file join $spice::root sizing tables cdba.csv]
 }
 
 # NUMBERS WITH SPICE SCALE SUFFIXES
@@ -347,15 +352,42 @@ proc loop::place {corner temp} {
     return [file join $folder [dict get $corner name]$temp]
 }
 
+# The fitted f0, Q and gain of a probe, which steer the search unjudged
 proc loop::read_ac {place output} {
     if {[llength $loop::netlists]} { working $output }
     set data [ac::columns [file join $place khn_loop_ac.txt] {frequency bp_real bp_imag}]
-    set result [ac::response [dict get $data frequency] [dict get $data bp_real] [dict get $data bp_imag]]
+    set result [ac::fit [dict get $data frequency] [dict get $data bp_real] [dict get $data bp_imag]]
     return [dict merge $result [spice::figures $output vb_v]]
 }
 
+# Every figure of the response at the final controls, with the fit's gates judged in reading: ok, or
+# the failed gates, which the table and the command line print
+proc loop::read_final {place output} {
+    if {[llength $loop::netlists]} { working $output }
+    set data [ac::columns [file join $place khn_loop_ac.txt] {frequency bp_real bp_imag}]
+    set result [ac::reading [dict get $data frequency] [dict get $data bp_real] [dict get $data bp_imag]]
+    set failures [ac::gates $result]
+    dict unset result failures
+    foreach name {f0_peak_hz q_peak phase_zero_hz} {
+        if {![dict exists $result $name]} { dict set result $name none }
+    }
+    dict set result reading [expr {[llength $failures] ? [string map {, ""} [join $failures "; "]] : "ok"}]
+    return [dict merge $result [spice::figures $output vb_v]]
+}
+
+# A probe whose fit band leaves the sweep is run once more on the wide sweep
 proc loop::measure_ac {corner temp params} {
+    variable sweep
+    variable wide_sweep
     set place [place $corner $temp]
+    lassign $sweep start stop
+    dict set params ac_start $start
+    dict set params ac_stop $stop
+    if {![catch {read_ac $place [simulate $place khn_tune $corner $temp $params]} result options]} { return $result }
+    if {![string match "the fit band * lies outside the sweep *" $result]} { return -options $options $result }
+    lassign $wide_sweep start stop
+    dict set params ac_start $start
+    dict set params ac_stop $stop
     return [read_ac $place [simulate $place khn_tune $corner $temp $params]]
 }
 
@@ -374,8 +406,9 @@ proc loop::q_at {corner temp params dv} {
     return [dict get $last q]
 }
 
-# Tunes dV_f0 to the phase zero at 500 kHz, then dV_Q to Q = 0.707, and repeats while f0 has moved.
-# With tied set, G4 takes the f0 quads' dV at every step, which is how its fixed dV is found at tt, 27 C.
+# Tunes dV_f0 to a fitted f0 of 500 kHz, then dV_Q to a fitted Q of 0.707, and repeats while f0 has
+# moved. With tied set, G4 takes the f0 quads' dV at every step, which is how its fixed dV is found at
+# tt, 27 C. No probe is judged by the fit's gates; the report judges the final controls.
 proc loop::calibrate {corner temp params {tied 0}} {
     variable f0_target
     variable q_target
@@ -410,13 +443,81 @@ proc loop::calibrate {corner temp params {tied 0}} {
     error "f0 and Q did not settle together in three rounds"
 }
 
+# TOP OF THE F0 CONTROL
+# Va of G2, G3 and G6 at the supply, G4 on the tap that it was calibrated on and the Q control as
+# calibrated. The figure is the fitted f0, since the fit's gates are for the calibrated point.
+proc loop::top {corner temp params vb} {
+    dict set params dv_f0 [expr {[dict get $corner vdd] - $vb}]
+    set result [measure_ac $corner $temp $params]
+    return [dict create f0_top_hz [dict get $result f0_hz] q_top [dict get $result q] top_fit_db [dict get $result fit_db]]
+}
+
+# MODEL OF THE SAME POINT
+# f0 and Q of the sympy analysis with ideal CDBAs from the quads' conductances at the report's operating
+# point and the loop's C1 and C2
+proc loop::model {place output c} {
+    set names {g1_s g2_s g3_s g4_s g5_s g6_s}
+    set figures [spice::figures $output $names]
+    set words {}
+    foreach name $names { lappend words [format "%s=%.10g" [string range $name 0 1] [dict get $figures $name]] }
+    lappend words [format c1=%.10g $c] [format c2=%.10g $c]
+    set values [file join $place model_values.sp]
+    set channel [open $values w]
+    puts $channel "* quad conductances of the loop's operating point, written by sizing/loop.tcl"
+    puts $channel ".param [join $words]"
+    close $channel
+    set hand [agree::hand $values]
+    return [dict create f0_model_hz [dict get $hand f0_hz] q_model [dict get $hand q]]
+}
+
+# Mean of Z/Xp and Z/Xn of the integrator cell at 500 kHz from the CDBA table, which sets both
+# integrators' gain, so the ideal model's f0 scales by it
+proc loop::int_gain {corner temp} {
+    variable cdba_table
+    foreach row [table::read $cdba_table {temp gain_p_500k gain_n_500k}] {
+        if {[dict get $row variant] eq "int" && [dict get $row corner] eq $corner && [dict get $row temp] == $temp} {
+            return [expr {([dict get $row gain_p_500k] + abs([dict get $row gain_n_500k])) / 2}]
+        }
+    }
+    error "CDBA table $cdba_table has no integrator row for $corner at $temp C"
+}
+
 # REPORT RUN
+# The tone transient of a report or tone run, over its last periods
+proc loop::tone_window {place step} {
+    variable periods
+    variable settle_periods
+    variable samples
+    set names {time hp_v bp_v lp_v xp1_a xn1_a out1_a xp2_a xn2_a out2_a xp3_a xn3_a out3_a xcm1_v xcm2_v xcm3_v}
+    set tran [ac::columns [file join $place khn_loop_tran.txt] $names]
+    set first [expr {$settle_periods * $samples}]
+    set last [expr {$periods * $samples - 1}]
+    set times [dict get $tran time]
+    if {[llength $times] < $last + 1} { error "transient holds [llength $times] samples, expected [expr {$last + 1}]" }
+    if {abs([lindex $times $last] - $last * $step) > 1e-3 * $step} {
+        error "transient samples are not on the grid: [lindex $times $last] s at sample $last"
+    }
+    set window {}
+    foreach name $names { dict set window $name [lrange [dict get $tran $name] $first $last] }
+    return $window
+}
+
+# The tone scaled by the ratio of 100 mV to the BP fundamental, or nothing where it is within tolerance
+proc loop::rescale {tone fundamental} {
+    variable bp_peak
+    variable peak_tolerance
+    if {![spice::number $fundamental] || $fundamental <= 0} { error "BP fundamental $fundamental is not positive" }
+    if {abs($fundamental / $bp_peak - 1) <= $peak_tolerance} { return "" }
+    return [expr {$tone * $bp_peak / $fundamental}]
+}
+
 proc loop::report {corner temp params check} {
     variable bp_peak
     variable periods
     variable settle_periods
     variable samples
     variable offset
+    variable tone_runs
     set place [place $corner $temp]
 
     # The control script substitutes the time step with six digits, so the tone moves by a few ppm at
@@ -429,50 +530,53 @@ proc loop::report {corner temp params check} {
     dict set params samples $samples
     dict set params vos_test $offset
     dict set params report 1
-    # The tone is set from the AC gain. Where the large-signal gain differs from it by more than the
-    # tolerance, the run is repeated once with the tone scaled to the measured fundamental.
-    for {set attempt 0} {$attempt < 2} {incr attempt} {
-        set output [simulate $place khn_report $corner $temp $params]
-        set figures [spice::figures $output {noise_uvrms settle_mv hp_offset_mv bp_offset_mv lp_offset_mv}]
-        # The ideal loop must settle. The transistor CDBAs' loop records the figure, and the generator of
-        # its table lists every point that does not settle.
-        if {![llength $loop::netlists] && [dict get $figures settle_mv] > $loop::settle_limit} {
-            error [format "the summer does not settle: HP moves by %.3g mV in the window after a 10 mV input step" [dict get $figures settle_mv]]
-        }
-        set response [read_ac $place $output]
-
-        set names {time hp_v bp_v lp_v xp1_a xn1_a out1_a xp2_a xn2_a out2_a xp3_a xn3_a out3_a xcm1_v xcm2_v xcm3_v}
-        set tran [ac::columns [file join $place khn_loop_tran.txt] $names]
-        set first [expr {$settle_periods * $samples}]
-        set last [expr {$periods * $samples - 1}]
-        set times [dict get $tran time]
-        if {[llength $times] < $last + 1} { error "transient holds [llength $times] samples, expected [expr {$last + 1}]" }
-        if {abs([lindex $times $last] - $last * $step) > 1e-3 * $step} {
-            error "transient samples are not on the grid: [lindex $times $last] s at sample $last"
-        }
-        set window {}
-        foreach name $names { dict set window $name [lrange [dict get $tran $name] $first $last] }
-        set fundamental [dict get [distortion [dict get $window bp_v] [expr {$periods - $settle_periods}]] fundamental]
-        if {$attempt || abs($fundamental / $bp_peak - 1) <= $loop::peak_tolerance} { break }
-        dict set params tone [expr {[dict get $params tone] * $bp_peak / $fundamental}]
+    lassign $loop::sweep start stop
+    dict set params ac_start $start
+    dict set params ac_stop $stop
+    set output [simulate $place khn_report $corner $temp $params]
+    set figures [spice::figures $output {noise_uvrms settle_mv hp_offset_mv bp_offset_mv lp_offset_mv}]
+    # The ideal loop must settle. The transistor CDBAs' loop records the figure, and the generator of
+    # its table lists every point that does not settle.
+    if {![llength $loop::netlists] && [dict get $figures settle_mv] > $loop::settle_limit} {
+        error [format "the summer does not settle: HP moves by %.3g mV in the window after a 10 mV input step" [dict get $figures settle_mv]]
     }
-    set harmonics [bandpass_distortion [dict get $window bp_v] [expr {$periods - $settle_periods}]]
-    set fundamental [dict get $harmonics fundamental]
+    set response [read_final $place $output]
+    set model [model $place $output [dict get $params c]]
     set supply {}
     if {[llength $loop::netlists]} {
-        set supply [spice::figures $output {idd_rest_ua idd_tone_ua hp_rest_mv bp_rest_mv lp_rest_mv rx1_ohm rx2_ohm rx3_ohm}]
+        set supply [spice::figures $output {idd_rest_ua hp_rest_mv bp_rest_mv lp_rest_mv rx1_ohm rx2_ohm rx3_ohm}]
         set supply [dict merge $supply [noise_shares [file join $place cdba_loop_noise.txt]]]
     }
 
+    # The tone is set from the fitted gain. The large-signal gain differs from it by up to a few percent,
+    # so tone runs rescale it until the BP fundamental is within tolerance of 100 mV.
+    set window [tone_window $place $step]
+    set tone_output $output
+    set runs 1
+    while {$runs < $tone_runs} {
+        set scaled [rescale [dict get $params tone] [harmonic [dict get $window bp_v] [expr {$periods - $settle_periods}]]]
+        if {$scaled eq ""} { break }
+        dict set params tone $scaled
+        dict set params toneonly 1
+        set tone_output [simulate $place khn_tone $corner $temp $params]
+        set window [tone_window $place $step]
+        incr runs
+    }
+    set harmonics [bandpass_distortion [dict get $window bp_v] [expr {$periods - $settle_periods}]]
+    set fundamental [dict get $harmonics fundamental]
+    if {[llength $loop::netlists]} {
+        set supply [dict merge $supply [spice::figures $tone_output idd_tone_ua]]
+    }
+
     set vcm [dict get $params vcm]
-    set row [dict create f0_hz [dict get $response f0_hz] q [dict get $response q] \
-        tone_mv [expr {[dict get $params tone] * 1e3}] bp_mv [expr {$fundamental * 1e3}] \
+    set row [dict merge $response $model [dict create \
+        tone_mv [expr {[dict get $params tone] * 1e3}] tone_runs $runs bp_mv [expr {$fundamental * 1e3}] \
         hd2_dbc [dict get $harmonics hd2_dbc] hd3_dbc [dict get $harmonics hd3_dbc] \
-        noise_uvrms [dict get $figures noise_uvrms] settle_mv [dict get $figures settle_mv] vb_v [dict get $response vb_v] \
+        noise_uvrms [dict get $figures noise_uvrms] settle_mv [dict get $figures settle_mv] \
         hp_swing_mv [expr {[peak [dict get $window hp_v] $vcm] * 1e3}] \
         lp_swing_mv [expr {[peak [dict get $window lp_v] $vcm] * 1e3}] \
         hp_dc_mv [dict get $figures hp_offset_mv] bp_dc_mv [dict get $figures bp_offset_mv] \
-        lp_dc_mv [dict get $figures lp_offset_mv]]
+        lp_dc_mv [dict get $figures lp_offset_mv]]]
     foreach cdba {1 2 3} {
         foreach terminal {xp xn out} {
             dict set row $terminal${cdba}_ua [expr {[peak [dict get $window $terminal${cdba}_a]] * 1e6}]
@@ -503,13 +607,19 @@ proc loop::point {name temp params {tied 0}} {
     set design [dict get $params c]
     dict set params c [expr {$design * [dict get $kit c_ratio]}]
     set params [calibrate $corner $temp $params $tied]
-    set row [report $corner $temp $params $loop::last]
+    set check $loop::last
+    set top [top $corner $temp $params [dict get $check vb_v]]
+    set row [dict merge [report $corner $temp $params $check] $top]
 
     set dv [dict get $params dv_f0]
     dict set row va_f0_v [expr {[dict get $row vb_v] + $dv}]
 
     # CDBA3 balances the G3 quad's r G e with G times the BP shift, so that shift is r e
     dict set row r_f0 [expr {[dict get $row bp_dc_mv] * 1e-3 / $loop::offset}]
+    if {[llength $loop::netlists]} {
+        dict set row int_gain [int_gain $name $temp]
+        dict set row f0_model_gain_hz [expr {[dict get $row f0_model_hz] * [dict get $row int_gain]}]
+    }
     dict unset row vb_v
     foreach key {process vdd} { dict set row $key [dict get $corner $key] }
     dict set row corner $name

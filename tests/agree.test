@@ -119,7 +119,7 @@ test agree-simulate-signed {row 3 of Table 1 agrees with its own hand analysis i
 } -result {-1 {}}
 test agree-simulate-wrong-sign {a BP of the other sign than the hand analysis is an error} -body {
     agree::measured [file join $scratch signed khn_ideal_ac.txt] 1
-} -returnCodes error -result {bandpass phase does not cross zero in the sweep}
+} -returnCodes error -result {bandpass reading fails: phase 180.0 degrees at f0: the bandpass is inverted}
 test agree-sign-garbled {a BP sign other than 1 or -1 is an error} -body {
     agree::measured [file join $scratch signed khn_ideal_ac.txt] 0
 } -returnCodes error -result {BP sign 0 is neither 1 nor -1}

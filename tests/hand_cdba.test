@@ -182,47 +182,71 @@ test hand_cdba-offset-row-missing {the mismatch sigma of make cdba must be there
 } -returnCodes error -match glob -result {*not readable; make cdba writes it}
 
 # CELL FIGURES AGAINST THE LOOP
-proc loop_tables {dv idd {gain_p 0.9} {gain_n -0.9}} {
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# Cell and loop tables whose loop row reads the hand model's f0 and Q times the given scales
+proc loop_tables {f0_scale q_scale idd {gain_p 0.9} {gain_n -0.9}} {
     set hand::cell_table [write_file [file join $::scratch cells.csv] [join [list "# test" \
         "variant,corner,temp,gain_p,gain_n,buffer_gain,cz_ff,idd_ua" \
-        "sum,tt,27,0.5,-0.5,0.9,500,100" "int,tt,27,$gain_p,$gain_n,1.0,0,50" "sum,tt,85,0.5,-0.5,0.5,0,10" "int,tt,85,0.5,-0.5,0.5,0,10"] \n]]
-    set hand::ideal_table [write_file [file join $::scratch ideal.csv] "# test\ncorner,temp,dv_f0_v\ntt,27,0.1\ntt,85,0.3\n"]
+        "sum,tt,27,0.5,-0.5,0.9,0,100" "int,tt,27,$gain_p,$gain_n,1.0,0,50" "sum,tt,85,0.5,-0.5,0.5,0,10" "int,tt,85,0.5,-0.5,0.5,0,10"] \n]]
+    set gain [expr {(abs($gain_p) + abs($gain_n)) / 2}]
+    set model [hand::model_reading 5e5 0.707 10e-12 $gain 10e-12 1e-12]
+    set f0 [expr {[dict get $model f0_hz] * $f0_scale}]
+    set q [expr {[dict get $model q] * $q_scale}]
     set hand::loop_table [write_file [file join $::scratch real.csv] [join [list "# test" \
-        "attempt,corner,temp,c_pf,dv_f0_v,idd_rest_ua" "c15,tt,27,15,0.2,300" "design,tt,27,10,$dv,$idd"] \n]]
+        "attempt,corner,temp,c_pf,f0_hz,q,f0_model_hz,q_model,excess_phase_deg,idd_rest_ua" \
+        "c15,tt,27,15,4e5,0.6,4e5,0.6,0,300" "design,tt,27,10,$f0,$q,5e5,0.707,-5,$idd"] \n]]
 }
-test hand_cdba-loop-consistent {gains of 0.9 and 1 ask for 1/0.9 of the ideal dV, and 100 + 2 x 50 uA is the loop's 200} -body {
-    loop_tables 0.11111 200
+test hand_cdba-model-ideal {without Cz1 and with unit gains the hand model is the sympy model's bandpass} -body {
+    set result [hand::model_reading 5e5 0.707 10e-12 1.0 10e-12 0]
+    list [near [dict get $result f0_hz] 5e5 1.0] [near [dict get $result q] 0.707 1e-5] [near [dict get $result excess_phase_deg] 0 1e-4]
+} -result {1 1 1}
+test hand_cdba-model-gain {an integrator gain of 0.9 scales f0 by 0.9 and leaves Q} -body {
+    set result [hand::model_reading 5e5 0.707 10e-12 0.9 10e-12 0]
+    list [near [dict get $result f0_hz] 4.5e5 1.0] [near [dict get $result q] 0.707 1e-5]
+} -result {1 1}
+test hand_cdba-model-garbled {a model value that is no positive number fails} -body {
+    hand::model_reading 5e5 -0.707 10e-12 1.0 10e-12 0
+} -returnCodes error -match glob -result {hand model value -0.707 *}
+test hand_cdba-loop-consistent {f0 and Q of the hand model and 100 + 2 x 50 uA, the loop's 200} -body {
+    loop_tables 1.0 1.0 200
     hand::against_loop tt 27
-} -result 1 -output {*OK*OK*} -match glob
-test hand_cdba-loop-dv-past {a dV excess 1.31 times the hand one fails} -body {
-    loop_tables [expr {0.1 * (1 + 1.31 / 9)}] 200
-    hand::against_loop tt 27
-} -result 0 -output {FAIL*} -match glob
-test hand_cdba-loop-dv-low {a dV excess 0.69 times the hand one fails} -body {
-    loop_tables [expr {0.1 * (1 + 0.69 / 9)}] 200
-    hand::against_loop tt 27
-} -result 0 -output {FAIL*} -match glob
+} -result 1 -output {*OK*OK*OK*} -match glob
+test hand_cdba-loop-f0-past {a fitted f0 1.31 or 0.69 times the hand one fails} -body {
+    loop_tables 1.31 1.0 200
+    set high [hand::against_loop tt 27]
+    loop_tables 0.69 1.0 200
+    list $high [hand::against_loop tt 27]
+} -result {0 0} -output {*FAIL*fitted f0*FAIL*fitted f0*} -match glob
+test hand_cdba-loop-q-past {a fitted Q 1.31 or 0.69 times the hand one fails} -body {
+    loop_tables 1.0 1.31 200
+    set high [hand::against_loop tt 27]
+    loop_tables 1.0 0.69 200
+    list $high [hand::against_loop tt 27]
+} -result {0 0} -output {*FAIL*fitted Q*FAIL*fitted Q*} -match glob
 test hand_cdba-loop-idd-past {a loop current 1.31 times the cells' fails} -body {
-    loop_tables 0.11111 262
+    loop_tables 1.0 1.0 262
     hand::against_loop tt 27
-} -result 0 -output {*OK*FAIL*} -match glob
+} -result 0 -output {*OK*OK*FAIL*} -match glob
 test hand_cdba-loop-gain-sides {the two sides' gains are averaged, in either order} -body {
-    loop_tables 0.11111 200 0.8 -1.0
+    loop_tables 1.0 1.0 200 0.8 -1.0
     set one [hand::against_loop tt 27]
-    loop_tables 0.11111 200 1.0 -0.8
+    loop_tables 1.0 1.0 200 1.0 -0.8
     list $one [hand::against_loop tt 27]
 } -result {1 1} -output {*} -match glob
 test hand_cdba-compare-whole-numbers {whole numbers are not divided as integers} -body {
     hand::compare test 262 200
 } -result 0 -output {FAIL*ratio 1.310*} -match glob
 test hand_cdba-loop-missing {a point that the loop table lacks fails} -body {
-    loop_tables 0.11111 200
+    loop_tables 1.0 1.0 200
     hand::against_loop tt 85
 } -returnCodes error -match glob -result {no row for tt at 85 C with attempt design}
 test hand_cdba-loop-garbled {a figure that is not a number fails} -body {
-    loop_tables fast 200
+    loop_tables 1.0 1.0 many
     hand::against_loop tt 27
-} -returnCodes error -match glob -result {*dv_f0_v is not a number*}
+} -returnCodes error -match glob -result {*idd_rest_ua is not a number*}
 
 # DAMPING FROM THE PHASE MARGIN
 test hand_cdba-zeta-known {a two-pole loop has 51.8 degrees at a damping of 0.5 and 76.3 at 1} -body {

@@ -178,9 +178,24 @@ test loop-distortion-deep {a third harmonic at -75 dBc next to a second at -35 d
     set result [loop::distortion [tone 0.1 -35.0 -75.0 10 200] 10]
     list [near [dict get $result hd3_dbc] -75.0 0.1] [near [dict get $result hd2_dbc] -35.0 0.1]
 } -result {1 1}
-test loop-distortion-fundamental {a BP fundamental 3% short of 100 mV is an error} -body {
-    loop::bandpass_distortion [tone 0.097 -45.0 -60.0 10 200] 10
-} -returnCodes error -match glob -result {BP fundamental 97.00 mV is not within 2% of 100 mV}
+test loop-distortion-fundamental {a BP fundamental 0.6% short of 100 mV is an error} -body {
+    loop::bandpass_distortion [tone 0.0994 -45.0 -60.0 10 200] 10
+} -returnCodes error -match glob -result {BP fundamental 99.40 mV is not within 0.5% of 100 mV}
+test loop-distortion-fundamental-high {a BP fundamental 0.6% past 100 mV is an error} -body {
+    loop::bandpass_distortion [tone 0.1006 -45.0 -60.0 10 200] 10
+} -returnCodes error -match glob -result {BP fundamental 100.60 mV is not within 0.5% of 100 mV}
+
+# TONE SEARCH
+test loop-rescale-within {a fundamental within 0.5% of 100 mV on either side keeps the tone} -body {
+    list [loop::rescale 0.085 0.10049] [loop::rescale 0.085 0.09951]
+} -result {{} {}}
+test loop-rescale-past {a fundamental just past 0.5% on either side scales the tone to 100 mV} -body {
+    list [near [loop::rescale 0.085 0.10051] [expr {0.085 * 0.1 / 0.10051}] 1e-12] \
+        [near [loop::rescale 0.085 0.09949] [expr {0.085 * 0.1 / 0.09949}] 1e-12]
+} -result {1 1}
+test loop-rescale-garbled {a fundamental that is no positive number is an error} -body {
+    list [catch {loop::rescale 0.085 0} one] [catch {loop::rescale 0.085 nan} two]
+} -result {1 1}
 test loop-distortion-pure {a pure sine has no harmonic to express in dBc} -body {
     loop::distortion [lrepeat 400 0.25] 2
 } -returnCodes error -result {no fundamental in the waveform}
@@ -269,14 +284,126 @@ test loop-solve-limit {a search that cannot reach the target is an error} -body 
     loop::solve crooked 0.15 0.1575 500e3 1e-3 8
 } -returnCodes error -match glob -result {search did not converge*}
 
+# SEARCH ON A STAND-IN RESPONSE
+# The bench is replaced by a bandpass through a real pole at 1.2 MHz, whose f0 follows dV_f0 to the
+# power 1.5 and whose Q falls as 1/dV_Q. Its excess phase makes every probe fail the peak reading's gate.
+proc standin_simulate {folder name corner temp params} {
+    incr ::standin_runs
+    set f0 [expr {$::standin_f0 * pow([dict get $params dv_f0] / 0.1444, 1.5)}]
+    set q [expr {0.9 * 0.1365 / [dict get $params dv_q] * sqrt([dict get $params dv_f0] / 0.1444)}]
+    set start [dict get $params ac_start]
+    set stop [dict get $params ac_stop]
+    lassign [bandpass $f0 $q $start $stop 200] frequency real imag
+    set lines [list "frequency bp_real bp_imag"]
+    foreach f $frequency x $real y $imag {
+        set b [expr {$f / ($::standin_pole * $f0 / 500e3)}]
+        set d [expr {1 + $b * $b}]
+        lappend lines "$f [expr {($x + $y * $b) / $d}] [expr {($y - $x * $b) / $d}]"
+    }
+    file mkdir $folder
+    write_file [file join $folder khn_loop_ac.txt] [join $lines \n]
+    return "vb_v = 0.844\n"
+}
+proc with_standin {script} {
+    rename loop::simulate loop::simulate_bench
+    proc loop::simulate {folder name corner temp params} { standin_simulate $folder $name $corner $temp $params }
+    set folder $loop::folder
+    set loop::folder [file join $::scratch standin]
+    set code [catch {uplevel 1 $script} result options]
+    rename loop::simulate {}
+    rename loop::simulate_bench loop::simulate
+    set loop::folder $folder
+    return -options $options $result
+}
+
+test loop-search-failing-probes {a search whose every probe fails the fit's gates still converges} -body {
+    set ::standin_f0 430e3
+    set ::standin_pole 1.2e6
+    set ::standin_runs 0
+    with_standin {
+        set params [dict merge [loop::defaults] [loop::chosen]]
+        set params [loop::calibrate [spice::corner tt] 27 $params 1]
+        set place [loop::place [spice::corner tt] 27]
+        set final [loop::read_final $place "vb_v = 0.844\n"]
+    }
+    list [near [dict get $loop::last f0_hz] 500e3 500.0] [near [dict get $loop::last q] 0.707 3.5e-3] \
+        [string match "peak Q *" [dict get $final reading]] [expr {$::standin_runs <= 20}]
+} -result {1 1 1 1}
+test loop-search-wide-sweep {a probe whose fit band leaves the sweep is run again on the wide sweep} -body {
+    set ::standin_f0 8e6
+    set ::standin_pole 1e9
+    set ::standin_runs 0
+    with_standin {
+        set params [dict merge [loop::defaults] [loop::chosen] {dv_f0 0.1444 dv_q 0.1365}]
+        set result [loop::measure_ac [spice::corner tt] 27 $params]
+    }
+    list [near [dict get $result f0_hz] 8e6 8e3] $::standin_runs
+} -result {1 2}
+test loop-search-wide-sweep-short {a fit band beyond the wide sweep as well is an error} -body {
+    set ::standin_f0 90e6
+    set ::standin_pole 1e12
+    with_standin {
+        set params [dict merge [loop::defaults] [loop::chosen] {dv_f0 0.1444 dv_q 0.1365}]
+        loop::measure_ac [spice::corner tt] 27 $params
+    }
+} -returnCodes error -match glob -result {the fit band * lies outside the sweep *}
+
+# MODEL OF THE SAME POINT
+test loop-model-equal {equal G of 35 uS, G1 = G5 of 50 uS and 11 pF give G/(2 pi C) and Q = G/G5} -body {
+    set place [file join $scratch model]
+    file mkdir $place
+    set output "g1_s = 5e-05\ng2_s = 3.5e-05\ng3_s = 3.5e-05\ng4_s = 3.5e-05\ng5_s = 5e-05\ng6_s = 3.5e-05\n"
+    set result [loop::model $place $output 11e-12]
+    list [near [dict get $result f0_model_hz] [expr {35e-6 / (2 * acos(-1) * 11e-12)}] 1.0] [near [dict get $result q_model] 0.7 1e-6]
+} -result {1 1}
+test loop-model-missing {an operating point without one quad's G is an error} -body {
+    loop::model [file join $scratch model] "g1_s = 5e-05\ng2_s = 3.5e-05\n" 11e-12
+} -returnCodes error -match glob -result {figure g3_s missing*}
+test loop-model-unstable {a G4 of the wrong sign fails the sympy model} -body {
+    set output "g1_s = 5e-05\ng2_s = 3.5e-05\ng3_s = 3.5e-05\ng4_s = -3.5e-05\ng5_s = 5e-05\ng6_s = 3.5e-05\n"
+    loop::model [file join $scratch model] $output 11e-12
+} -returnCodes error -match glob -result {hand analysis failed*}
+
+proc cell_table {rows} {
+    set text "# generated for a test\nvariant,corner,temp,gain_p_500k,gain_n_500k\n"
+    foreach row $rows { append text [join $row ,] \n }
+    set loop::cdba_table [write_file [file join $::scratch cells.csv] $text]
+}
+test loop-int-gain-sides {the integrator's gain is the mean of both sides, in either order, and the summer's row is not taken} -body {
+    set table $loop::cdba_table
+    cell_table {{sum tt 27 0.5 -0.5} {int tt 27 0.92 -0.96} {int tt 85 0.1 -0.1}}
+    set one [loop::int_gain tt 27]
+    cell_table {{int tt 27 0.96 -0.92} {sum tt 27 0.5 -0.5}}
+    set two [loop::int_gain tt 27]
+    set loop::cdba_table $table
+    list [near $one 0.94 1e-12] [near $two 0.94 1e-12]
+} -result {1 1}
+test loop-int-gain-missing {a point without an integrator row is an error} -body {
+    set table $loop::cdba_table
+    cell_table {{sum tt 27 0.5 -0.5}}
+    set code [catch {loop::int_gain tt 27} message]
+    set loop::cdba_table $table
+    list $code $message
+} -match glob -result {1 {CDBA table * has no integrator row for tt at 27 C}}
+test loop-int-gain-garbled {a gain that is not a number is an error} -body {
+    set table $loop::cdba_table
+    cell_table {{int tt 27 high -0.9}}
+    set code [catch {loop::int_gain tt 27} message]
+    set loop::cdba_table $table
+    list $code $message
+} -match glob -result {1 {*gain_p_500k is not a number*}}
+
 # ONE REAL POINT AT TT, 27 C
 test loop-point-tt {the calibrated loop at tt, 27 C} -body {
     set row [loop::point tt 27 {}]
     list [near [dict get $row f0_hz] 500e3 500.0] [near [dict get $row q] 0.707 3.5e-3] \
-        [near [dict get $row bp_mv] 100.0 2.0] [expr {[dict get $row hd3_dbc] < -50}] \
+        [near [dict get $row bp_mv] 100.0 0.5] [expr {[dict get $row hd3_dbc] < -50}] \
         [expr {[dict get $row noise_uvrms] > 50 && [dict get $row noise_uvrms] < 150}] \
-        [near [dict get $row dv_g4_v] [dict get $row dv_f0_v] 0.001]
-} -result {1 1 1 1 1 1}
+        [near [dict get $row dv_g4_v] [dict get $row dv_f0_v] 0.001] [dict get $row reading] \
+        [expr {abs([dict get $row f0_model_hz] / [dict get $row f0_hz] - 1) < 0.005}] \
+        [expr {abs([dict get $row q_model] / [dict get $row q] - 1) < 0.005}] \
+        [expr {[dict get $row f0_top_hz] > 1e6}]
+} -result {1 1 1 1 1 1 ok 1 1 1}
 test loop-point-tt-float {the floating X common mode at tt, 27 C with G4 tied} -body {
     set held [loop::point tt 27 {} 1]
     set floating [loop::point tt 27 {xfloat 1} 1]

@@ -32,11 +32,11 @@ def measure(tmp_path, frequency, response):
 
 
 @pytest.mark.parametrize("points_per_decade", [20, 100])
-def test_phase_zero_f0_at_q_0707(tmp_path, points_per_decade):
+def test_fitted_f0_at_q_0707(tmp_path, points_per_decade):
     frequency, response = second_order(487.3e3, 2**-0.5, points_per_decade)
     f0, q = measure(tmp_path, frequency, response)
     assert f0 == pytest.approx(487.3e3, rel=1e-3)
-    assert q == pytest.approx(2**-0.5, rel=1e-2)
+    assert q == pytest.approx(2**-0.5, rel=1e-3)
 
 
 def test_inverted_bandpass_is_refused(tmp_path):
@@ -49,4 +49,4 @@ def test_q10_at_100_points_a_decade(tmp_path):
     frequency, response = second_order(500e3, 10.0, 100)
     f0, q = measure(tmp_path, frequency, response)
     assert f0 == pytest.approx(500e3, rel=1e-3)
-    assert q == pytest.approx(10.0, rel=3e-3)
+    assert q == pytest.approx(10.0, rel=1e-3)
