@@ -56,20 +56,28 @@ The set called Butterworth has Q = 32.25/50.3 = 0.641, not 0.707, because G5 is 
 
 | Set (`make checks`) | f0, ngspice against hand | Q, ngspice against hand |
 |---|---|---|
-| `tests/fixtures/worked_butterworth.sp` | +0.00% | +0.01% |
-| `tests/fixtures/worked_q10.sp` | −0.01% | −0.13% |
-| `tests/cases/agree_values.sp` (500 kHz, Q = 0.707) | −0.00% | +0.01% |
-| `tests/cases/agree_signed.sp` (row 3 of Table 1) | −0.00% | +0.01% |
+| `tests/fixtures/worked_butterworth.sp` | −0.00% | +0.00% |
+| `tests/fixtures/worked_q10.sp` | −0.00% | +0.00% |
+| `tests/cases/agree_values.sp` (500 kHz, Q = 0.707) | −0.00% | +0.00% |
+| `tests/cases/agree_signed.sp` (row 3 of Table 1) | −0.00% | +0.00% |
 
 `tests/agree.test` covers f0 and Q each at 2.9% (pass) and 3.1% (fail), high and low, both figures at once, missing, empty and garbled values and AC files, a missing Python, a BP of the wrong sign, and the command's exit codes.
 
 ## f0 and Q measurement
 
-`ac::response` in `checks/ac.tcl` is the measurement that the sizing study uses and that the cal bench will use. f0 is the zero of the BP phase, interpolated in log frequency between the two samples around it. Q is f0 over the distance between the half-power points, which are interpolated in log frequency from a peak level taken from a parabola through the three samples nearest f0. A straight chord between the two samples under a sharp peak read Q = 10 2% low at 100 points a decade, which the parabola brings to 0.15%.
+`checks/ac.tcl` reads f0 and Q from the BP response in three steps, which the sizing study, the loop tables, the polarity study and the agreement check share, and which the cal bench will use.
 
-Against a hand-computed second-order bandpass at Q = 0.707 (487.3 kHz, `tests/ac.test` and, from a numpy response, `tests/analysis/test_bandpass.py`), f0 is within 0.1% at 20 and at 100 points a decade, and Q within 1%. At Q = 10 and 100 points a decade, f0 is within 0.1% and Q within 0.3%. An inverted BP, or one whose peak lies at the end of the sweep, is an error.
+- `ac::fit` fits a second-order bandpass magnitude, K (x/Q)/sqrt((1 − x²)² + (x/Q)²) with x = f/f0, to the response in dB over f0/sqrt(2) to sqrt(2) f0, and moves the band with the fitted f0 until it holds still. It starts from the largest sample and a linear fit of 1/|H|², which is linear in 1, w² and 1/w², and refines with damped Gauss-Newton steps in ln f0, ln Q and ln K. It prints the rms error over the band. A band that leaves the sweep, or holds fewer than five samples, is an error. A search steers on this alone.
+- `ac::reading` adds the magnitude peak, searched inside the fit band on a parabola in log frequency through the largest sample and its neighbours, with f0 over the bandwidth between its half-power points, the phase at the fitted f0 (the excess phase) and the phase zero.
+- `ac::gates` judges a reading: a phase within 90 degrees at f0 (an inverted bandpass fails), a fit error of 0.05 dB or less, and the peak and its Q within 1% of the fit. `ac::response` is the reading with its gates, and fails with every gate that it missed.
 
-The sizing tables of `doc/sizing.md` were written before the parabola was added. At Q = 0.707 the two forms differ by less than 0.01% in Q, far inside the study's calibration tolerance of 0.5%.
+A fit of the whole band resolves a 0.2% step of f0 at Q = 0.707, because a simulated response carries no noise, where the peak alone would move by 0.003 dB. The phase zero was the earlier f0, and it is the centre of a bandpass only without excess phase: with 1 pF at the summer's Z1, the transistor loop at tt, 27 C has its phase zero at 443 kHz where the fit reads 500 kHz, with 10.7 degrees of excess phase (`sizing/tables/cdba_loop.csv`).
+
+Against a hand-computed second-order bandpass (`tests/ac.test` and, from a numpy response, `tests/analysis/test_bandpass.py`), f0 and Q are recovered within 0.1% at Q = 0.45, 0.707, 3 and 10, at 20, 100 and 200 points a decade. A third-order response with a real pole at 4 MHz below a 500 kHz, Q = 0.707 pair reads 495.7 kHz and 0.713, with the phase zero at 461 kHz and the phase at the fitted f0 within 0.01 degree of its hand value, and its peak Q lies 1.2% from the fit, so it fails the gates. A level that alternates by 0.0495 and 0.0505 dB about the bandpass gives a fit error just inside and just past 0.05 dB.
+
+### Second reading of the fit
+
+`analysis/poles.py` fits the complex response over f/2 to 2 f about its magnitude peak with a pole pair and one real pole, b s/(a3 s³ + a2 s² + a1 s + 1), by Levy's linearisation with Sanathanan-Koerner reweighting, and prints the pair's f0 and Q and the real pole. It recovers a 500 kHz, Q = 0.707 pair and a 4 MHz pole to 1e-6 (`tests/analysis/test_poles.py`). Below Q = 0.5 the pair splits into two real poles, which it does not name, and that is an error. `make cdba-loop-check` runs it on the AC response of its rerun at tt, 27 C and fails where the fitted f0 or Q differ from the pair's by more than 10%, so a factor of 2 or an inverted Q is caught. On the committed circuit the rerun's fitted 500.0 kHz and 0.705 lie 3.2% below and 4.2% above the complex fit's pair of 516.4 kHz and 0.677, with its real pole at 2.18 MHz. The two readings differ by that much because the magnitude fit over f0/sqrt(2) to sqrt(2) f0 folds the real pole's slope into its pair, as it does by 0.9% in the third-order case above with the pole at 4 MHz.
 
 ## Not covered
 

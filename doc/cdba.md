@@ -75,67 +75,91 @@ The offset is far from its target for a reason that the kit sets. The kit gives 
 
 ## In the loop
 
-`make cdba-loop` (`sizing/cdba_loop.tcl`) puts both variants into the loop bench (`benches/cdba_loop.sp`) with the sized quads and calibrates f0 to 500 kHz and Q to 0.707 through `sizing/loop.tcl -cdba -tied` at each of the 15 points, with the control voltages from the bench's sources. It then runs the noise fallbacks at every point where the committed schematics pass the 200 uVrms noise limit, and a start-up from zero supply at ss, 1.235 V, -40 C and at ff, 1.365 V, 85 C. The summer has 1 pF of MiM at Z1 until the biquad's Y compensation. The tables are `sizing/tables/cdba_loop.csv` and `sizing/tables/cdba_startup.csv`, both generated. CI reruns the point at tt, 27 C (`make cdba-loop-check`) and compares every column with the committed row.
+`make cdba-loop` (`sizing/cdba_loop.tcl`) puts both variants into the loop bench (`benches/cdba_loop.sp`) with the sized quads and calibrates the fitted f0 to 500 kHz and the fitted Q to 0.707 through `sizing/loop.tcl -cdba -tied` at each of the 15 points, with the control voltages from the bench's sources (`doc/sizing_loop.md`, Method, and `doc/analysis.md`, f0 and Q measurement). It then runs the noise fallbacks at every point where the committed schematics pass the 200 uVrms noise limit, and a start-up from zero supply at ss, 1.235 V, -40 C and at ff, 1.365 V, 85 C. The summer has 1 pF of MiM at Z1 until the biquad's Y compensation. The tables are `sizing/tables/cdba_loop.csv` and `sizing/tables/cdba_startup.csv`, both generated. CI reruns the point at tt, 27 C (`make cdba-loop-check`), compares every column with the committed row and reads the rerun's response a second way (`doc/analysis.md`, Second reading of the fit).
 
-The tables of this commit were written by `tclsh sizing/cdba_loop.tcl 7 -reuse`, which reads back the rows that earlier runs of the same inputs left in `build/cdba/loop` and runs the rest. Three runs made them, 42, 50 and 1 minutes long with seven workers. The first ran 11 design points and was stopped because three points had failed their operating point at a step of the calibration (ss, 1.235 V, 27 C ended with HP 98 mV from Vcm, sf, -40 C gave no solution, and ff, 1.365 V, 85 C failed at a later step). Since then each operating-point run starts from the last working solution at its point, and from the cells' levels only where that fails (`loop::operating_point`). The second ran the other four design points, the fallbacks and the start-ups, and ended on the one fallback that failed, and the third recorded that failure (`sizing/tables/cdba_loop_failed.csv`). The rerun at tt, 27 C in CI uses the new start against a row of the first run.
+The tables of this commit were written by one run of `tclsh sizing/cdba_loop.tcl 7`, 77 minutes long with seven workers. A design point takes 12 to 16 minutes, most of it the 2 us summer step of 0.1 ns steps.
 
-Each row holds f0 and Q, the noise at BP from 10 kHz to 10 MHz with its split between the quads, the three CDBAs and the bench's bias replica, HD3 and HD2 at 100 mV peak BP, the supply current of the three CDBAs at rest and under the tone, the peak excursion of HP and LP from Vcm, the DC levels of HP, BP and LP at rest and with 0.9 mV offsets in all three CDBAs, the X common mode of each CDBA under the tone, Rx at 1 MHz in the loop (Xp - Xn over the Xp - Xn current of each CDBA, under the bench's AC input), and the movement of HP from 1.9 to 2 us after a 10 mV input step.
+Each row holds the fitted f0 and Q with the fit's rms error, the peak reading, the phase at f0 and the phase zero, the gates' verdict (`reading`), f0 and Q of the sympy model with ideal CDBAs on the quads' conductances at the operating point, the integrator cell's current gain at the point from `sizing/tables/cdba.csv` and the model's f0 scaled by it, the fitted f0 with Va of the f0 quads at the supply and G4 on its calibrated tap, the noise at BP from 10 kHz to 10 MHz with its split between the quads, the three CDBAs and the bench's bias replica, HD3 and HD2 at 100 mV peak BP with the number of transients that the tone took, the supply current of the three CDBAs at rest and under the tone, the peak excursion of HP and LP from Vcm, the DC levels of HP, BP and LP at rest and with 0.9 mV offsets in all three CDBAs, the X common mode of each CDBA under the tone, Rx at 1 MHz in the loop (Xp - Xn over the Xp - Xn current of each CDBA, under the bench's AC input), and the movement of HP from 1.9 to 2 us after a 10 mV input step.
 
-| Corner | T (C) | f0 (kHz) | Q | Noise (uVrms) | HD3 / HD2 (dBc) | Current at rest / tone (uA) | HP / LP peak (mV) | HP, BP, LP at rest (mV) | LP with 0.9 mV offsets (mV) | X common mode (mV) | Rx at 1 MHz, summer / integrators (ohm) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 500.02 | 0.7070 | 160.6 | -56.1 / -40.1 | 215.8 / 215.9 | 127.5 / 102.1 | 1.8, 1.7, -5.5 | -21.5 | -41 to +43 | 111 / 195 |
-| tt | 27 | 499.96 | 0.7070 | 179.6 | -57.5 / -40.8 | 217.6 / 217.7 | 115.3 / 98.4 | 0.3, 0.3, -0.6 | -14.2 | -42 to +43 | 154 / 271 |
-| tt | 85 | 499.90 | 0.7070 | 198.3 | -46.8 / -42.4 | 219.1 / 219.1 | 111.0 / 96.4 | -0.8, -0.8, 3.0 | -9.2 | -43 to +42 | 201 / 356 |
-| ss, 1.235 V | -40 | 500.03 | 0.7070 | 146.6 | -58.1 / -47.3 | 196.8 / 196.9 | 125.5 / 108.4 | 3.4, 3.3, -10.8 | -24.9 | -28 to +41 | 120 / 285 |
-| ss, 1.235 V | 27 | 499.99 | 0.7070 | 160.3 | -69.6 / -46.1 | 210.1 / 210.2 | 116.1 / 106.2 | 1.9, 1.8, -6.0 | -18.0 | -27 to +55 | 156 / 287 |
-| ss, 1.235 V | 85 | 499.94 | 0.7070 | 176.8 | -52.0 / -47.2 | 214.9 / 215.0 | 111.8 / 103.0 | 0.9, 0.8, -2.5 | -13.5 | -29 to +60 | 199 / 351 |
-| ff, 1.365 V | -40 | 499.97 | 0.7070 | 192.3 | -50.2 / -37.3 | 217.3 / 217.3 | 129.9 / 95.6 | 0.0, 0.0, 0.3 | -18.3 | -50 to +28 | 125 / 212 |
-| ff, 1.365 V | 27 | 499.87 | 0.7070 | 214.1 | -48.5 / -37.2 | 218.6 / 218.6 | 115.9 / 99.4 | -1.5, -1.5, 5.3 | -10.2 | -52 to +26 | 173 / 299 |
-| ff, 1.365 V | 85 | 499.75 | 0.7071 | 237.6 | -42.8 / -38.8 | 220.1 / 220.1 | 108.9 / 100.5 | -2.8, -2.7, 9.7 | -4.0 | -53 to +24 | 230 / 401 |
-| sf | -40 | 500.06 | 0.7076 | 160.6 | -48.7 / -44.1 | 209.2 / 209.5 | 129.8 / 103.6 | 2.5, 2.4, -7.8 | -24.0 | -41 to +33 | 115 / 213 |
-| sf | 27 | 499.97 | 0.7070 | 176.1 | -46.2 / -44.0 | 215.9 / 216.0 | 116.9 / 100.1 | 1.0, 1.0, -3.0 | -16.6 | -42 to +38 | 150 / 267 |
-| sf | 85 | 499.88 | 0.7070 | 192.9 | -41.2 / -51.2 | 218.3 / 218.4 | 109.2 / 94.6 | 0.0, 0.0, 0.4 | -11.7 | -44 to +39 | 191 / 340 |
-| fs | -40 | 500.00 | 0.7070 | 165.1 | -60.8 / -39.0 | 216.1 / 216.1 | 125.3 / 100.1 | 1.0, 1.0, -3.0 | -18.9 | -40 to +49 | 117 / 206 |
-| fs | 27 | 499.95 | 0.7070 | 186.3 | -71.9 / -39.7 | 217.7 / 217.7 | 116.0 / 98.8 | -0.6, -0.5, 2.2 | -11.3 | -41 to +47 | 167 / 292 |
-| fs | 85 | 499.89 | 0.7070 | 219.3 | -56.5 / -39.3 | 219.3 / 219.2 | 108.7 / 102.5 | -2.1, -2.0, 7.4 | -4.8 | -43 to +44 | 258 / 420 |
+| Corner | T (C) | Noise (uVrms) | HD3 / HD2 (dBc) | Current at rest / tone (uA) | HP / LP peak (mV) | HP, BP, LP at rest (mV) | LP with 0.9 mV offsets (mV) | X common mode (mV) | Rx at 1 MHz, summer / integrators (ohm) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 157.4 | -42.9 / -48.2 | 215.8 / 215.8 | 161.9 / 94.1 | 2.0, 1.9, -6.4 | -24.0 | -49 to +45 | 111 / 195 |
+| tt | 27 | 174.6 | -45.0 / -49.8 | 217.6 / 217.6 | 136.1 / 88.5 | 0.3, 0.3, -0.8 | -15.7 | -50 to +46 | 154 / 271 |
+| tt | 85 | 191.5 | -41.5 / -45.1 | 219.1 / 219.1 | 128.4 / 85.0 | -0.9, -0.9, 3.5 | -10.0 | -51 to +45 | 201 / 355 |
+| ss, 1.235 V | -40 | 143.1 | -45.9 / -46.5 | 196.8 / 196.9 | 152.7 / 101.4 | 3.8, 3.6, -12.5 | -27.8 | -34 to +43 | 120 / 286 |
+| ss, 1.235 V | 27 | 155.6 | -49.9 / -49.5 | 210.1 / 210.1 | 132.3 / 96.0 | 2.1, 2.0, -6.9 | -20.0 | -33 to +58 | 156 / 287 |
+| ss, 1.235 V | 85 | 170.8 | -46.0 / -85.9 | 214.9 / 214.9 | 126.8 / 91.2 | 1.0, 0.9, -3.0 | -14.9 | -35 to +64 | 199 / 351 |
+| ff, 1.365 V | -40 | 188.7 | -39.2 / -46.4 | 217.3 / 217.3 | 166.8 / 86.1 | 0.0, 0.0, 0.3 | -20.4 | -59 to +28 | 125 / 212 |
+| ff, 1.365 V | 27 | 208.5 | -40.5 / -47.1 | 218.6 / 218.6 | 137.2 / 88.7 | -1.7, -1.6, 6.2 | -11.1 | -60 to +28 | 173 / 299 |
+| ff, 1.365 V | 85 | 229.4 | -39.8 / -35.6 | 220.1 / 220.0 | 125.9 / 92.1 | -3.3, -3.1, 11.6 | -3.9 | -64 to +26 | 230 / 401 |
+| sf | -40 | 157.5 | -40.0 / -41.5 | 209.2 / 209.5 | 161.9 / 96.6 | 2.8, 2.6, -9.0 | -26.8 | -49 to +34 | 115 / 213 |
+| sf | 27 | 171.1 | -40.4 / -42.7 | 215.9 / 216.0 | 136.3 / 90.9 | 1.1, 1.1, -3.5 | -18.5 | -50 to +40 | 150 / 267 |
+| sf | 85 | 186.1 | -43.1 / -30.3 | 218.3 / 218.4 | 125.5 / 84.3 | -0.0, -0.0, 0.5 | -13.1 | -57 to +41 | 191 / 339 |
+| fs | -40 | 161.5 | -45.1 / -44.4 | 216.1 / 216.1 | 157.9 / 91.1 | 1.2, 1.1, -3.5 | -21.1 | -48 to +51 | 117 / 206 |
+| fs | 27 | 181.1 | -49.6 / -43.2 | 217.7 / 217.6 | 134.2 / 85.6 | -0.6, -0.6, 2.5 | -12.4 | -48 to +50 | 167 / 292 |
+| fs | 85 | 211.3 | -45.9 / -44.3 | 219.3 / 219.2 | 127.7 / 91.6 | -2.4, -2.3, 8.7 | -4.8 | -51 to +47 | 258 / 420 |
 
-- Noise. 146.6 to 237.6 uVrms. The 200 uVrms limit is passed at ff, 1.365 V, 27 C and 85 C and at fs, 85 C, and the 150 uVrms target is met at ss, 1.235 V, -40 C alone. The split is in `doc/sizing_budget.md`, where the summer alone gives more than all six quads at every point.
-- HD3. -71.9 to -41.2 dBc. The -45 dBc limit is passed at sf, 85 C (-41.2) and ff, 1.365 V, 85 C (-42.8), and the -50 dBc target at tt, 85 C, sf, -40 C and 27 C and ff, 1.365 V, 27 C as well. HD3 grows with temperature. Its main cause is traced below.
+The reading of the response at the final controls. The peak column gives the peak reading's f0 and its Q, the model column the sympy model's f0 and Q, and the last f0 column the fitted f0 (and its fit error in dB) with Va of the f0 quads at the supply.
+
+| Corner | T (C) | dV_f0 / dV_Q (V) | f0 (kHz) / Q | Fit error (dB) | Peak (kHz) / Q | Phase at f0 (deg) | Phase zero (kHz) | Model (kHz) / Q | Integrator gain | Model times gain (kHz) | f0 at Va = VDD (MHz) | BP fundamental (mV) and transients | Reading |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 0.0967 / 0.0944 | 499.56 / 0.7070 | 0.0010 | 499.9 / 0.7128 | -10.0 | 447 | 478.0 / 0.6832 | 0.9392 | 449.0 | 3.255 (0.029) | 100.12 (3) | ok |
+| tt | 27 | 0.1410 / 0.1377 | 500.01 / 0.7053 | 0.0009 | 500.3 / 0.7106 | -10.7 | 443 | 481.7 / 0.6831 | 0.9362 | 451.0 | 2.486 (0.062) | 99.82 (2) | ok |
+| tt | 85 | 0.1819 / 0.1776 | 500.07 / 0.7063 | 0.0008 | 500.3 / 0.7108 | -11.7 | 439 | 483.1 / 0.6831 | 0.9336 | 451.1 | 2.011 (0.095) | 99.61 (2) | ok |
+| ss, 1.235 V | -40 | 0.1161 / 0.1129 | 500.02 / 0.7040 | 0.0008 | 500.3 / 0.7085 | -9.2 | 450 | 474.0 / 0.6847 | 0.9374 | 444.4 | 2.303 (0.136) | 99.70 (2) | ok |
+| ss, 1.235 V | 27 | 0.1698 / 0.1648 | 500.40 / 0.7070 | 0.0007 | 500.6 / 0.7113 | -9.8 | 448 | 474.9 / 0.6861 | 0.9386 | 445.7 | 1.682 (0.050) | 99.94 (2) | ok |
+| ss, 1.235 V | 85 | 0.2201 / 0.2136 | 500.07 / 0.7100 | 0.0007 | 500.3 / 0.7141 | -10.8 | 444 | 476.9 / 0.6862 | 0.9367 | 446.8 | 1.285 (0.012) | 99.91 (2) | ok |
+| ff, 1.365 V | -40 | 0.0814 / 0.0791 | 500.00 / 0.7085 | 0.0010 | 500.3 / 0.7144 | -10.7 | 444 | 489.6 / 0.6871 | 0.9352 | 457.9 | 4.355 (0.009) | 99.85 (4) | ok |
+| ff, 1.365 V | 27 | 0.1183 / 0.1148 | 499.59 / 0.7070 | 0.0009 | 499.9 / 0.7121 | -11.5 | 440 | 488.1 / 0.6844 | 0.9326 | 455.3 | 3.186 (0.009) | 100.10 (3) | ok |
+| ff, 1.365 V | 85 | 0.1529 / 0.1485 | 500.01 / 0.7043 | 0.0007 | 500.3 / 0.7087 | -12.8 | 434 | 488.4 / 0.6811 | 0.9302 | 454.3 | 2.532 (0.015) | 100.30 (3) | ok |
+| sf | -40 | 0.0969 / 0.0945 | 500.00 / 0.7081 | 0.0008 | 500.3 / 0.7128 | -9.5 | 449 | 485.7 / 0.6850 | 0.9371 | 455.2 | 3.417 (0.021) | 100.36 (3) | ok |
+| sf | 27 | 0.1406 / 0.1378 | 500.02 / 0.7035 | 0.0008 | 500.3 / 0.7085 | -10.7 | 443 | 484.8 / 0.6806 | 0.9350 | 453.3 | 2.608 (0.049) | 100.11 (3) | ok |
+| sf | 85 | 0.1810 / 0.1777 | 500.02 / 0.7045 | 0.0009 | 500.3 / 0.7096 | -12.3 | 436 | 485.6 / 0.6800 | 0.9327 | 452.9 | 2.087 (0.087) | 100.30 (3) | ok |
+| fs | -40 | 0.0971 / 0.0946 | 499.67 / 0.7070 | 0.0011 | 500.0 / 0.7132 | -10.2 | 446 | 474.8 / 0.6842 | 0.9396 | 446.1 | 3.045 (0.037) | 99.60 (2) | ok |
+| fs | 27 | 0.1419 / 0.1379 | 500.07 / 0.7089 | 0.0009 | 500.4 / 0.7142 | -10.8 | 443 | 480.2 / 0.6868 | 0.9365 | 449.7 | 2.330 (0.074) | 99.94 (2) | ok |
+| fs | 85 | 0.1834 / 0.1780 | 500.00 / 0.7088 | 0.0006 | 500.2 / 0.7123 | -11.8 | 439 | 481.1 / 0.6850 | 0.9327 | 448.7 | 1.880 (0.073) | 99.91 (2) | ok |
+
+- Reading. Every point passes the reading's gates: the fit is within 0.0011 dB, the peak within 0.07% of the fitted f0 and its Q 0.5% to 0.9% above the fitted Q. The phase at f0 is -9.2 to -12.8 degrees, against the 1 degree that the Y compensation must bring, and the phase zero lies 9.9% to 13.1% below the fitted f0. The earlier table of this loop was calibrated on the phase zero, so its f0 was 13% high (DR26). On the fitted reading the f0 quads calibrate at a dV_f0 9.6% to 12.6% below that table's.
+- Model agreement. The fitted f0 lies 2.1% to 5.5% above the sympy model of the same quads' conductances with ideal CDBAs, and Q 2.8% to 3.6% above it. The integrators' current gain of 0.930 to 0.940 alone would put f0 6% to 7% below the model, so the summer's Z node with its 1 pF plate and excess phase more than makes up for it. `checks/hand_cdba.tcl` (Hand checks below) gives the part that the plate and the cells' figures explain. The plan gives all CDBA errors together 2% (DR30), which this loop misses at every point.
+- Reach. With Va of the f0 quads at the supply f0 reaches 1.285 MHz at ss, 1.235 V, 85 C, above the 1 MHz of the range row, and 1.68 to 4.36 MHz elsewhere (DR22). The fit there is unjudged; its error reaches 0.136 dB, and its Q reaches 3.3 to 24.1 at ss, 1.235 V, -40 C, tt, 85 C, sf, 85 C and fs, 27 C and 85 C, where the G4 loop's pole pair comes close to the band as the f0 quads' conductance rises.
+- Tone. BP's fundamental is 99.60 to 100.36 mV at every point, after two to four transients.
+- Noise. 143.1 to 229.4 uVrms. The 200 uVrms limit is passed at ff, 1.365 V, 27 C (208.5) and 85 C (229.4) and at fs, 85 C (211.3), and the 150 uVrms target is met at ss, 1.235 V, -40 C alone. The split is in `doc/sizing_budget.md`.
+- HD3. -49.9 to -39.2 dBc. The -45 dBc limit is passed at nine points: every point of ff, 1.365 V and of sf, and tt at -40 C (-42.9) and 85 C (-41.5), with tt, 27 C at -45.0. No point meets the -50 dBc target. On the phase zero the same circuit gave -71.9 to -41.2 dBc, past the limit at two points, because it ran 13% above 500 kHz with more damping in the summer.
 - Current. The three CDBAs take 196.8 to 220.1 uA at rest, past 210 uA at 13 points, and within 0.3 uA of that under the tone. The whole shaper with the estimates of `doc/sizing_budget.md` takes 224.9 to 244.1 uA under the tone.
-- Headroom. HP peaks at 125 to 130 mV from Vcm at every -40 C point, past the 120 mV headroom, and at 109 to 117 mV elsewhere. LP stays within 108.4 mV.
-- DC levels. At rest HP, BP and LP sit within 10.9 mV of Vcm (LP at -10.8 mV at ss, 1.235 V, -40 C), within the 20 mV budget. With 0.9 mV offsets in all three CDBAs LP moves by up to -24.9 mV, past 20 mV at the three -40 C points of tt, ss and sf. The cells' own offset sigma of 4.2 to 4.5 mV is five times that.
-- X common mode. -53 to +60 mV from Vcm. It passes the +55 mV end of the range over which the CMRR is measured at ss, 1.235 V, 85 C (+60 mV) and reaches it at 27 C.
-- Rx at 1 MHz. 111 to 258 ohm at the summer and 195 to 420 ohm at the integrators, 120 and 285 ohm at ss, 1.235 V, -40 C, against 50 ohm.
-- Settling. HP moves by 0.040 mV or less from 1.9 to 2 us after the step at every point.
+- Headroom. HP peaks at 125.5 to 166.8 mV from Vcm, past the 120 mV headroom at every point and by most at -40 C. LP stays within 101.4 mV.
+- DC levels. At rest HP, BP and LP sit within 12.5 mV of Vcm (LP at -12.5 mV at ss, 1.235 V, -40 C), within the 20 mV budget. With 0.9 mV offsets in all three CDBAs LP moves by up to -27.8 mV, past 20 mV at the five -40 C points and at -19.97 mV at ss, 1.235 V, 27 C. The cells' own offset sigma of 4.2 to 4.5 mV is five times that.
+- X common mode. -64 to +64 mV from Vcm. It passes the +55 mV end of the range over which the CMRR is measured at ss, 1.235 V, 27 C (+58) and 85 C (+64), and stays within the -70 mV end.
+- Rx at 1 MHz. 111 to 258 ohm at the summer and 195 to 420 ohm at the integrators, 120 and 286 ohm at ss, 1.235 V, -40 C, against 50 ohm.
+- Settling. HP moves by 0.064 mV or less from 1.9 to 2 us after the step at every point.
 - Damping, CMRR and Rz are cell figures, in the limits table above.
 
-The peaks at the integrators' X terminals are 2.6 to 5.7 uA, largest at ss, 1.235 V, -40 C, where the cell's X range within 1% is 2.6 uA, 0.46 times the peak. The summer's peaks are 0.6 to 3.3 uA. The buffers carry 14.8 to 23.9 uA at HP, 15.6 to 24.5 uA at BP and 8.1 to 15.9 uA at LP.
+The peaks at the integrators' X terminals are 0.85 to 6.0 uA, largest at ss, 1.235 V, -40 C, where the cell's X range within 1% is 2.6 uA, 0.44 times the peak. The summer's peaks are 0.26 to 3.3 uA. The buffers carry 17.8 to 26.3 uA at HP, 15.4 to 23.8 uA at BP and 6.7 to 14.5 uA at LP.
 
 ### Noise fallbacks
 
 The plan's noise fallbacks ran at the three points past the limit, in its order: a quieter sensor and BP buffer, then a smaller r at the summer's G1 and G5, then C towards 15 pF. G4 cannot run at a larger dV than the f0 quads while it is tied to them in this loop, so it is not among them.
 
-| Attempt | Point | Noise (uVrms) | Quads / CDBA1 / CDBA2 / CDBA3 | HD3 / HD2 (dBc) | Current at rest (uA) |
-|---|---|---|---|---|---|
-| committed schematics | ff, 1.365 V, 27 C | 214.1 | 106.1 / 129.8 / 102.7 / 84.5 | -48.5 / -37.2 | 218.6 |
-| committed schematics | ff, 1.365 V, 85 C | 237.6 | 112.4 / 145.7 / 117.0 / 94.0 | -42.8 / -38.8 | 220.1 |
-| committed schematics | fs, 85 C | 219.3 | 100.0 / 143.7 / 104.1 / 80.9 | -56.5 / -39.3 | 219.3 |
-| summer's sensor at 90 uA with 64 pair fingers, integrators' buffers at 16 uA | ff, 1.365 V, 27 C | 204.9 | 105.7 / 117.9 / 99.8 / 83.4 | -48.3 / -37.3 | 244.6 |
-| the same | ff, 1.365 V, 85 C | 227.2 | 111.8 / 133.0 / 113.3 / 92.5 | -42.5 / -37.7 | 246.3 |
-| the same | fs, 85 C | 209.6 | 99.4 / 133.3 / 100.0 / 78.9 | -57.4 / -39.5 | 245.5 |
-| G1 and G5 of 4 fingers (larger dV, smaller r) | ff, 1.365 V, 27 C | 203.7 | 101.4 / 116.4 / 102.6 / 84.4 | -47.8 / -36.0 | 218.6 |
-| the same | ff, 1.365 V, 85 C | 226.9 | 107.8 / 131.9 / 116.9 / 93.9 | -42.9 / -37.3 | 220.1 |
-| the same | fs, 85 C | 208.8 | 96.0 / 130.5 / 104.0 / 80.8 | -57.6 / -38.4 | 219.3 |
-| C1 and C2 at 15 pF | ff, 1.365 V, 27 C | 174.7 | 83.3 / 108.4 / 84.4 / 68.6 | -49.8 / -37.7 | 218.6 |
-| the same | ff, 1.365 V, 85 C | 196.5 | 89.0 / 123.7 / 96.9 / 77.2 | -41.0 / -39.6 | 220.1 |
-| the same | fs, 85 C | no row | | | |
-| G1 and G5 of 4 fingers and C at 15 pF | ff, 1.365 V, 27 C | 167.0 | 80.0 / 98.4 / 84.3 / 68.6 | -49.7 / -36.9 | 218.6 |
-| the same | ff, 1.365 V, 85 C | 188.5 | 85.8 / 113.4 / 96.8 / 77.1 | -41.6 / -38.8 | 220.1 |
-| the same | fs, 85 C | 177.8 | 77.1 / 114.6 / 88.6 / 68.4 | -55.9 / -40.0 | 219.3 |
+| Attempt | Point | Noise (uVrms) | Quads / CDBA1 / CDBA2 / CDBA3 | HD3 / HD2 (dBc) | Current at rest (uA) | f0 at Va = VDD (MHz) |
+|---|---|---|---|---|---|---|
+| committed schematics | ff, 1.365 V, 27 C | 208.5 | 103.9 / 125.8 / 100.7 / 81.9 | -40.5 / -47.1 | 218.6 | 3.186 |
+| committed schematics | ff, 1.365 V, 85 C | 229.4 | 109.2 / 139.8 / 114.0 / 90.0 | -39.8 / -35.6 | 220.1 | 2.532 |
+| committed schematics | fs, 85 C | 211.3 | 97.3 / 137.7 / 101.2 / 77.0 | -45.9 / -44.3 | 219.3 | 1.880 |
+| summer's sensor at 90 uA with 64 pair fingers, integrators' buffers at 16 uA | ff, 1.365 V, 27 C | 199.8 | 103.5 / 114.3 / 97.8 / 80.9 | -40.6 / -46.4 | 244.6 | 3.229 |
+| the same | ff, 1.365 V, 85 C | 219.6 | 108.8 / 127.7 / 110.4 / 88.7 | -38.8 / -34.8 | 246.3 | 2.570 |
+| the same | fs, 85 C | 202.1 | 96.8 / 127.8 / 97.2 / 75.2 | -46.3 / -44.6 | 245.5 | 1.894 |
+| G1 and G5 of 4 fingers (larger dV, smaller r) | ff, 1.365 V, 27 C | 198.5 | 99.2 / 112.5 / 100.7 / 82.0 | -40.2 / -41.8 | 218.6 | 3.189 |
+| the same | ff, 1.365 V, 85 C | 219.2 | 104.7 / 126.2 / 114.0 / 90.1 | -39.4 / -34.5 | 220.1 | 2.536 |
+| the same | fs, 85 C | 201.0 | 93.2 / 124.7 / 101.0 / 76.8 | -46.2 / -42.7 | 219.3 | 1.878 |
+| C1 and C2 at 15 pF | ff, 1.365 V, 27 C | 170.1 | 81.5 / 105.0 / 82.6 / 66.4 | -42.9 / -42.6 | 218.6 | 2.679 |
+| the same | ff, 1.365 V, 85 C | 189.8 | 86.6 / 118.7 / 94.4 / 74.0 | -39.2 / -42.7 | 220.1 | 2.095 |
+| the same | fs, 85 C | no row | | | | |
+| G1 and G5 of 4 fingers and C at 15 pF | ff, 1.365 V, 27 C | 162.4 | 78.2 / 95.1 / 82.5 / 66.3 | -43.0 / -41.3 | 218.6 | 2.679 |
+| the same | ff, 1.365 V, 85 C | 182.0 | 83.4 / 108.5 / 94.4 / 73.9 | -39.4 / -40.1 | 220.1 | 2.092 |
+| the same | fs, 85 C | 171.2 | 74.9 / 109.5 / 86.1 / 65.1 | -48.7 / -42.6 | 219.3 | 1.271 |
 
-The quieter sensor and BP buffer take 9 to 10 uVrms off for 26 uA more, and the smaller r of G1 and G5 as much for no current. Neither meets the limit at any of the three points. C at 15 pF meets it at both ff points (174.7 and 196.5 uVrms), and its calibration at fs, 85 C stopped without a row (`sizing/tables/cdba_loop_failed.csv`: a half-power point of the bandpass fell outside the AC sweep at a step of the search). With the smaller r as well, all three points meet the limit, at 167.0 to 188.5 uVrms, and none meets the 150 uVrms target. HD3 is not moved by any attempt, as the distortion section below explains.
+The quieter sensor and BP buffer take 8.7 to 9.8 uVrms off for 26 uA more, and the smaller r of G1 and G5 10.0 to 10.3 uVrms for no current. Neither meets the limit at ff, 1.365 V, 85 C or at fs, 85 C, and both just meet it at ff, 1.365 V, 27 C. C at 15 pF meets it at both ff points (170.1 and 189.8 uVrms), and its calibration at fs, 85 C stopped without a row (`sizing/tables/cdba_loop_failed.csv`). A probe of that search, at dV_f0 = 0.256 V, gave a BP response with no bandpass peak, flat at about -25 dB from 30 kHz to 3 MHz and rising to -14 dB at 1 kHz, so the fit started at the low end of the sweep and its band left the wide sweep too. The loop does not work at that probe, and why was not traced. Earlier, on the phase zero, the same search stopped at the same point when a half-power point left the sweep. With the smaller r as well, all three points meet the limit, at 162.4 to 182.0 uVrms, and none meets the 150 uVrms target. HD3 is not moved past its limit by any attempt. With C at 15 pF and W kept, f0 at the top of the control falls to 1.271 MHz at fs, 85 C, which shows the loss of reach that the sizing issue has to avoid by scaling W with C.
 
-We keep the committed schematics and C of 11.16 pF for now. C at 15 pF changes the sizing point of `sizing/params.tcl`, and with it the MiM array, the quads' dV and the ideal loop's tables, so it is a change of the sizing study and not of the CDBA, and the noise limit stays open with its best figure of 188.5 uVrms at ff, 1.365 V, 85 C until that change is made and run at all 15 points.
+We keep the committed schematics and C of 11.16 pF for now. C at 15 pF changes the sizing point of `sizing/params.tcl`, and with it the MiM array, the quads' dV and the ideal loop's tables, so it is a change of the sizing study and not of the CDBA, and the noise limit stays open with its best figure of 182.0 uVrms at ff, 1.365 V, 85 C until that change is made and run at all 15 points.
 
 ### Start-up
 
@@ -143,14 +167,14 @@ We keep the committed schematics and C of 11.16 pF for now. C at 15 pF changes t
 
 | Point | HP, BP, LP at 100 us (mV from Vcm) | Largest distance from the operating point, at 100 us / at the end | Supply current at 100 us / at the end / at rest (uA) | Levels reached | Current settled |
 |---|---|---|---|---|---|
-| ss, 1.235 V, -40 C | 3.42, 3.28, -10.85 | 2.3 uV / 2.2 uV | 186.6 / 186.7 / 196.8 | yes | no |
-| ff, 1.365 V, 85 C | -2.84, -2.74, 9.68 | 1.0 uV / 0.03 uV | 229.0 / 220.1 / 220.1 | yes | yes |
+| ss, 1.235 V, -40 C | 3.80, 3.62, -12.46 | 2.6 uV / 2.6 uV | 186.5 / 186.6 / 196.8 | yes | no |
+| ff, 1.365 V, 85 C | -3.25, -3.12, 11.58 | 1.2 uV / 0.02 uV | 229.0 / 220.1 / 220.1 | yes | yes |
 
 The outputs reach their DC levels within 100 us at both points, and nothing latches on the second operating point. The supply current does not settle at ss, 1.235 V, -40 C: it stays 10.2 uA below the operating point's value for the whole 20 ms. At ff, 1.365 V, 85 C it starts 8.9 uA above and settles. The class-AB pull-ups of the buffers take their gate bias through the reverse-biased PMOS devices MR1 and MR2, whose resistance is far too high for the node to follow the supply ramp, so the pull-ups' rest current after start-up depends on the charge that the ramp leaves on their 1 pF, and recovers only as fast as those devices leak. At tt, 27 C with the earlier netlists the current was 281 uA at 100 us and 228 uA after 20 ms against 217.6 uA at rest. A start-up reset of that node, or a lower resistance in its bias, is the fix; neither is built.
 
 ### Distortion
 
-At ff, 1.365 V, 85 C we probed the loop deck of the committed controls with one change at a time, most without recalibration (one ngspice run each, on copies of the netlists from before the integrators' follower drain had 2 pF, not committed). BP's HD3 (-43.1 dBc there) comes in from HP. The X2 differential current, which G2 feeds from HP, had HD3 of -31.2 dBc, as HP itself (-31.0 dBc, against -40.9 dBc in the ideal loop). At Z1 the summer's follower MF (40 fingers of 4 x 4 um) draws a gate current whose third harmonic (0.100 uA) is close to the summer's whole X current at 3 f0 (0.128 uA). MF's drain-source voltage swings from 70 to 325 mV over the cycle, so it likely leaves saturation near the top of the swing, though its region was not read.
+These probes were made on the controls of the earlier table, calibrated on the phase zero, where HD3 was -42.8 dBc at this point, and they were not rerun on the fitted reading, which gives -39.8 dBc here. At ff, 1.365 V, 85 C we probed the loop deck of those controls with one change at a time, most without recalibration (one ngspice run each, on copies of the netlists from before the integrators' follower drain had 2 pF, not committed). BP's HD3 (-43.1 dBc there) comes in from HP. The X2 differential current, which G2 feeds from HP, had HD3 of -31.2 dBc, as HP itself (-31.0 dBc, against -40.9 dBc in the ideal loop). At Z1 the summer's follower MF (40 fingers of 4 x 4 um) draws a gate current whose third harmonic (0.100 uA) is close to the summer's whole X current at 3 f0 (0.128 uA). MF's drain-source voltage swings from 70 to 325 mV over the cycle, so it likely leaves saturation near the top of the swing, though its region was not read.
 
 | Change at ff, 1.365 V, 85 C | HD3 at BP (dBc) |
 |---|---|
@@ -174,17 +198,20 @@ The loop has a second operating point with HP near ground. From the cells' own l
 
 | Figure | Simulated | Hand | Ratio | How |
 |---|---|---|---|---|
-| Summer's sensing path noise at BP | 99.6 uVrms | 87.0 uVrms | 1.14 | e_x of the sensing devices from `benches/cdba_ex.sp` (10.4 nV/rtHz), times r SUM(G)/G5 (404.7 and 50.8 uS from `benches/cdba_rsg.sp`), times sqrt(pi/2 f0/Q), against the same devices' share in the loop's noise summary |
-| Rx at Xp at 1 MHz | 136.9 ohm | 133.2 ohm | 1.03 | open-loop Rx of 1905 ohm over the return difference of the X loop (gain 13.8 at -62.8 degrees at 1 MHz), from the loop broken at the X devices' gates with replicas that keep the gates' load on the sensor; against `benches/cdba_ac.sp` |
-| Summer's X loop damping | 0.927 | 1 | 0.93 | the step figure of `make cdba` against the damping of a two-pole loop with the broken loop's phase margin (81.8 degrees at 15.5 MHz, so 1.31), capped at 1 as the step's figure is where it does not overshoot; both say that the loop is damped past 0.9, which the step figure resolves only coarsely |
+| Summer's sensing path noise at BP | 96.5 uVrms | 86.5 uVrms | 1.12 | e_x of the sensing devices from `benches/cdba_ex.sp` (10.4 nV/rtHz), times r SUM(G)/G5 (394.4 and 50.0 uS from `benches/cdba_rsg.sp`), times sqrt(pi/2 f0/Q), against the same devices' share in the loop's noise summary |
+| Rx at Xp at 1 MHz | 137.0 ohm | 133.3 ohm | 1.03 | open-loop Rx of 1943 ohm over the return difference of the X loop (gain 14.1 at -62.8 degrees at 1 MHz), from the loop broken at the X devices' gates with replicas that keep the gates' load on the sensor; against `benches/cdba_ac.sp` |
+| Summer's X loop damping | 0.927 | 1 | 0.93 | the step figure of `make cdba` against the damping of a two-pole loop with the broken loop's phase margin (81.3 degrees at 15.8 MHz, so 1.27), capped at 1 as the step's figure is where it does not overshoot; both say that the loop is damped past 0.9, which the step figure resolves only coarsely |
 | Xp - Xn offset sigma, summer | 4.21 mV | 4.00 mV | 1.05 | 20 mismatch seeds of `make cdba`, against the sum in power over the matched pairs of the offset that 1 mV at one side's gates or 1% on one side's resistor gives at the operating point, times the sigma of that pair's difference from the kit's coefficients (`models_global.spice`) |
 | Xp - Xn offset sigma, integrator | 4.50 mV | 5.12 mV | 0.88 | the same |
-| Excess of the f0 quads' dV in the loop over the ideal loop | 0.0945 | 0.0985 | 0.96 | (1 + Cz/C)/(g b) - 1 from the integrator's current gain g (mean of both sides), buffer gain b and Cz of `make cdba`, since f0 goes with G g b over C + Cz at each integrator and G with dV; against `sizing/tables/cdba_loop.csv` over `sizing/tables/loop.csv` |
-| The same at ff, 1.365 V, 85 C | 0.1224 | 0.1231 | 0.994 | the same |
+| Fitted f0 of the loop | 500.0 kHz | 472.4 kHz | 1.058 | the loop's sympy model (481.7 kHz, Q 0.683, from the quads' conductances at its operating point) with the integrators at the cell's current gain times buffer gain and C + Cz, and the summer's Z node at G + s (1 pF + its Cz), its BP magnitude fitted as the loop's is; against `sizing/tables/cdba_loop.csv` |
+| Fitted Q of the loop | 0.7053 | 0.6875 | 1.026 | the same |
+| The same at ff, 1.365 V, 85 C | 500.0 kHz, 0.7043 | 476.7 kHz, 0.6897 | 1.049, 1.021 | the same |
 | Three CDBAs' supply current at rest | 217.6 uA | 217.6 uA | 1.000 | the summer and twice the integrator of `make cdba`, against the loop (220.1 against 220.4 uA at ff, 1.365 V, 85 C) |
-| Noise at BP in the loop | 179.6 uVrms | 152.1 uVrms | 1.18 | each CDBA's Z current density and buffer output density of `make cdba` (5 kHz and 500 kHz, taken as white plus 1/f) through the loop's transfer functions with ideal CDBAs: with G = w0 (C + Cz), G5 = G/Q and the summer's Z node at G + s Cz1 (1 pF and its Cz), D = Y4 C'² s² + G G5 C' s + G³, a current at Z1, Z2, Z3 reaches BP as G C' s/D, Y4 C' s/D and G²/D, and a voltage at O1, O2, O3 as G C' Cz1 s²/D, Y4 C'² s²/D and G² C' s/D, integrated from 10 kHz to 10 MHz; against `sizing/tables/cdba_loop.csv` |
+| Noise at BP in the loop | 174.6 uVrms | 151.9 uVrms | 1.15 | each CDBA's Z current density and buffer output density of `make cdba` (5 kHz and 500 kHz, taken as white plus 1/f) through the loop's transfer functions with ideal CDBAs: with G = w0 (C + Cz), G5 = G/Q and the summer's Z node at G + s Cz1 (1 pF and its Cz), D = Y4 C'² s² + G G5 C' s + G³, a current at Z1, Z2, Z3 reaches BP as G C' s/D, Y4 C' s/D and G²/D, and a voltage at O1, O2, O3 as G C' Cz1 s²/D, Y4 C'² s²/D and G² C' s/D, integrated from 10 kHz to 10 MHz; against `sizing/tables/cdba_loop.csv` |
 
-The cell benches hold Z and load X with the quads that meet it in the loop, so their densities carry the quads' noise once each. The hand noise is 15% low, about what the cell benches' gate voltages (from the ideal loop, about 9% below those of the calibrated transistor loop) and the 1/f fit through two points leave. A check at 30% catches a factor of two in either direction. Without the replicas the broken loop's gain read 17.5 at -54.4 degrees and the hand Rx 105.1 ohm, 1.30 times low. The offset sum leaves out the resistors' heads and the quads' mismatch, and 20 seeds know a sigma to about 16%.
+The hand model of the loop's f0 puts it 1.9% below the sympy model at tt, 27 C, with -6.3 degrees at f0, while the loop lies 3.8% above it with -10.7 degrees (-7.9 and -12.8 degrees at ff, 1.365 V, 85 C). The plate and the cells' figures thus explain about 60% of the excess phase, and the rest of it, with the 5% to 6% of f0 that follows, is not traced; the summer's X loop and its buffer are the parts that the hand model leaves ideal. The current gain alone would move f0 the other way.
+
+The cell benches hold Z and load X with the quads that meet it in the loop, so their densities carry the quads' noise once each. The hand noise is 13% low, about what the 1/f fit through two points and the cell benches' gate voltages (from the ideal loop, 2.4% above those of the calibrated transistor loop at tt, 27 C) leave. A check at 30% catches a factor of two in either direction. Without the replicas the broken loop's gain read 17.5 at -54.4 degrees and the hand Rx 105.1 ohm, 1.30 times low. The offset sum leaves out the resistors' heads and the quads' mismatch, and 20 seeds know a sigma to about 16%.
 
 ## Finger leaves
 

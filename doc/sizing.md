@@ -110,11 +110,11 @@ Two cross-checks tie the study to the signed-off cell. The extracted `quad` at t
 |---|---|---|
 | Reach of 1.7 or more at every point | 1.75 at ss, 1.235 V, 85 C (`sizing/tables/quad.csv`) | yes, with 3% margin by construction |
 | r of 3.5 or less at every point | 3.14 at ff, 1.365 V, -40 C in the quad study, 3.08 in the loop | yes |
-| Closed-loop HD3 of -50 dBc or less | -57.0 to -59.2 dBc (`sizing/tables/loop.csv`); -48.1 dBc at ff, -40 C with G4 at a fixed dV (`sizing/tables/loop_fixed_g4.csv`) | yes in the baseline, with ideal CDBAs |
+| Closed-loop HD3 of -50 dBc or less | -57.2 to -59.4 dBc (`sizing/tables/loop.csv`); -48.2 dBc at ff, -40 C with G4 at a fixed dV (`sizing/tables/loop_fixed_g4.csv`) | yes in the baseline, with ideal CDBAs |
 | Noise within 150 uVrms with the CDBA share estimated | 72 to 97 uVrms from the quads; 229 to 312 uVrms with the assumed CDBAs and buffers of the first budget, and 146.6 to 237.6 uVrms with the transistor CDBAs (`tclsh sizing/budget.tcl`, `doc/sizing_budget.md`) | no, at 14 of the 15 points; the limit of 200 uVrms is missed at three |
 | Supply current of 300 uA (limit), 250 uA (target) | 390 uA with class-A CDBAs and 218 uA with class AB in the first budget, 244.1 uA under the tone with the transistor CDBAs (`tclsh sizing/budget.tcl`) | yes, with estimates for the servo, string and bias |
-| DC levels within 20 mV of Vcm for 0.9 mV offsets in all CDBAs | LP at -20.0 mV at ff, 1.365 V, -40 C; HP and BP within 2.8 mV | no, by 0.04 mV at one point |
-| Headroom of 120 mV at HP and LP | HP peaks at 135 mV at ff, 1.365 V, -40 C | no |
+| DC levels within 20 mV of Vcm for 0.9 mV offsets in all CDBAs | LP at -20.1 mV at ff, 1.365 V, -40 C; HP and BP within 2.8 mV | no, by 0.06 mV at one point |
+| Headroom of 120 mV at HP and LP | HP peaks at 133 mV at ff, 1.365 V, -40 C | no |
 | DAC steps: f0 3% or less from 350 to 690 kHz, Q 5% or less near 0.707, ends at 133 kHz and 1.41 MHz | 2.77% to 2.98%, 4.08% to 4.20%, 132.5 kHz and VDD at code 31 | yes on the ideal law |
 
 The closed-loop HD3, r and reach hold in the baseline, and the headroom and the DC levels miss. Both are worst at ff, 1.365 V, -40 C, where r is largest, and the LP shift is the r G e of the summer's quads over G6, as the plan describes. The noise misses by much more, and almost all of it is the assumed CDBAs' (`doc/sizing_budget.md`). The fallbacks are recorded below.
@@ -127,15 +127,15 @@ The plan's first fallback scales the HP and LP swings down: G2 and G4 rise toget
 
 | Attempt | Scales G2, G4 / G3 / G6 | Fingers G2, G4 / G3 / G6 | HD3 worst (dBc) | HP, LP peak (mV) | LP DC worst (mV) | Quads' noise (uVrms) | Total noise (uVrms) | Current A, AB (uA) |
 |---|---|---|---|---|---|---|---|---|
-| Baseline (`sizing/tables/loop.csv`) | 1 / 1 / 1 | 4 / 4 / 4 | -57.0 | 135, 98 | -20.0 | 72 to 97 | 229 to 312 | 390, 218 |
-| A (`sizing/tables/loop_fallback_a.csv`) | 1.5 / 0.5 / 2 | 6 / 2 / 8 | -55.2 | 72, 49 | -12.7 | 89 to 118 | 271 to 351 | 341, 194 |
-| B (`sizing/tables/loop_fallback_b.csv`) | 1.25 / 0.8 / 1.25 | 5 / 3.2 / 5 | -67.2 | 91, 78 | -17.6 | 78 to 105 | 239 to 322 | 369, 207 |
+| Baseline (`sizing/tables/loop.csv`) | 1 / 1 / 1 | 4 / 4 / 4 | -57.2 | 133, 98 | -20.1 | 72 to 97 | 229 to 312 | 390, 218 |
+| A (`sizing/tables/loop_fallback_a.csv`) | 1.5 / 0.5 / 2 | 6 / 2 / 8 | -55.4 | 72, 49 | -12.7 | 89 to 118 | 271 to 351 | 341, 194 |
+| B (`sizing/tables/loop_fallback_b.csv`) | 1.25 / 0.8 / 1.25 | 5 / 3.2 / 5 | -67.9 | 90, 78 | -17.7 | 78 to 105 | 239 to 322 | 369, 207 |
 
-The loop figures come from `make sizing` (the last two lines of its loop runs), 15 points each, and the budget figures from `tclsh sizing/budget.tcl -loop sizing/tables/loop_fallback_a.csv -out build/sizing/budget/fa -work build/sizing/budget_fa` and the same for B. The HD3 is the worst of the 15 points, the peaks are the largest swings from Vcm for 100 mV at BP, the LP DC is the largest shift for 0.9 mV offsets in all CDBAs, and the totals add the assumed CDBAs and buffers of the first version of `sizing/budget.tcl`, which the transistor CDBAs' budget has since replaced (`doc/sizing_budget.md`).
+The loop figures come from `make sizing` (the last two lines of its loop runs, on the fitted reading of `checks/ac.tcl`), 15 points each, and the budget figures from `tclsh sizing/budget.tcl -loop sizing/tables/loop_fallback_a.csv -out build/sizing/budget/fa -work build/sizing/budget_fa` and the same for B. The HD3 is the worst of the 15 points, the peaks are the largest swings from Vcm for 100 mV at BP, the LP DC is the largest shift for 0.9 mV offsets in all CDBAs, and the totals add the assumed CDBAs and buffers of the first version of `sizing/budget.tcl`, which the transistor CDBAs' budget has since replaced (`doc/sizing_budget.md`).
 
 - A meets the headroom and the DC levels with margin and keeps the HD3, but the quads' noise rises by a fifth, because the larger G2 and G4 and the smaller G3 put more conductance noise into BP, and the total rises by 12%. It leaves 66 uVrms of the 150 uVrms target to the three CDBAs at ff, 1.365 V, 85 C, against 94 uVrms in the baseline, so their noise power would have to fall by 19 times rather than 9.4.
-- B meets both as well, and its HD3 improves by 10 dB, with a smaller noise cost (total +3%). Its G3 of 3.2 fingers cannot be drawn with the 1 um finger, and 5 fingers do not split into the mirrored common-centroid row of the quad tiler, which needs an even count. Four fingers of another length would draw it (L = 3.2 um for the 1.25 quads, L = 5 um for G3), or of another width (1.25 um and 0.8 um), and no such leaf cell exists yet.
+- B meets both as well, and its HD3 improves by 11 dB, with a smaller noise cost (total +3%). Its G3 of 3.2 fingers cannot be drawn with the 1 um finger, and 5 fingers do not split into the mirrored common-centroid row of the quad tiler, which needs an even count. Four fingers of another length would draw it (L = 3.2 um for the 1.25 quads, L = 5 um for G3), or of another width (1.25 um and 0.8 um), and no such leaf cell exists yet.
 - With fingers of 1 um at 4 fingers a device, the only drawable split that keeps G3 G6 is A's (2 and 8 fingers), or its mirror image, which raises LP instead of lowering it.
 
-We keep the baseline. The noise target is the figure that breaks the budget, and A makes it worse while the CDBA already has to cut its noise power ninefold; the headroom and DC misses are 14 mV and 0.02 mV at one corner, which the CDBA's swing and offset can still close. B is the better trade and goes to the CDBA issue together with the second fallback, once the CDBA's own noise is known: it needs two more finger cells, and the L of a quad also moves its r and distortion, so B would be run again with the drawn lengths.
+We keep the baseline. The noise target is the figure that breaks the budget, and A makes it worse while the CDBA already has to cut its noise power ninefold; the headroom and DC misses are 13 mV and 0.06 mV at one corner, which the CDBA's swing and offset can still close. B is the better trade and goes to the CDBA issue together with the second fallback, once the CDBA's own noise is known: it needs two more finger cells, and the L of a quad also moves its r and distortion, so B would be run again with the drawn lengths.
 

@@ -20,20 +20,20 @@ The loop bench supplies only the three CDBAs and their 1 uA reference currents f
 
 | Corner | T (C) | Three CDBAs at rest | Under the tone | Master quad | Reference resistor | Others | Shaper under the tone |
 |---|---|---|---|---|---|---|---|
-| tt | -40 | 215.8 | 215.9 | 9.6 | 3.5 | 14.2 | 243.2 |
-| tt | 27 | 217.6 | 217.7 | 8.0 | 3.5 | 14.2 | 243.4 |
+| tt | -40 | 215.8 | 215.8 | 9.6 | 3.5 | 14.2 | 243.1 |
+| tt | 27 | 217.6 | 217.6 | 8.0 | 3.5 | 14.2 | 243.3 |
 | tt | 85 | 219.1 | 219.1 | 7.2 | 3.5 | 14.2 | 243.9 |
 | ss, 1.235 V, high RC | -40 | 196.8 | 196.9 | 9.9 | 4.0 | 14.2 | 224.9 |
-| ss, 1.235 V, high RC | 27 | 210.1 | 210.2 | 8.3 | 4.0 | 14.2 | 236.7 |
-| ss, 1.235 V, high RC | 85 | 214.9 | 215.0 | 7.5 | 4.0 | 14.2 | 240.6 |
+| ss, 1.235 V, high RC | 27 | 210.1 | 210.1 | 8.3 | 4.0 | 14.2 | 236.6 |
+| ss, 1.235 V, high RC | 85 | 214.9 | 214.9 | 7.5 | 4.0 | 14.2 | 240.6 |
 | ff, 1.365 V, low RC | -40 | 217.3 | 217.3 | 9.4 | 3.1 | 14.2 | 244.0 |
 | ff, 1.365 V, low RC | 27 | 218.6 | 218.6 | 7.7 | 3.1 | 14.2 | 243.6 |
-| ff, 1.365 V, low RC | 85 | 220.1 | 220.1 | 6.8 | 3.1 | 14.2 | 244.1 |
-| sf | -40 | 209.2 | 209.5 | 9.6 | 3.5 | 14.2 | 236.8 |
+| ff, 1.365 V, low RC | 85 | 220.1 | 220.0 | 6.9 | 3.1 | 14.2 | 244.1 |
+| sf | -40 | 209.2 | 209.5 | 9.6 | 3.5 | 14.2 | 236.7 |
 | sf | 27 | 215.9 | 216.0 | 8.0 | 3.5 | 14.2 | 241.7 |
-| sf | 85 | 218.3 | 218.4 | 7.1 | 3.5 | 14.2 | 243.2 |
-| fs | -40 | 216.1 | 216.1 | 9.7 | 3.5 | 14.2 | 243.5 |
-| fs | 27 | 217.7 | 217.7 | 8.0 | 3.5 | 14.2 | 243.4 |
+| sf | 85 | 218.3 | 218.4 | 7.2 | 3.5 | 14.2 | 243.2 |
+| fs | -40 | 216.1 | 216.1 | 9.7 | 3.5 | 14.2 | 243.4 |
+| fs | 27 | 217.7 | 217.6 | 8.1 | 3.5 | 14.2 | 243.3 |
 | fs | 85 | 219.3 | 219.2 | 7.2 | 3.5 | 14.2 | 244.0 |
 
 Currents in uA. The shaper takes 224.9 to 244.1 uA under the tone, within the 250 uA target and the 300 uA limit at every point, with the estimates as they stand. The three CDBAs take 196.8 to 220.1 uA at rest and pass the plan's 210 uA at 13 of the 15 points. The tone adds 0.3 uA at most, because the class-AB pull-ups of the buffers carry the peaks from a rest current that the tone hardly moves. The second review's case DR20 took 70 uA for the servo, string and bias; with that figure the shaper would take 290.1 uA at ff, 1.365 V, 85 C, still within the limit. The servo, string and bias are estimates until their cells exist.
@@ -44,27 +44,27 @@ The loop's `.noise` at BP from 10 kHz to 10 MHz at every point, with each device
 
 | Corner | T (C) | Total | Quads | CDBA1 | CDBA2 | CDBA3 | Bench bias |
 |---|---|---|---|---|---|---|---|
-| tt | -40 | 160.6 | 88.3 | 96.5 | 71.7 | 59.4 | 3.7 |
-| tt | 27 | 179.6 | 93.6 | 108.0 | 85.2 | 67.2 | 5.5 |
-| tt | 85 | 198.3 | 98.9 | 120.1 | 97.1 | 74.8 | 7.4 |
-| ss, 1.235 V, high RC | -40 | 146.6 | 79.0 | 90.5 | 65.7 | 52.2 | 5.0 |
-| ss, 1.235 V, high RC | 27 | 160.3 | 84.2 | 98.3 | 75.1 | 56.9 | 6.9 |
-| ss, 1.235 V, high RC | 85 | 176.8 | 89.2 | 108.4 | 86.0 | 63.7 | 8.9 |
-| ff, 1.365 V, low RC | -40 | 192.3 | 100.1 | 116.4 | 87.8 | 75.5 | 2.9 |
-| ff, 1.365 V, low RC | 27 | 214.1 | 106.1 | 129.8 | 102.7 | 84.5 | 4.4 |
-| ff, 1.365 V, low RC | 85 | 237.6 | 112.4 | 145.7 | 117.0 | 94.0 | 6.0 |
-| sf | -40 | 160.6 | 87.9 | 96.0 | 71.7 | 61.0 | 3.4 |
-| sf | 27 | 176.1 | 93.1 | 104.8 | 83.1 | 66.4 | 5.2 |
-| sf | 85 | 192.9 | 98.7 | 115.0 | 94.1 | 73.1 | 7.2 |
-| fs | -40 | 165.1 | 88.8 | 101.1 | 74.1 | 60.3 | 4.0 |
-| fs | 27 | 186.3 | 94.1 | 114.9 | 88.4 | 69.4 | 5.8 |
-| fs | 85 | 219.3 | 100.0 | 143.7 | 104.1 | 80.9 | 7.3 |
+| tt | -40 | 157.4 | 86.9 | 94.2 | 70.4 | 57.9 | 3.7 |
+| tt | 27 | 174.6 | 91.5 | 104.5 | 83.3 | 64.8 | 5.5 |
+| tt | 85 | 191.5 | 96.2 | 115.3 | 94.7 | 71.4 | 7.5 |
+| ss, 1.235 V, high RC | -40 | 143.1 | 77.6 | 88.1 | 64.1 | 50.5 | 5.0 |
+| ss, 1.235 V, high RC | 27 | 155.6 | 82.5 | 95.1 | 73.2 | 54.5 | 7.0 |
+| ss, 1.235 V, high RC | 85 | 170.8 | 87.0 | 104.1 | 83.7 | 60.5 | 9.1 |
+| ff, 1.365 V, low RC | -40 | 188.7 | 98.5 | 113.8 | 86.4 | 74.0 | 2.9 |
+| ff, 1.365 V, low RC | 27 | 208.5 | 103.9 | 125.8 | 100.7 | 81.9 | 4.4 |
+| ff, 1.365 V, low RC | 85 | 229.4 | 109.2 | 139.8 | 114.0 | 90.0 | 6.1 |
+| sf | -40 | 157.5 | 86.5 | 93.9 | 70.4 | 59.7 | 3.4 |
+| sf | 27 | 171.1 | 90.9 | 101.4 | 81.3 | 64.1 | 5.2 |
+| sf | 85 | 186.1 | 95.7 | 110.2 | 91.7 | 69.7 | 7.3 |
+| fs | -40 | 161.5 | 87.4 | 98.6 | 72.6 | 58.6 | 4.1 |
+| fs | 27 | 181.1 | 92.1 | 111.2 | 86.4 | 66.7 | 5.8 |
+| fs | 85 | 211.3 | 97.3 | 137.7 | 101.2 | 77.0 | 7.5 |
 
-Noise in uVrms at BP. The total is 146.6 to 237.6 uVrms. It meets the 150 uVrms target at ss, 1.235 V, -40 C alone and passes the 200 uVrms limit at ff, 1.365 V, 27 C and 85 C and at fs, 85 C. The summer alone gives more than all six quads at every point, and at tt, 27 C each CDBA gives more than the quads that feed it (`checks/hand_cdba.tcl`). The noise rises by 30 to 54 uVrms from -40 C to 85 C at each corner, most of it in the CDBAs. The quads give 79 to 112 uVrms, more than the 72 to 97 uVrms of the ideal loop (`sizing/tables/loop.csv`), because the transistor CDBAs' current gains below one need larger gate drives for the same f0. The noise fallbacks at the three points past the limit are in `doc/cdba.md`.
+Noise in uVrms at BP, at the controls calibrated on the fitted f0 and Q. The total is 143.1 to 229.4 uVrms. It meets the 150 uVrms target at ss, 1.235 V, -40 C alone and passes the 200 uVrms limit at ff, 1.365 V, 27 C and 85 C and at fs, 85 C. The summer alone gives more than all six quads at every point, and at tt, 27 C each CDBA gives more than the quads that feed it (`checks/hand_cdba.tcl`). The noise rises by 28 to 50 uVrms from -40 C to 85 C at each corner, most of it in the CDBAs. The quads give 78 to 109 uVrms, more than the 72 to 97 uVrms of the ideal loop (`sizing/tables/loop.csv`). On the phase zero the same loop gave 146.6 to 237.6 uVrms, at controls 10% to 13% higher in dV_f0, where f0 itself was 13% high. The noise fallbacks at the three points past the limit are in `doc/cdba.md`.
 
 ## Checks
 
-The budget holds one check of its own, on the ideal loop table. CDBA2's Xp is fed only by the Va device of G2, whose conductance is gA = G (r + 1)/2, so its peak is gA times the HP peak. At tt, 27 C, G = 2 pi 500.4 kHz 11.157 pF = 35.08 uS, r = 2.288 and HP peaks at 113.5 mV, which gives 6.55 uA against 7.24 uA simulated, 10.7% above it, within the 25% that we hold. The triode square term K v²/2 makes the half where HP falls below Vcm larger than the linear term. In the loop with the transistor CDBAs the X common mode is left to the quads, and the formula does not hold there.
+The budget holds one check of its own, on the ideal loop table. CDBA2's Xp is fed only by the Va device of G2, whose conductance is gA = G (r + 1)/2, so its peak is gA times the HP peak. At tt, 27 C, G = 2 pi 500.0 kHz 11.157 pF = 35.05 uS, r = 2.291 and HP peaks at 113.7 mV, which gives 6.56 uA against 7.25 uA simulated, 10.6% above it, within the 25% that we hold. The triode square term K v²/2 makes the half where HP falls below Vcm larger than the linear term. In the loop with the transistor CDBAs the X common mode is left to the quads, and the formula does not hold there.
 
 The loop's noise at BP is compared with the cell benches' noise densities through the hand transfer functions in `checks/hand_cdba.tcl` (`doc/cdba.md`, Hand checks).
 
