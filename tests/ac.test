@@ -31,20 +31,6 @@ test ac-columns-absent {a missing column is an error} -body {
     ac::columns [write_file [file join $scratch absent.txt] "frequency bp_real\n1e4 1\n2e4 1\n"] {frequency bp_imag}
 } -returnCodes error -match glob -result {*has no column bp_imag}
 # BANDPASS RESPONSE
-# The bandpass of tests/bandpass.tcl through a real pole at fp, as three columns
-proc third {f0 q fp from to perdecade} {
-    lassign [bandpass $f0 $q $from $to $perdecade] frequency real imag
-    set outreal {}
-    set outimag {}
-    foreach f $frequency x $real y $imag {
-        set b [expr {$f / $fp}]
-        set d [expr {1 + $b * $b}]
-        lappend outreal [expr {($x + $y * $b) / $d}]
-        lappend outimag [expr {($y - $x * $b) / $d}]
-    }
-    return [list $frequency $outreal $outimag]
-}
-
 # Its phase in degrees at f by hand: the bandpass's atan((1 - x^2) Q / x) less the pole's atan(f/fp)
 proc third_phase {f0 q fp f} {
     set x [expr {$f / $f0}]
@@ -100,14 +86,14 @@ test ac-fit-step {a 0.2% shift of f0 is resolved} -body {
     near [expr {$high / $low}] 1.002 1e-5
 } -result 1
 test ac-fit-third-order {with a real pole at 4 MHz the fit reads the pole pair and the phase zero lies apart} -body {
-    lassign [third 500e3 0.707 4e6 10e3 10e6 200] frequency real imag
+    lassign [third_order 500e3 0.707 4e6 10e3 10e6 200] frequency real imag
     set result [ac::reading $frequency $real $imag]
     list [expr {[relative [dict get $result f0_hz] 500e3] < 0.01}] [expr {[relative [dict get $result q] 0.707] < 0.01}] \
         [expr {[dict get $result phase_zero_hz] < 0.95 * [dict get $result f0_hz]}] \
         [near [dict get $result excess_phase_deg] [third_phase 500e3 0.707 4e6 [dict get $result f0_hz]] 0.01]
 } -result {1 1 1 1}
 test ac-fit-third-order-gate {the pole at 4 MHz moves the peak Q past 1% of the fit, which fails} -body {
-    lassign [third 500e3 0.707 4e6 10e3 10e6 200] frequency real imag
+    lassign [third_order 500e3 0.707 4e6 10e3 10e6 200] frequency real imag
     ac::response $frequency $real $imag
 } -returnCodes error -match glob -result {bandpass reading fails: peak Q * (limit 1%)}
 test ac-fit-error-within {a fit error just within 0.05 dB passes} -body {

@@ -16,3 +16,17 @@ proc bandpass {f0 q from to perdecade} {
     }
     return [list $frequency $real $imag]
 }
+
+# The same bandpass through a real pole at fp
+proc third_order {f0 q fp from to perdecade} {
+    lassign [bandpass $f0 $q $from $to $perdecade] frequency real imag
+    set outreal {}
+    set outimag {}
+    foreach f $frequency x $real y $imag {
+        set b [expr {$f / $fp}]
+        set d [expr {1 + $b * $b}]
+        lappend outreal [expr {($x + $y * $b) / $d}]
+        lappend outimag [expr {($y - $x * $b) / $d}]
+    }
+    return [list $frequency $outreal $outimag]
+}

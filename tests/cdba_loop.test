@@ -6,6 +6,7 @@ namespace import -force ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root sizing cdba_loop.tcl]
+source [file join $root tests bandpass.tcl]
 set scratch [file join $root build test cdba_loop]
 file delete -force $scratch
 file mkdir $scratch
@@ -242,19 +243,9 @@ test loop-check-garbled-table {a garbled committed table is an error} -body {
 # SECOND READING
 # A third-order AC response written as the loop bench's wrdata writes it
 proc third_order_file {path f0 q pole} {
+    lassign [third_order $f0 $q $pole 10e3 10e6 200] frequency real imag
     set lines [list "frequency bp_real bp_imag"]
-    for {set i 0} {$i <= 600} {incr i} {
-        set f [expr {1e4 * pow(10, $i / 200.0)}]
-        set x [expr {$f / $f0}]
-        set a [expr {1 - $x * $x}]
-        set b [expr {$x / $q}]
-        set d [expr {$a * $a + $b * $b}]
-        set re [expr {$b * $b / $d}]
-        set im [expr {$b * $a / $d}]
-        set p [expr {$f / $pole}]
-        set e [expr {1 + $p * $p}]
-        lappend lines "$f [expr {($re + $im * $p) / $e}] [expr {($im - $re * $p) / $e}]"
-    }
+    foreach f $frequency x $real y $imag { lappend lines "$f $x $y" }
     write_file $path [join $lines \n]
 }
 test loop-second-within {fitted figures within 10% of the pole pair pass and are printed} -body {

@@ -293,13 +293,9 @@ proc standin_simulate {folder name corner temp params} {
     set q [expr {0.9 * 0.1365 / [dict get $params dv_q] * sqrt([dict get $params dv_f0] / 0.1444)}]
     set start [dict get $params ac_start]
     set stop [dict get $params ac_stop]
-    lassign [bandpass $f0 $q $start $stop 200] frequency real imag
+    lassign [third_order $f0 $q [expr {$::standin_pole * $f0 / 500e3}] $start $stop 200] frequency real imag
     set lines [list "frequency bp_real bp_imag"]
-    foreach f $frequency x $real y $imag {
-        set b [expr {$f / ($::standin_pole * $f0 / 500e3)}]
-        set d [expr {1 + $b * $b}]
-        lappend lines "$f [expr {($x + $y * $b) / $d}] [expr {($y - $x * $b) / $d}]"
-    }
+    foreach f $frequency x $real y $imag { lappend lines "$f $x $y" }
     file mkdir $folder
     write_file [file join $folder khn_loop_ac.txt] [join $lines \n]
     return "vb_v = 0.844\n"
