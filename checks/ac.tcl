@@ -109,6 +109,17 @@ proc ac::solve3 {a b} {
     return $x
 }
 
+# Normal equations a and b of a least-squares fit with one more sample: its basis row g and value y
+proc ac::accumulate {a b g y} {
+    foreach row {0 1 2} {
+        foreach column {0 1 2} {
+            lset a $row $column [expr {[lindex $a $row $column] + [lindex $g $row] * [lindex $g $column]}]
+        }
+        lset b $row [expr {[lindex $b $row] + [lindex $g $row] * $y}]
+    }
+    return [list $a $b]
+}
+
 # Start of the fit from 1/|H|^2 = (1 + Q^2 (x - 1/x)^2) / K^2, which is linear in 1, w^2 and 1/w^2
 proc ac::linear_start {lnf level indices centre} {
     set a {{0 0 0} {0 0 0} {0 0 0}}
@@ -116,13 +127,7 @@ proc ac::linear_start {lnf level indices centre} {
     foreach i $indices {
         set w [expr {exp([lindex $lnf $i] - $centre)}]
         set basis [list 1.0 [expr {$w * $w}] [expr {1 / ($w * $w)}]]
-        set y [expr {pow(10, -[lindex $level $i] / 10)}]
-        foreach r {0 1 2} {
-            foreach c {0 1 2} {
-                lset a $r $c [expr {[lindex $a $r $c] + [lindex $basis $r] * [lindex $basis $c]}]
-            }
-            lset b $r [expr {[lindex $b $r] + [lindex $basis $r] * $y}]
-        }
+        lassign [accumulate $a $b $basis [expr {pow(10, -[lindex $level $i] / 10)}]] a b
     }
     lassign [solve3 $a $b] p0 p2 pm2
     if {$p2 <= 0 || $pm2 <= 0 || $p0 + 2 * sqrt($p2 * $pm2) <= 0} { return "" }
@@ -142,14 +147,7 @@ proc ac::refine {lnf level indices start} {
         set b {0 0 0}
         foreach i $indices {
             lassign [model [lindex $lnf $i] $u $v $k] value du dv dk
-            set r [expr {[lindex $level $i] - $value}]
-            set g [list $du $dv $dk]
-            foreach row {0 1 2} {
-                foreach column {0 1 2} {
-                    lset a $row $column [expr {[lindex $a $row $column] + [lindex $g $row] * [lindex $g $column]}]
-                }
-                lset b $row [expr {[lindex $b $row] + [lindex $g $row] * $r}]
-            }
+            lassign [accumulate $a $b [list $du $dv $dk] [expr {[lindex $level $i] - $value}]] a b
         }
         set moved 0
         while {$lambda < 1e12} {

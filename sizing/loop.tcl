@@ -352,20 +352,23 @@ proc loop::place {corner temp} {
     return [file join $folder [dict get $corner name]$temp]
 }
 
-# The fitted f0, Q and gain of a probe, which steer the search unjudged
-proc loop::read_ac {place output} {
+# The BP response of a run's AC sweep as the three columns that checks/ac.tcl reads
+proc loop::bp_response {place output} {
     if {[llength $loop::netlists]} { working $output }
     set data [ac::columns [file join $place khn_loop_ac.txt] {frequency bp_real bp_imag}]
-    set result [ac::fit [dict get $data frequency] [dict get $data bp_real] [dict get $data bp_imag]]
+    return [list [dict get $data frequency] [dict get $data bp_real] [dict get $data bp_imag]]
+}
+
+# The fitted f0, Q and gain of a probe, which steer the search unjudged
+proc loop::read_ac {place output} {
+    set result [ac::fit {*}[bp_response $place $output]]
     return [dict merge $result [spice::figures $output vb_v]]
 }
 
 # Every figure of the response at the final controls, with the fit's gates judged in reading: ok, or
 # the failed gates, which the table and the command line print
 proc loop::read_final {place output} {
-    if {[llength $loop::netlists]} { working $output }
-    set data [ac::columns [file join $place khn_loop_ac.txt] {frequency bp_real bp_imag}]
-    set result [ac::reading [dict get $data frequency] [dict get $data bp_real] [dict get $data bp_imag]]
+    set result [ac::reading {*}[bp_response $place $output]]
     set failures [ac::gates $result]
     dict unset result failures
     foreach name {f0_peak_hz q_peak phase_zero_hz} {
@@ -375,20 +378,22 @@ proc loop::read_final {place output} {
     return [dict merge $result [spice::figures $output vb_v]]
 }
 
+# The bench parameters with the AC sweep from the first to the second frequency of sweep
+proc loop::swept {params sweep} {
+    lassign $sweep start stop
+    dict set params ac_start $start
+    dict set params ac_stop $stop
+    return $params
+}
+
 # A probe whose fit band leaves the sweep is run once more on the wide sweep
 proc loop::measure_ac {corner temp params} {
     variable sweep
     variable wide_sweep
     set place [place $corner $temp]
-    lassign $sweep start stop
-    dict set params ac_start $start
-    dict set params ac_stop $stop
-    if {![catch {read_ac $place [simulate $place khn_tune $corner $temp $params]} result options]} { return $result }
+    if {![catch {read_ac $place [simulate $place khn_tune $corner $temp [swept $params $sweep]]} result options]} { return $result }
     if {![string match "the fit band * lies outside the sweep *" $result]} { return -options $options $result }
-    lassign $wide_sweep start stop
-    dict set params ac_start $start
-    dict set params ac_stop $stop
-    return [read_ac $place [simulate $place khn_tune $corner $temp $params]]
+    return [read_ac $place [simulate $place khn_tune $corner $temp [swept $params $wide_sweep]]]
 }
 
 proc loop::f0_at {corner temp params tied dv} {
@@ -530,9 +535,7 @@ proc loop::report {corner temp params check} {
     dict set params samples $samples
     dict set params vos_test $offset
     dict set params report 1
-    lassign $loop::sweep start stop
-    dict set params ac_start $start
-    dict set params ac_stop $stop
+    set params [swept $params $loop::sweep]
     set output [simulate $place khn_report $corner $temp $params]
     set figures [spice::figures $output {noise_uvrms settle_mv hp_offset_mv bp_offset_mv lp_offset_mv}]
     # The ideal loop must settle. The transistor CDBAs' loop records the figure, and the generator of
