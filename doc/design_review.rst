@@ -47,7 +47,7 @@ The figures below name the run that made each. The signed-off cells are the size
      - open
    * - DR9
      - Halving M3, M4 or M1 of a quad does not test the distortion row.
-     - Loop study prediction (``doc/sizing_loop.md``): with M2 of G2 at half W and recalibration at tt, 27 C, HD3 stays at -58.6 dBc (-58.0 healthy) and HD2 falls from -38.1 to -32.6 dBc. The ``hd3`` row will likely not catch the fault with ideal CDBAs. The ``[[fault]]`` waits for the shaper.
+     - Loop study prediction (``doc/sizing_loop.md``): with M2 of G2 at half W and recalibration at tt, 27 C, HD3 stays at -58.3 dBc (-58.4 healthy) and HD2 falls from -38.1 to -32.6 dBc on the fitted reading. The ``hd3`` row will likely not catch the fault with ideal CDBAs. The ``[[fault]]`` waits for the shaper.
      - open, predicted miss
    * - DR10
      - About 100 cal runs and the layout faults exceed the 60 minute CI limit on 2 cores.
