@@ -3,7 +3,7 @@ CONFIG = signoff/shaper.toml
 LEAVES = $(wildcard leaf/*.mag)
 TILERS = tiles/lib.tcl tiles/guard.tcl
 
-.PHONY: all layout extract checks test signoff lock clean swing sizing resistor-tc budget analysis cdba cdba-loop cdba-loop-check
+.PHONY: all layout extract checks test signoff lock clean swing sizing resistor-tc budget analysis cdba cdba-loop cdba-loop-check g4-attempts
 
 # Hand analysis in its own environment; the checks call it through PYTHON
 VENV = build/venv
@@ -65,7 +65,7 @@ sizing: $(VENV)/ready
 # Each point of the 15 and each variant is one ngspice worker; the rows meet in the committed tables.
 CDBA_CORNERS = tt ss_low_supply_high_rc ff_high_supply_low_rc sf fs
 CDBA_POINTS = $(foreach v,sum int,$(foreach c,$(CDBA_CORNERS),$(foreach t,-40 27 85,$(v).$(c).$(t))))
-CDBA_CELLS = cells/cdba_sum.spice cells/cdba_int.spice
+CDBA_CELLS = cells/cdba_sum.spice cells/cdba_int.spice cells/cdba_compensation.spice
 CDBA_BENCHES = benches/cdba_op.sp benches/cdba_ac.sp benches/cdba_dc.sp benches/cdba_tran.sp benches/cdba_noise.sp
 CDBA_INPUTS = $(CDBA_CELLS) $(CDBA_BENCHES) cells/quad.spice cells/quad_q.spice checks/cdba.tcl sizing/cdba.tcl sizing/loop.tcl sizing/tables/loop.csv
 
@@ -87,9 +87,15 @@ cdba: $(CDBA_POINTS:%=build/cdba/rows/%.row) build/cdba/rows/offset_sum.row buil
 cdba-loop: $(CDBA_CELLS) $(VENV)/ready
 	tclsh sizing/cdba_loop.tcl
 
-# One point of sizing/tables/cdba_loop.csv rerun and compared with its committed row; CI runs it
+# One point of sizing/tables/cdba_loop.csv rerun and compared with its committed row, with its G4 loop
+# against the hand model; CI runs it
 cdba-loop-check: $(CDBA_CELLS) $(VENV)/ready
 	tclsh sizing/cdba_loop.tcl -check tt 27
+
+# The summer's G4 loop with other compensations and summer values at four points of the loop table's
+# controls, in two workers (tclsh sizing/g4_attempts.tcl 8 for eight). Not part of make or CI.
+g4-attempts: $(CDBA_CELLS)
+	tclsh sizing/g4_attempts.tcl
 
 # Supply current and noise of the shaper from the committed loop tables; fails while the three CDBAs
 # take more than 210 uA at rest or the noise at BP passes its limit at any point

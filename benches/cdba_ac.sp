@@ -30,7 +30,7 @@ print idd_ua offset_mv z_level_v shift_mv o_level_v xcm_level_v
 
 * RX AND CURRENT GAINS
 * Rx is the Xp - Xn difference per ampere into one X terminal, because the common mode is left to the
-* quads and cancels in them.
+* quads and cancels in them. The phases of Z/Xp and of -Z/Xn at 500 kHz are in degrees, a lag below zero.
 alter @ixp[acmag] = 1
 ac dec 20 1k 10meg
 let rx = mag(v(xp) - v(xn))
@@ -40,6 +40,8 @@ let zp = real(i(vzh))
 meas ac gain_p find zp at=10k
 let zp_mag = mag(i(vzh))
 meas ac gain_p_500k find zp_mag at=500k
+let zp_deg = cph(i(vzh)) * 180 / pi
+meas ac phase_p_500k find zp_deg at=500k
 alter @ixp[acmag] = 0
 alter @ixn[acmag] = 1
 ac dec 20 1k 10meg
@@ -49,6 +51,8 @@ let zn = real(i(vzh))
 meas ac gain_n find zn at=10k
 let zn_mag = mag(i(vzh))
 meas ac gain_n_500k find zn_mag at=500k
+let zn_deg = cph(-i(vzh)) * 180 / pi
+meas ac phase_n_500k find zn_deg at=500k
 alter @ixn[acmag] = 0
 
 * RZ, CZ AND BUFFER GAIN

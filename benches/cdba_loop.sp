@@ -6,10 +6,12 @@
 .param dv_f0=0.1448 dv_q=0.12 dv_g4=0.1448
 .param vos1=0 vos2=0 vos3=0 vos_test=0.9m
 .param tone=0.1 ftone=500k periods=20 samples=200 report=0 toneonly=0 summary=0 oponly=0
+.param g4only=0 step_amp=10m step_stop=2u
 .param ac_start=10k ac_stop=10meg
 .param startup=0 tramp=10u tstart=20m
 .param ac_z1=0 ac_z2=0 ac_z3=0 ac_out1=0 ac_out2=0 ac_out3=0
 .csparam report={report} toneonly={toneonly} summary={summary} oponly={oponly} vos_test={vos_test} vcm={vcm}
+.csparam g4only={g4only} step_amp={step_amp} step_stop={step_stop}
 .csparam ac_start={ac_start} ac_stop={ac_stop}
 .csparam startup={startup} tstart={tstart} tmeasure={tstart*0.9}
 .csparam tstep={1/(ftone*samples)} tstop={periods/ftone} tsettle={10/ftone}
@@ -41,13 +43,13 @@ vin source cm dc 0 ac 1 sin(0 {tone} {ftone})
 vstep in source dc 0 pulse(0 0 1n 10p 10p 1 2)
 
 * TRANSISTOR CDBAS
-* The caller includes cells/cdba_sum.spice and cells/cdba_int.spice, or their noise views.
-* Cz1 is the summer's compensation, a MiM plate of 1 pF at Z1 until the biquad's Y replaces it.
+* The caller includes cells/cdba_sum.spice, cells/cdba_int.spice and cells/cdba_compensation.spice, or
+* their noise views. The compensation holds the summer's plate at Z1 and Y from Xp to O.
 vos1 xp1 xo1 {vos1}
 vxp1 xo1 xd1p 0
 vxn1 xn1 xd1n 0
 xc1 xd1p xd1n z1 o1 ib1 vdd 0 cdba_sum
-xcz1 z1 0 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+xcomp1 z1 xp1 o1 0 cdba_compensation
 iib1 vdd ib1 dc 1u pwl(0 {1u*(1-startup)} {tramp} 1u)
 vw1 o1 hp 0 ac {ac_out1}
 
@@ -174,6 +176,10 @@ let g4_s = @m.xg4.xm1.msky130_fd_pr__nfet_01v8_lvt[gds] - @m.xg4.xm2.msky130_fd_
 let g5_s = @m.xg5.xm1.msky130_fd_pr__nfet_01v8_lvt[gds] - @m.xg5.xm2.msky130_fd_pr__nfet_01v8_lvt[gds]
 let g6_s = @m.xg6.xm1.msky130_fd_pr__nfet_01v8_lvt[gds] - @m.xg6.xm2.msky130_fd_pr__nfet_01v8_lvt[gds]
 print g1_s g2_s g3_s g4_s g5_s g6_s
+set g1v = "$&g1_s"
+set g4v = "$&g4_s"
+set g5v = "$&g5_s"
+set g6v = "$&g6_s"
 ac dec 200 $&ac_start $&ac_stop
 let bp_real = real(v(bp))
 let bp_imag = imag(v(bp))
@@ -189,10 +195,22 @@ meas ac rx1_ohm find rx1 at=1meg
 meas ac rx2_ohm find rx2 at=1meg
 meas ac rx3_ohm find rx3 at=1meg
 
+* G4 LOOP
+* HP over the summer's ideal output (G1 Vin - G5 BP - G6 LP) / G4, from the quads' conductances at the
+* operating point, is the closed-loop response of the summer's G4 loop with every other loop closed.
+if report + g4only > 0
+  ac dec 40 100k 100meg
+  let g4_ideal = ($g1v * v(in) - $g5v * v(bp) - $g6v * v(lp)) / $g4v
+  let g4_real = real(v(hp) / g4_ideal)
+  let g4_imag = imag(v(hp) / g4_ideal)
+  wrdata g4_loop_ac.txt g4_real g4_imag
+end
+
 * NOISE OF EACH DEVICE AT BP, FOR THE HAND CHECK
+* The noise analysis leaves its integrated plot as the current one, whose number depends on the AC
+* analyses before it.
 if summary > 0
   noise v(bp) vin dec 50 10k 10meg 1
-  setplot noise2
   print all > cdba_loop_noise.txt
 end
 
@@ -200,7 +218,6 @@ if report > 0
   * NOISE AT BP, WITH EACH DEVICE'S SHARE FOR THE TABLE'S SPLIT
   if toneonly = 0
     noise v(bp) vin dec 50 10k 10meg 1
-    setplot noise2
     print all > cdba_loop_noise.txt
     let noise_uvrms = onoise_total * 1e6
     print noise_uvrms
@@ -234,19 +251,6 @@ if report > 0
     quit
   end
 
-  * SUMMER STEP
-  * AC cannot show an unstable summer or bias balance, and an oscillation after a 10 mV step took more
-  * than a microsecond to grow, so HP must hold still from 1.9 to 2 us after the step.
-  alter @vin[sin] = [ 0 0 1k ]
-  alter @vstep[pulse] = [ 0 10m 1n 10p 10p 1 2 ]
-  option method=gear reltol=1e-4
-  tran 0.1n 2u 0 0.1n
-  meas tran hp_high max v(hp) from=1.9u to=2u
-  meas tran hp_low min v(hp) from=1.9u to=2u
-  let settle_mv = (hp_high - hp_low) * 1e3
-  print settle_mv
-  alter @vstep[pulse] = [ 0 0 1n 10p 10p 1 2 ]
-
   * DC LEVELS WITH XP ABOVE XN IN EVERY CDBA
   alter vos1 dc = $&vos_test
   alter vos2 dc = $&vos_test
@@ -256,6 +260,33 @@ if report > 0
   let bp_offset_mv = (v(bp) - vcm) * 1e3
   let lp_offset_mv = (v(lp) - vcm) * 1e3
   print hp_offset_mv bp_offset_mv lp_offset_mv
+  alter vos1 dc = 0
+  alter vos2 dc = 0
+  alter vos3 dc = 0
+end
+
+* SUMMER STEP
+* AC cannot show an unstable summer or bias balance, and an oscillation after a 10 mV step took more
+* than a microsecond to grow, so in the report HP must hold still from 1.9 to 2 us after the step. The
+* overshoot is the largest excess of HP over the summer's ideal output in the first 200 ns after the
+* step, per the ideal output's step.
+if report + g4only > 0
+  alter @vin[sin] = [ 0 0 1k ]
+  alter @vstep[pulse] = [ 0 $&step_amp 1n 10p 10p 1 2 ]
+  option method=gear reltol=1e-4
+  tran 0.1n $&step_stop 0 0.1n
+  if report > 0
+    meas tran hp_high max v(hp) from=1.9u to=2u
+    meas tran hp_low min v(hp) from=1.9u to=2u
+    let settle_mv = (hp_high - hp_low) * 1e3
+    print settle_mv
+  end
+  let g4_ideal = ($g1v * (v(in) - v(cm)) - $g5v * (v(bp) - v(cm)) - $g6v * (v(lp) - v(cm))) / $g4v
+  let g4_error = v(hp) - g4_ideal
+  meas tran g4_error_start find g4_error at=0.9n
+  meas tran g4_error_high max g4_error from=1.05n to=201n
+  let overshoot_pct = 100 * (g4_error_high - g4_error_start) / ($g1v / $g4v * step_amp)
+  print overshoot_pct
 end
 quit
 .endc

@@ -370,3 +370,207 @@ proc ac::response {frequency real imag} {
     dict unset result failures
     return $result
 }
+
+# POLES OF A LOOP RESPONSE
+# A closed-loop response H is fitted over a band with N(s)/D(s), N of second and D of third order in
+# s/w0 (w0 the band's geometric centre), by Levy's linearised least squares H D - N = 0, reweighted
+# by 1/|D| of the last round (Sanathanan and Koerner) for a fixed number of rounds.
+namespace eval ac {
+    variable pole_rounds 20
+    variable pole_samples 8 ;# fewest samples in the band for six coefficients
+}
+
+# Solution of a square system by Gaussian elimination with partial pivoting
+proc ac::solve {a b} {
+    set n [llength $b]
+    for {set k 0} {$k < $n} {incr k} {
+        set pivot $k
+        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
+            if {abs([lindex $a $i $k]) > abs([lindex $a $pivot $k])} { set pivot $i }
+        }
+        if {[lindex $a $pivot $k] == 0} { error "singular fit" }
+        if {$pivot != $k} {
+            set row [lindex $a $k]
+            lset a $k [lindex $a $pivot]
+            lset a $pivot $row
+            set value [lindex $b $k]
+            lset b $k [lindex $b $pivot]
+            lset b $pivot $value
+        }
+        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
+            set factor [expr {double([lindex $a $i $k]) / [lindex $a $k $k]}]
+            for {set j $k} {$j < $n} {incr j} {
+                lset a $i $j [expr {[lindex $a $i $j] - $factor * [lindex $a $k $j]}]
+            }
+            lset b $i [expr {[lindex $b $i] - $factor * [lindex $b $k]}]
+        }
+    }
+    set x [lrepeat $n 0.0]
+    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
+        set sum [lindex $b $i]
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} { set sum [expr {$sum - [lindex $a $i $j] * [lindex $x $j]}] }
+        lset x $i [expr {double($sum) / [lindex $a $i $i]}]
+    }
+    return $x
+}
+
+# Powers of x = j y as real and imaginary parts, up to the third
+proc ac::powers {y} {
+    return [list {1.0 0.0} [list 0.0 $y] [list [expr {-$y * $y}] 0.0] [list 0.0 [expr {-$y * $y * $y}]]]
+}
+
+proc ac::cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+# Value of a polynomial in x = j y with real coefficients, lowest first
+proc ac::polyval {coefficients y} {
+    set re 0.0
+    set im 0.0
+    foreach c $coefficients power [lrange [powers $y] 0 [expr {[llength $coefficients] - 1}]] {
+        set re [expr {$re + $c * [lindex $power 0]}]
+        set im [expr {$im + $c * [lindex $power 1]}]
+    }
+    return [list $re $im]
+}
+
+# Roots of d3 x^3 + d2 x^2 + d1 x + 1, each as {real imaginary}: one real root by bisection, the other
+# two from the quotient
+proc ac::cubic_roots {d1 d2 d3} {
+    if {$d3 == 0} { error "fitted denominator is not of third order" }
+    set a [expr {double($d2) / $d3}]
+    set b [expr {double($d1) / $d3}]
+    set c [expr {1.0 / $d3}]
+    set bound [expr {1 + max(abs($a), abs($b), abs($c))}]
+    set low [expr {-$bound}]
+    set high $bound
+    for {set i 0} {$i < 200} {incr i} {
+        set middle [expr {($low + $high) / 2}]
+        set value [expr {(($middle + $a) * $middle + $b) * $middle + $c}]
+        if {$value > 0} { set high $middle } else { set low $middle }
+    }
+    set r [expr {($low + $high) / 2}]
+    # quotient x^2 + p x + q of the division by x - r
+    set p [expr {$a + $r}]
+    set q [expr {$b + $r * $p}]
+    set discriminant [expr {$p * $p - 4 * $q}]
+    set roots [list [list $r 0.0]]
+    if {$discriminant >= 0} {
+        lappend roots [list [expr {(-$p + sqrt($discriminant)) / 2}] 0.0] [list [expr {(-$p - sqrt($discriminant)) / 2}] 0.0]
+    } else {
+        set im [expr {sqrt(-$discriminant) / 2}]
+        lappend roots [list [expr {-$p / 2}] $im] [list [expr {-$p / 2}] [expr {-$im}]]
+    }
+    return $roots
+}
+
+# The fit of a response over low to high Hz: its poles in rad/s as {real imaginary} and its rms error
+# relative to the rms of the response over the band
+proc ac::poles {frequency real imag low high} {
+    variable pole_rounds
+    variable pole_samples
+    if {$low <= 0 || $high <= $low} { error "pole band $low to $high Hz is empty" }
+    set samples {}
+    foreach f $frequency re $real im $imag {
+        if {$f >= $low && $f <= $high} { lappend samples $f $re $im }
+    }
+    if {[llength $samples] / 3 < $pole_samples} {
+        error "pole band $low to $high Hz holds [expr {[llength $samples] / 3}] samples, fewer than $pole_samples"
+    }
+    set w0 [expr {2 * acos(-1) * sqrt($low * $high)}]
+    set weights [lrepeat [expr {[llength $samples] / 3}] 1.0]
+    set denominator {1.0 0.0 0.0 0.0}
+    for {set round 0} {$round < $pole_rounds} {incr round} {
+        set a [lrepeat 6 [lrepeat 6 0.0]]
+        set b [lrepeat 6 0.0]
+        set index 0
+        foreach {f re im} $samples {
+            set w [lindex $weights $index]
+            incr index
+            set x [powers [expr {2 * acos(-1) * $f / $w0}]]
+            # unknowns n0 n1 n2 d1 d2 d3: sum n_k x^k - H sum d_k x^k = H
+            set rows {{} {}}
+            foreach k {0 1 2} {
+                lassign [lindex $x $k] pr pi
+                lset rows 0 end+1 [expr {$w * $pr}]
+                lset rows 1 end+1 [expr {$w * $pi}]
+            }
+            foreach k {1 2 3} {
+                lassign [cmul [list $re $im] [lindex $x $k]] pr pi
+                lset rows 0 end+1 [expr {-$w * $pr}]
+                lset rows 1 end+1 [expr {-$w * $pi}]
+            }
+            foreach row $rows value [list [expr {$w * $re}] [expr {$w * $im}]] {
+                for {set i 0} {$i < 6} {incr i} {
+                    for {set j 0} {$j < 6} {incr j} {
+                        lset a $i $j [expr {[lindex $a $i $j] + [lindex $row $i] * [lindex $row $j]}]
+                    }
+                    lset b $i [expr {[lindex $b $i] + [lindex $row $i] * $value}]
+                }
+            }
+        }
+        set p [solve $a $b]
+        set numerator [lrange $p 0 2]
+        set denominator [concat 1.0 [lrange $p 3 5]]
+        set weights {}
+        foreach {f re im} $samples {
+            lassign [polyval $denominator [expr {2 * acos(-1) * $f / $w0}]] dr di
+            set size [expr {hypot($dr, $di)}]
+            if {$size == 0} { error "fitted denominator vanishes at $f Hz" }
+            lappend weights [expr {1 / $size}]
+        }
+    }
+    set error 0.0
+    set level 0.0
+    foreach {f re im} $samples {
+        set y [expr {2 * acos(-1) * $f / $w0}]
+        lassign [polyval $numerator $y] nr ni
+        lassign [polyval $denominator $y] dr di
+        set size [expr {$dr * $dr + $di * $di}]
+        set hr [expr {($nr * $dr + $ni * $di) / $size}]
+        set hi [expr {($ni * $dr - $nr * $di) / $size}]
+        set error [expr {$error + ($hr - $re) ** 2 + ($hi - $im) ** 2}]
+        set level [expr {$level + $re * $re + $im * $im}]
+    }
+    if {$level == 0} { error "response is zero over the pole band" }
+    set poles {}
+    foreach root [cubic_roots {*}[lrange $denominator 1 3]] {
+        lappend poles [list [expr {[lindex $root 0] * $w0}] [expr {[lindex $root 1] * $w0}]]
+    }
+    return [dict create poles $poles fit_error [expr {sqrt($error / $level)}]]
+}
+
+# The dominant pair of a set of poles: the complex pair of least magnitude, or else the two real
+# poles of least magnitude. Its frequency in Hz and damping; a pair in the right half plane has a
+# damping below zero, and a real pole in the right half plane reads as a damping of -1.
+proc ac::pair {poles} {
+    set complex {}
+    set real {}
+    foreach pole $poles {
+        lassign $pole re im
+        if {abs($im) > 1e-6 * hypot($re, $im)} {
+            if {$im > 0} { lappend complex $pole }
+        } else {
+            lappend real $re
+        }
+    }
+    set tau [expr {2 * acos(-1)}]
+    if {[llength $complex]} {
+        set best ""
+        foreach pole $complex {
+            if {$best eq "" || hypot(abs([lindex $pole 0]), [lindex $pole 1]) < hypot(abs([lindex $best 0]), [lindex $best 1])} { set best $pole }
+        }
+        lassign $best re im
+        set size [expr {hypot($re, $im)}]
+        return [dict create pair_hz [expr {$size / $tau}] damping [expr {-$re / $size}]]
+    }
+    if {[llength $real] < 2} { error "fewer than two poles to pair" }
+    set real [lsort -real -command {apply {{a b} { expr {abs($a) < abs($b) ? -1 : abs($a) > abs($b) ? 1 : 0} }}} $real]
+    lassign $real p1 p2
+    if {$p1 >= 0 || $p2 >= 0} {
+        return [dict create pair_hz [expr {sqrt(abs($p1 * $p2)) / $tau}] damping -1.0]
+    }
+    return [dict create pair_hz [expr {sqrt($p1 * $p2) / $tau}] damping [expr {-($p1 + $p2) / (2 * sqrt($p1 * $p2))}]]
+}

@@ -22,7 +22,7 @@ namespace eval bench {
     variable tolerated [cdba::tolerated xd]
     variable levels {idd_ua offset_mv o_level_v xcm_level_v}
     variable figures {
-        ac {idd_ua offset_mv z_level_v shift_mv o_level_v xcm_level_v rx_p_ohm rx_n_ohm rx_p_1meg_ohm gain_p gain_n gain_p_500k gain_n_500k
+        ac {idd_ua offset_mv z_level_v shift_mv o_level_v xcm_level_v rx_p_ohm rx_n_ohm rx_p_1meg_ohm gain_p gain_n gain_p_500k gain_n_500k phase_p_500k phase_n_500k
             rz_ohm cz_f buffer_gain buffer_gain_500k rout_ohm
             cmrr_low_500k cmrr_low_1500k cmrr_mid_500k cmrr_mid_1500k cmrr_high_500k cmrr_high_1500k
             cmz_low_500k cmz_low_1500k cmz_mid_500k cmz_mid_1500k cmz_high_500k cmz_high_1500k}
@@ -32,7 +32,7 @@ namespace eval bench {
     variable x_peak {sum 0.37 int 2.52}
     variable o_peak {sum 20.25 int 21.61}
     variable columns {variant corner process vdd temp idd_ua idd_tone_ua offset_mv z_level_v shift_mv
-        rx_ohm rx_p_1meg_ohm gain_p gain_n gain_p_500k gain_n_500k rz_mohm cz_ff buffer_gain buffer_gain_500k rout_ohm
+        rx_ohm rx_p_1meg_ohm gain_p gain_n gain_p_500k gain_n_500k phase_p_500k phase_n_500k rz_mohm cz_ff buffer_gain buffer_gain_500k rout_ohm
         cmrr_db cmz x_range_ua damping o_tone_ua o_error_mv o_hd3_dbc o_clip
         z_5k_pa z_500k_pa ex_5k_nv ex_500k_nv o_5k_nv o_500k_nv o_corner_khz gain_error_pct buffer_error_pct x_margin}
 }
@@ -211,7 +211,7 @@ proc bench::point {variant corner temp} {
     foreach key {process vdd} { dict set row $key [dict get [spice::corner $corner] $key] }
 
     set ac [spice::figures [simulate $place cdba_ac $corner $temp $netlists $params] [dict get $figures ac]]
-    foreach key {idd_ua offset_mv z_level_v shift_mv rx_p_1meg_ohm gain_p gain_n gain_p_500k gain_n_500k buffer_gain buffer_gain_500k rout_ohm} {
+    foreach key {idd_ua offset_mv z_level_v shift_mv rx_p_1meg_ohm gain_p gain_n gain_p_500k gain_n_500k phase_p_500k phase_n_500k buffer_gain buffer_gain_500k rout_ohm} {
         dict set row $key [dict get $ac $key]
     }
     dict set row rz_mohm [expr {[dict get $ac rz_ohm] / 1e6}]

@@ -165,13 +165,20 @@ proc hand::zeta {pm} {
 # The loop's fitted f0 and Q against a hand model of the same point: the quads' G of the sympy model
 # (G = w0 C and G5 = G/Q from its f0 and Q, since the loop ties G4 to the f0 quads), the integrators
 # with the cell's current gain g and buffer gain b and C + Cz, and the summer's Z node at
-# G + s Cz1 with the bench's 1 pF plate and the summer's Cz. With k = g b and C' = C + Cz,
+# G + s Cz1 with the plate of cells/cdba_compensation.spice and the summer's Cz. The model holds no Y.
+# With k = g b and C' = C + Cz,
 # D = Cz1 C'^2 s^3 + G C'^2 s^2 + k G G5 C' s + k^2 G^3 and BP = G5 k G C' s/D, whose magnitude is
 # fitted as the loop's is. The three CDBAs' supply current of the cell benches, summer and twice the
 # integrator, is compared with the loop's at rest.
 namespace eval hand {
     variable cell_table [file join $spice::root sizing tables cdba.csv]
-    variable plate 1e-12 ;# Cz1 of benches/cdba_loop.sp
+}
+
+# The plate at Z1 of the loop bench's compensation, which must hold no Y
+proc hand::plate {} {
+    set values [cdba::compensation_values]
+    if {[dict get $values y] > 0} { error "the hand model has no Y, and the compensation holds one" }
+    return [expr {[dict get $values plate] * 1e-12}]
 }
 
 proc hand::row_at {rows corner temp {key ""} {value ""}} {
@@ -208,7 +215,6 @@ proc hand::model_reading {f0 q c k cprime cz1} {
 proc hand::against_loop {corner temp} {
     variable cell_table
     variable loop_table
-    variable plate
     set cells [table::read $cell_table {temp gain_p gain_n buffer_gain cz_ff idd_ua}]
     set integrator [row_at $cells $corner $temp variant int]
     set summer [row_at $cells $corner $temp variant sum]
@@ -216,7 +222,7 @@ proc hand::against_loop {corner temp} {
     set gain [expr {(abs([dict get $integrator gain_p]) + abs([dict get $integrator gain_n])) / 2}]
     set c [expr {[dict get $real c_pf] * 1e-12}]
     set cprime [expr {$c + [dict get $integrator cz_ff] * 1e-15}]
-    set cz1 [expr {$plate + [dict get $summer cz_ff] * 1e-15}]
+    set cz1 [expr {[plate] + [dict get $summer cz_ff] * 1e-15}]
     set hand [model_reading [dict get $real f0_model_hz] [dict get $real q_model] $c \
         [expr {$gain * [dict get $integrator buffer_gain]}] $cprime $cz1]
     puts [format "hand model at %s %s C: f0 %.1f kHz, Q %.4f, %.1f degrees at f0, against %.1f kHz, %.4f, %.1f degrees in the loop" \
@@ -233,7 +239,7 @@ proc hand::against_loop {corner temp} {
 # that load its X, Z held) and its buffer's noise voltage at O (Z held), at 5 kHz and 500 kHz. Each is
 # taken as white plus 1/f through those two points and reaches BP through the loop's hand transfer
 # functions with ideal CDBAs: all G = w0 C' but G5 = G/Q, C' = C + the integrator's Cz, and the
-# summer's Z node Y4 = G + s Cz1 with Cz1 the bench's 1 pF plate and the summer's Cz. With
+# summer's Z node Y4 = G + s Cz1 with Cz1 the compensation's plate and the summer's Cz. With
 # D = Y4 C'^2 s^2 + G G5 C' s + G^3, BP over the current at Z1, Z2, Z3 is G C' s/D, Y4 C' s/D and G^2/D,
 # and over the voltage at O1, O2, O3 it is G C' Cz1 s^2/D, Y4 C'^2 s^2/D and G^2 C' s/D.
 namespace eval hand {
@@ -300,7 +306,6 @@ proc hand::noise_at_bp {parts f0 q c cz1} {
 proc hand::loop_noise {corner temp} {
     variable cell_table
     variable loop_table
-    variable plate
     set cells [table::read $cell_table {temp cz_ff z_5k_pa z_500k_pa o_5k_nv o_500k_nv}]
     set summer [row_at $cells $corner $temp variant sum]
     set integrator [row_at $cells $corner $temp variant int]
@@ -313,7 +318,7 @@ proc hand::loop_noise {corner temp} {
         lappend parts [density_parts [expr {[dict get $cell o_5k_nv] * 1e-9}] [expr {[dict get $cell o_500k_nv] * 1e-9}]]
     }
     set c [expr {([dict get $real c_pf] * 1e3 + [dict get $integrator cz_ff]) * 1e-15}]
-    set cz1 [expr {$plate + [dict get $summer cz_ff] * 1e-15}]
+    set cz1 [expr {[plate] + [dict get $summer cz_ff] * 1e-15}]
     set expected [noise_at_bp $parts [dict get $real f0_hz] [dict get $real q] $c $cz1]
     return [compare "loop noise at BP at $corner $temp C, uVrms" [dict get $real noise_uvrms] [expr {$expected * 1e6}]]
 }

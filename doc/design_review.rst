@@ -23,11 +23,11 @@ The figures below name the run that made each. The signed-off cells are the size
      - open (quads within their share; total over the limit)
    * - DR3
      - An Xp to Xn offset injects r G e and moves LP by tens of millivolts.
-     - Loop study with 0.9 mV (3 sigma) offsets in all three CDBAs: LP moves by up to -20.1 mV at ff, 1.365 V, -40 C, HP and BP by 2.8 mV or less (``sizing/tables/loop.csv``). Swing-scaling fallbacks A and B give -12.7 and -17.6 mV (``doc/sizing.md``, Fallbacks); the baseline is kept. DC-level bench rows and ``hd3_mc`` wait for the shaper. The CDBA schematics have an Xp - Xn offset sigma of 4.2 mV (summer) and 4.5 mV (integrator) over 20 seeds (``make cdba``), led by the summer's fold resistors and by the pairs, cascodes and loads (``checks/hand_cdba.tcl``), against the 0.3 mV target. In the loop with the transistor CDBAs at the 15 points the same 0.9 mV offsets move LP by up to -27.8 mV (ss, 1.235 V, -40 C), past 20 mV at the five -40 C points, while at rest HP, BP and LP sit within 12.5 mV of Vcm (``sizing/tables/cdba_loop.csv``).
+     - Loop study with 0.9 mV (3 sigma) offsets in all three CDBAs: LP moves by up to -20.1 mV at ff, 1.365 V, -40 C, HP and BP by 2.8 mV or less (``sizing/tables/loop.csv``). Swing-scaling fallbacks A and B give -12.7 and -17.6 mV (``doc/sizing.md``, Fallbacks); the baseline is kept. DC-level bench rows and ``hd3_mc`` wait for the shaper. The CDBA schematics have an Xp - Xn offset sigma of 3.6 mV (summer) and 4.5 mV (integrator) over 20 seeds (``make cdba``), led by the summer's fold resistors and by the pairs, cascodes and loads (``checks/hand_cdba.tcl``), against the 0.3 mV target. In the loop with the transistor CDBAs at the 15 points the same 0.9 mV offsets move LP by up to -28.1 mV (ss, 1.235 V, -40 C), past 20 mV at the five -40 C points and at ss, 1.235 V, 27 C, while at rest HP, BP and LP sit within 12.8 mV of Vcm (``sizing/tables/cdba_loop.csv``).
      - open (LP at the 20 mV edge; CDBA offset 14 to 15 times its target)
    * - DR4
      - CDBA input and output resistances of 200 and 100 ohm move f0 by 8 to 11% from the ideal-CDBA model.
-     - CDBA bench rows and the 3% agreement check (``checks/agree.tcl``) at every corner. The check exists and passes on ideal benches (``doc/analysis.md``); the CDBA's resistances are not in the model yet. In the loop with the transistor CDBAs, calibrated on the fitted f0, the fit lies 2.1% to 5.5% above the sympy model of the quads' conductances at its operating point, where the cells' current gain alone would put it 6% to 7% below, because the summer's plate at Z1 adds 9.2 to 12.8 degrees of excess phase (DR30); ``checks/hand_cdba.tcl`` compares the fitted f0 and Q with a hand model of the cells' gains, Cz and the plate within 6%, and Rx at 1 MHz in the loop is 111 to 420 ohm.
+     - CDBA bench rows and the 3% agreement check (``checks/agree.tcl``) at every corner. The check exists and passes on ideal benches (``doc/analysis.md``); the CDBA's resistances are not in the model yet. In the loop with the transistor CDBAs, calibrated on the fitted f0, the fit lies 0.3% to 4.7% above the sympy model of the quads' conductances at its operating point, where the cells' current gain alone would put it 6% to 7% below, because the summer's G4 loop with its plate at Z1 and the integrators add 8.7 to 11.1 degrees of excess phase (DR30); ``checks/hand_cdba.tcl`` compares the fitted f0 and Q with a hand model of the cells' gains, Cz and the plate within 6%, and Rx at 1 MHz in the loop is 113 to 420 ohm.
      - open
    * - DR5
      - Code 31 needs Va above the supply at ss, 1.235 V, 85 C, and the servo clips.
@@ -43,7 +43,7 @@ The figures below name the run that made each. The signed-off cells are the size
      - measurement tested; cal bench open
    * - DR8
      - Y = Cz removes the summer's dominant pole and the loop oscillates near 100 MHz.
-     - Step and start-up benches at ss, 85 C, 1.235 V, low R, MiM high, with a ringing row. Before the Y compensation, the loop with the transistor CDBAs and 1 pF at Z1 settles within 0.064 mV from 1.9 to 2 us after a 10 mV input step at all 15 points, once the integrators' buffers had 2 pF at the follower's drain; with 1 pF LP went into a 29 MHz cycle after the step at -40 C (``doc/cdba.md``). Start-up from zero supply reaches the DC levels at ss, 1.235 V, -40 C and ff, 1.365 V, 85 C (``sizing/tables/cdba_startup.csv``).
+     - Step and start-up benches at ss, 85 C, 1.235 V, low R, MiM high, with a ringing row. The loop with the transistor CDBAs keeps 1 pF at Z1, because the summer's G4 loop without it has a pair in the right half plane at every point of ``sizing/tables/g4_attempts.csv`` (DR29). With the plate it settles within 0.058 mV from 1.9 to 2 us after a 10 mV input step at all 15 points, once the integrators' buffers had 2 pF at the follower's drain; with 1 pF LP went into a 29 MHz cycle after the step at -40 C (``doc/cdba.md``). Its G4 loop (``g4_*`` columns of ``sizing/tables/cdba_loop.csv``) has a damping of 0.525 to 0.776 over both ends of the f0 control, below 0.6 at Va = VDD at seven points, and HP overshoots the summer's ideal output by 13.9% to 20.8% in the first 200 ns after the step, against 10%. Start-up from zero supply reaches the DC levels at ss, 1.235 V, -40 C and 85 C and ff, 1.365 V, 85 C (``sizing/tables/cdba_startup.csv``).
      - open
    * - DR9
      - Halving M3, M4 or M1 of a quad does not test the distortion row.
@@ -59,11 +59,11 @@ The figures below name the run that made each. The signed-off cells are the size
      - open (120 mV headroom missed at every point with the transistor CDBAs)
    * - DR12
      - The input transconductance that the Xp to Xn noise path needs costs most of the current budget in flipped voltage followers, and CDBA1 gives 4 times its quads' noise power.
-     - CDBA schematics (``cells/cdba_sum.spice``, ``cells/cdba_int.spice``, ``doc/cdba.md``) with one PMOS pair that senses Xp - Xn and drives the X devices, and a slow loop that balances their bias. Cell noise (``make cdba``): e_x 8.0 to 14.9 nV/rtHz at the summer and 20 to 35 at the integrators at 500 kHz. Loop with the transistor CDBAs at the 15 points (``make cdba-loop``, ``sizing/tables/cdba_loop.csv``): 143.1 to 229.4 uVrms for 196.8 to 220.1 uA at rest, past 200 uVrms at ff, 1.365 V, 27 C and 85 C and fs, 85 C, where the best fallback (C at 15 pF and G1, G5 of 4 fingers) gives 162.4 to 182.0 uVrms. The summer alone gives more than all six quads at every point (``doc/sizing_budget.md``). ``checks/hand_cdba.tcl``: the summer's sensing path gives 96.5 uVrms at BP against 86.5 by hand, and the loop's noise at tt, 27 C is 174.6 against 151.9 uVrms from the cells' densities through the hand transfer functions.
+     - CDBA schematics (``cells/cdba_sum.spice``, ``cells/cdba_int.spice``, ``doc/cdba.md``) with one PMOS pair that senses Xp - Xn and drives the X devices, and a slow loop that balances their bias. Cell noise (``make cdba``): e_x 8.0 to 14.9 nV/rtHz at the summer and 20 to 35 at the integrators at 500 kHz. Loop with the transistor CDBAs at the 15 points (``make cdba-loop``, ``sizing/tables/cdba_loop.csv``): 140.4 to 222.7 uVrms for 196.9 to 220.2 uA at rest, past 200 uVrms at ff, 1.365 V, 27 C and 85 C and fs, 85 C, where the best fallback (C at 15 pF and G1, G5 of 4 fingers) gives 158.8 to 176.5 uVrms. The summer alone gives more than all six quads at every point (``doc/sizing_budget.md``). ``checks/hand_cdba.tcl``: the summer's sensing path gives 94.2 uVrms at BP against 85.8 by hand, and the loop's noise at tt, 27 C is 171.2 against 151.3 uVrms from the cells' densities through the hand transfer functions.
      - open (200 uVrms missed at three points; the CDBAs exceed their quads)
    * - DR13
      - An NMOS pull device at X with its drain at 0.25 V has a peak-to-rest ratio of 6.7 at ss, 1.235 V, -40 C, so CDBA2's Xp either clips below the loop peak or costs noise.
-     - The X devices are common-gate NMOS devices whose drains sit at Z (about 0.69 V), not at X, and the X common mode floats with the quads. In the loop at the 15 points the integrators' X peaks are 0.85 to 6.0 uA, largest at ss, 1.235 V, -40 C, where the cell's X range within 1% is 2.6 uA (0.44 times the peak), and HD3 there is -45.9 dBc. HD3 is -49.9 to -39.2 dBc over the 15 points on the fitted reading, past -45 dBc at nine points. Probes on the earlier phase-zero controls traced most of the distortion at ff, 1.365 V, 85 C to the buffers' followers rather than to the X devices (``doc/cdba.md``, Distortion).
+     - The X devices are common-gate NMOS devices whose drains sit at Z (about 0.69 V), not at X, and the X common mode floats with the quads. In the loop at the 15 points the integrators' X peaks are 0.87 to 6.0 uA, largest at ss, 1.235 V, -40 C, where the cell's X range within 1% is 2.6 uA (0.44 times the peak), and HD3 there is -48.6 dBc. HD3 is -55.7 to -37.9 dBc over the 15 points on the fitted reading, past -45 dBc at three points, since the summer's follower is 10 x (4 x 1) um (-49.9 to -39.2 dBc and nine points with the integrators' 40 x (4 x 4) um). Probes on the earlier phase-zero controls traced most of the distortion at ff, 1.365 V, 85 C to the buffers' followers rather than to the X devices (``doc/cdba.md``, Distortion).
      - open (X range short at ss, -40 C; HD3 past its limit at nine points)
    * - DR14
      - Rx of about 420 ohm against 50 ohm takes each integrator's gain by 3.4% and breaks the 3% agreement.
@@ -71,7 +71,7 @@ The figures below name the run that made each. The signed-off cells are the size
      - open (Rx missed)
    * - DR16
      - If the noise is still above 150 uVrms at C = 15 pF, fallback B and the balanced drive do not address a noise miss.
-     - Noise fallbacks in the plan's order at the three points past 200 uVrms (``make cdba-loop``, ``doc/cdba.md``, Noise fallbacks): the quieter sensor and BP buffer 199.8 to 219.6 uVrms for 26 uA more, G1 and G5 of 4 fingers 198.5 to 219.2, C at 15 pF 170.1 and 189.8 (its calibration at fs, 85 C ended without a row, at a probe with no bandpass peak), both 162.4 to 182.0 uVrms. The 150 uVrms target is met by none. C at 15 pF is not adopted yet, because it changes the sizing point.
+     - Noise fallbacks in the plan's order at the three points past 200 uVrms (``make cdba-loop``, ``doc/cdba.md``, Noise fallbacks): the quieter sensor and BP buffer 195.2 to 213.1 uVrms for 26 uA more, G1 and G5 of 4 fingers 193.7 to 212.9, C at 15 pF 166.0 to 183.8, both 158.8 to 176.5 uVrms. The 150 uVrms target is met by none. C at 15 pF is not adopted yet, because it changes the sizing point.
      - open (limit met only with C at 15 pF, not adopted; target missed)
    * - DR17
      - The X node's own pole is near 120 MHz, and the X loop has a damping of 0.34, 0.27 at code 0, before the sensing pair's load.
@@ -79,7 +79,7 @@ The figures below name the run that made each. The signed-off cells are the size
      - open (met at the calibrated gate voltages; code 0 not run)
    * - DR18
      - A slow loop that holds the X common mode at Vcm saturates under the tone and at start-up and can turn the shunts off.
-     - The CDBA leaves the X common mode to the quads, and its bias balance fixes the X devices' current within the range set by 1 Mohm at E (``doc/cdba.md``). CMRR and common-mode Z current at Vcm - 70 mV, Vcm and Vcm + 55 mV (``benches/cdba_ac.sp``). Loop with the transistor CDBAs at the 15 points (``sizing/tables/cdba_loop.csv``): HP, BP and LP at rest within 12.5 mV of Vcm, the X common mode from -64 to +64 mV under the tone (past +55 mV at ss, 1.235 V, 27 C and 85 C), the working point reached and checked at every run. Start-up from zero supply at ss, 1.235 V, -40 C and ff, 1.365 V, 85 C reaches the DC levels within 100 us without latching on the second operating point, but at ss, -40 C the supply current stays 10.2 uA below its operating point for 20 ms (``sizing/tables/cdba_startup.csv``). The summer's X stage sized from the CSA step waits.
+     - The CDBA leaves the X common mode to the quads, and its bias balance fixes the X devices' current within the range set by 1 Mohm at E (``doc/cdba.md``). CMRR and common-mode Z current at Vcm - 70 mV, Vcm and Vcm + 55 mV (``benches/cdba_ac.sp``). Loop with the transistor CDBAs at the 15 points (``sizing/tables/cdba_loop.csv``): HP, BP and LP at rest within 12.8 mV of Vcm, the X common mode from -63 to +63 mV under the tone (past +55 mV at ss, 1.235 V, 27 C and 85 C), the working point reached and checked at every run. Start-up from zero supply at ss, 1.235 V, -40 C and 85 C and ff, 1.365 V, 85 C reaches the DC levels within 100 us without latching on the second operating point, but the supply current stays 10.2 uA below its operating point for 20 ms at ss, -40 C and 4.9 uA above it after 20 ms at ss, 85 C (``sizing/tables/cdba_startup.csv``). The summer's X stage sized from the CSA step waits.
      - open
    * - DR19
      - Common mode converted into Xp - Xn moves each conductance by r/(2 CMRR), 8.5 to 12% of the centre gain at Q = 10.
@@ -87,11 +87,11 @@ The figures below name the run that made each. The signed-off cells are the size
      - open (CMRR missed)
    * - DR20
      - With the CDBAs at 220 uA at rest, the buffers' class-AB peaks add 17.6 uA under the tone, which with 70 uA of servo, string and bias gives 307.6 uA against the 300 uA limit.
-     - Supply current of the loop with the transistor CDBAs at the 15 points (``make cdba-loop``): the three CDBAs take 196.8 to 220.1 uA at rest and within 0.3 uA of that under the tone, past 210 uA at 13 points. With the budget's estimates for the servo, string and bias the shaper takes 224.9 to 244.1 uA under the tone (``tclsh sizing/budget.tcl``), and 290.1 uA at most with the review's 70 uA. The ``idd`` rows wait for the shaper.
+     - Supply current of the loop with the transistor CDBAs at the 15 points (``make cdba-loop``): the three CDBAs take 196.9 to 220.2 uA at rest and within 0.3 uA of that under the tone, past 210 uA at 13 points. With the budget's estimates for the servo, string and bias the shaper takes 225.0 to 244.1 uA under the tone (``tclsh sizing/budget.tcl``), and 290.1 uA at most with the review's 70 uA. The ``idd`` rows wait for the shaper.
      - open (within 300 uA under the tone; the CDBAs past 210 uA at rest)
    * - DR26
      - On the phase zero the loop calibrated to 500 kHz and Q = 0.707 peaks at 564 kHz with a Q of 0.83, so the f0 and Q rows would pass while the response is 13% and 17% off.
-     - f0 and Q from a second-order fit of the whole band, with the peak reading and the phase at f0 beside them (``ac::reading`` and ``ac::gates`` in ``checks/ac.tcl``, ``doc/analysis.md``; ``tests/ac.test`` covers a third-order response with a real pole at 4 MHz). ``make cdba-loop`` on the fitted reading (``sizing/tables/cdba_loop.csv``, columns ``fit_db``, ``f0_peak_hz``, ``q_peak``, ``excess_phase_deg``, ``phase_zero_hz``): at every one of the 15 points the fit is within 0.0011 dB, the peak within 0.07% of the fitted f0 and its Q within 0.5% to 0.9%, the phase at f0 is -9.2 to -12.8 degrees and the phase zero lies 9.9% to 13.1% below the fitted f0. The loop now calibrates at dV_f0 9.6% to 12.6% below its earlier values. The Y compensation is the next issue.
+     - f0 and Q from a second-order fit of the whole band, with the peak reading and the phase at f0 beside them (``ac::reading`` and ``ac::gates`` in ``checks/ac.tcl``, ``doc/analysis.md``; ``tests/ac.test`` covers a third-order response with a real pole at 4 MHz). ``make cdba-loop`` on the fitted reading (``sizing/tables/cdba_loop.csv``, columns ``fit_db``, ``f0_peak_hz``, ``q_peak``, ``excess_phase_deg``, ``phase_zero_hz``): at every one of the 15 points the fit is within 0.0014 dB and the peak within 0.09% of the fitted f0, but the peak's Q lies 0.9% to 1.1% above the fitted Q and past the 1% gate at five points (``plan:loop:reading``); the phase at f0 is -8.7 to -11.1 degrees and the phase zero lies 9.4% to 11.6% below the fitted f0. Y is not in the loop (DR29).
      - measurement built; loop restated; Y open
    * - DR27
      - The tone set from the AC gain gave 98.1 to 98.6 mV at BP, and HD2 at sf, 85 C moves by 5 dB between 98.1 and 100.4 mV.
@@ -103,11 +103,11 @@ The figures below name the run that made each. The signed-off cells are the size
      - open for the cal bench
    * - DR29
      - Y must cancel the 1 pF plate at Z1 as well, and no damping resistor serves both the 500 kHz phase and the G4 loop's damping.
-     - The next issue (the summer's Y compensation without the plate at Z1). With the Va of the f0 quads at the supply the loop's fitted Q reaches 3.3 to 24.1 at four points (``q_top`` in ``sizing/tables/cdba_loop.csv``), a sign of the G4 loop's pole pair near the band.
-     - open
+     - ``make g4-attempts`` (``sizing/g4_attempts.tcl``, ``sizing/tables/g4_attempts.csv``) at tt, 27 C, ss, 1.235 V, 85 C, ff, 1.365 V, 85 C and fs, 85 C: without the plate HP oscillates after the step at every point (overshoot above 1000%), with the committed summer, with Y of the summer's 65 fF and 42 kohm, with the X devices at three times their bias and with the sensor loads at 50 fF; the summer's current gain lags by about 15 ns at 500 kHz (``sizing/tables/cdba.csv``), too slow for a crossover near 80 MHz on its own Cz. With the plate, Y of 1.07 pF in series with 60 to 160 kohm takes BP's phase at f0 from -10.0 to -11.1 to -4.9 to -8.1 degrees uncalibrated and moves the G4 loop's pair to 4.0 to 5.7 MHz at a damping of 0.37 to 0.68 with 27% to 50% overshoot. The loop keeps the plate without Y, with the summer's follower at 10 x (4 x 1) um, which lifts the G4 loop's damping at those points from 0.43 to 0.53 to 0.57 to 0.69 (``doc/cdba.md``, Summer's G4 loop). The loop table's ``g4_*`` columns give the damping at both ends of the f0 control (0.525 to 0.776, below 0.6 at Va = VDD at seven points) and the overshoot after the step (13.9% to 20.8% against 10%); ``make cdba-loop-check`` compares the pair at tt, 27 C with a hand model of the Z node (-2.6% in frequency, -6.3% in damping on the committed run).
+     - open (Y not in the loop; damping at Va = VDD and overshoot missed)
    * - DR30
      - A 3 degree excess phase allows about 3.6% of f0 against the ideal-CDBA model, past the 3% proof.
-     - Columns ``excess_phase_deg``, ``f0_model_hz``, ``q_model`` (sympy with ideal CDBAs on the quads' conductances at the loop's operating point) and ``int_gain`` (the integrator cell's current gain, shown apart) at the 15 points: the fitted f0 lies 2.1% to 5.5% above the model and Q 2.8% to 3.6% above it, with 9.2 to 12.8 degrees of excess phase against 1 degree, while the current gain of 0.930 to 0.940 alone would put f0 6% to 7% below it. ``checks/hand_cdba.tcl`` compares the fitted f0 and Q with a hand model of the same point that adds the cells' gains, Cz and the summer's 1 pF plate.
+     - Columns ``excess_phase_deg``, ``f0_model_hz``, ``q_model`` (sympy with ideal CDBAs on the quads' conductances at the loop's operating point) and ``int_gain`` (the integrator cell's current gain, shown apart) at the 15 points: the fitted f0 lies 0.3% to 4.7% above the model and Q 3.3% to 4.1% above it, with 8.7 to 11.1 degrees of excess phase against 1 degree, while the current gain of 0.930 to 0.940 alone would put f0 6% to 7% below the model. The summer's G4 loop lags by 5.9 to 6.2 degrees at 500 kHz (``g4_phase_500k_deg`` of ``sizing/tables/g4_attempts.csv``). ``checks/hand_cdba.tcl`` compares the fitted f0 and Q with a hand model of the same point that adds the cells' gains, Cz and the summer's 1 pF plate.
      - open (excess phase and model agreement missed)
    * - DR31
      - Code 31 reaches 1.9 to 2.2 MHz at the fast RC corner, and a fit band to 2 f0 leaves a 3 MHz sweep.

@@ -6,7 +6,7 @@ source [file join $here .. checks cdba.tcl]
 source [file join $here loop.tcl]
 
 namespace eval cdba_loop {
-    variable startup_points {{ss_low_supply_high_rc -40} {ff_high_supply_low_rc 85}}
+    variable startup_points {{ss_low_supply_high_rc -40} {ss_low_supply_high_rc 85} {ff_high_supply_low_rc 85}}
     # The specification's noise row, uVrms at BP; a point of the committed schematics past it gets the fallbacks
     variable noise_limit 200
     # Each attempt is {name about loop-parameters cell-values}. Cell values replace those of
@@ -43,9 +43,20 @@ namespace eval cdba_loop {
         {f0_hz 1e-3 0} {q 5e-3 0} {*_dbc 0 0.5} {*_uvrms 0.01 0} {*_mv 0.01 0.5} {*_ua 0.01 0.05}
         {*_ohm 0.02 0} {*_v 5e-3 0} {c_pf 1e-6 0} {r_f0 0.05 0} {vdd 0 0} {temp 0 0}
         {*fit_db 0 0.005} {*_hz 5e-3 0} {q_* 5e-3 0} {excess_phase_deg 0 0.2} {int_gain 1e-6 0}
+        {*_mhz 0.02 0} {*_damping 0 0.02} {*fit_error 0 0.01} {*overshoot_pct 0 1.0}
     }
     # Columns that must read the same, and the counts of runs, which need not
-    variable identity {attempt corner process runs tone_runs reading}
+    variable identity {attempt corner process runs tone_runs reading g4_reading}
+
+    # G4 LOOP
+    # Damping at both ends of the f0 control, and the overshoot of the report's summer step. The ends'
+    # overshoot is recorded unjudged, because at Va = VDD the biquad itself rings within 200 ns.
+    variable damping_limit 0.6
+    variable overshoot_limit 10.0
+
+    # HAND MODEL OF THE G4 LOOP
+    # The fitted pair of the rerun against the model's, each within its relative limit
+    variable g4_hand_limits {g4_mhz 0.35 g4_damping 0.35}
 
     # SECOND READING
     # The fitted f0 and Q of the rerun against the pole pair of a complex fit with one extra real pole
@@ -85,6 +96,16 @@ proc cdba_loop::cells {place values} {
         puts -nonewline $channel "* written by sizing/cdba_loop.tcl for a fallback attempt\n[cdba::netlist $variant $merged]"
         close $channel
     }
+    set merged [cdba::compensation_values]
+    if {[dict exists $values compensation]} {
+        dict for {key value} [dict get $values compensation] {
+            if {![dict exists $merged $key]} { error "compensation has no $key" }
+            dict set merged $key $value
+        }
+    }
+    set channel [open [file join $cells cdba_compensation.spice] w]
+    puts -nonewline $channel "* written by sizing/cdba_loop.tcl for a fallback attempt\n[cdba::compensation $merged]"
+    close $channel
     return $cells
 }
 
@@ -247,6 +268,23 @@ proc cdba_loop::unsettled {rows} {
     return $found
 }
 
+# The rows' G4 loop figures past their limits, one line each
+proc cdba_loop::g4_misses {rows} {
+    variable damping_limit
+    variable overshoot_limit
+    set found {}
+    foreach row $rows {
+        set at "[dict get $row attempt] [dict get $row corner] [dict get $row temp] C"
+        foreach end {low high} {
+            set damping [dict get $row g4_${end}_damping]
+            if {$damping < $damping_limit} { lappend found [format "%s: G4 loop damping %.3f at the %s end, below %g" $at $damping $end $damping_limit] }
+        }
+        set overshoot [dict get $row overshoot_pct]
+        if {$overshoot > $overshoot_limit} { lappend found [format "%s: overshoot %.1f%% after the summer step, past %g%%" $at $overshoot $overshoot_limit] }
+    }
+    return $found
+}
+
 proc cdba_loop::row_at {rows attempt corner temp} {
     foreach row $rows {
         if {[dict get $row attempt] eq $attempt && [dict get $row corner] eq $corner && [dict get $row temp] == $temp} { return $row }
@@ -402,9 +440,38 @@ proc cdba_loop::check {corner temp} {
     set differences [compare $committed $rerun]
     if {[llength $differences]} { error "rerun at $corner $temp C differs from [file tail $table]: [join $differences {; }]" }
     set second [second_reading $rerun [file join $under design $corner$temp $corner$temp khn_loop_ac.txt]]
+    set hand [g4_hand $rerun [file join $under design $corner$temp $corner$temp]]
     puts [format "cdba loop at %s %s C: the rerun matches the committed row (noise %.1f uVrms, HD3 %.1f dBc, %.1f uA)" \
         $corner $temp [dict get $rerun noise_uvrms] [dict get $rerun hd3_dbc] [dict get $rerun idd_rest_ua]]
     puts $second
+    puts $hand
+}
+
+# Each figure of limits in row against the same one in reference, within its relative limit: the
+# words that print them, or an error that names the first past its limit
+proc cdba_loop::against {row reference limits label source} {
+    set words {}
+    dict for {name limit} $limits {
+        set apart [expr {[dict get $row $name] / [dict get $reference $name] - 1}]
+        if {abs($apart) > $limit} {
+            error [format "%s %s %.6g is %+.1f%% from %s %.6g, past %g%%" $label $name \
+                [dict get $row $name] [expr {100 * $apart}] $source [dict get $reference $name] [expr {100 * $limit}]]
+        }
+        lappend words [format "%s %.6g against %.6g (%+.1f%%)" $name [dict get $row $name] [dict get $reference $name] [expr {100 * $apart}]]
+    }
+    return $words
+}
+
+# The number of workers and the reuse flag of a generator's arguments: [jobs] [-reuse]
+proc cdba_loop::job_arguments {arguments jobs} {
+    set reuse 0
+    if {[lindex $arguments end] eq "-reuse"} {
+        set reuse 1
+        set arguments [lrange $arguments 0 end-1]
+    }
+    if {[llength $arguments]} { set jobs [lindex $arguments 0] }
+    if {![string is integer -strict $jobs] || $jobs < 1} { error "jobs $jobs is not a whole number" }
+    return [list $jobs $reuse]
 }
 
 proc cdba_loop::second_reading {row data} {
@@ -412,16 +479,69 @@ proc cdba_loop::second_reading {row data} {
     set status [catch {exec [agree::python] [file join $spice::root analysis poles.py] $data 2>@1} output]
     if {$status} { error "complex fit failed on $data: [string trim $output]" }
     set poles [spice::figures $output {f0_hz q pole_hz}]
-    set words {}
-    dict for {name limit} $second_limits {
-        set apart [expr {[dict get $row $name] / [dict get $poles $name] - 1}]
-        if {abs($apart) > $limit} {
-            error [format "fitted %s %.6g is %+.1f%% from the complex fit's %.6g, past %g%%" $name \
-                [dict get $row $name] [expr {100 * $apart}] [dict get $poles $name] [expr {100 * $limit}]]
-        }
-        lappend words [format "%s %.6g against %.6g (%+.1f%%)" $name [dict get $row $name] [dict get $poles $name] [expr {100 * $apart}]]
-    }
+    set words [against $row $poles $second_limits fitted "the complex fit's"]
     return [format "second reading: %s, real pole %.4g MHz" [join $words ", "] [expr {[dict get $poles pole_hz] / 1e6}]]
+}
+
+# HAND MODEL OF THE G4 LOOP
+# The summer's Z node holds the plate and its Cz, and the currents of G4 and of Y reach it through the
+# summer's current gain a/(1 + s tau), with tau from the gain's phase at 500 kHz in the cell bench.
+# s C + a (G4 - Y(s)) / (1 + s tau) = 0 with Y(s) = s Y / (1 + s R Y) is
+# C tau R Y s^3 + C (tau + R Y) s^2 + (C + a G4 R Y - a Y) s + a G4 = 0, which is s^2 C tau + s C + a G4
+# without Y. Returns the model's pair and its inputs.
+proc cdba_loop::g4_model {g4 cz_f gain phase_deg plate_f y_f r_ohm} {
+    set c [expr {$plate_f + $cz_f}]
+    set tau [expr {-tan($phase_deg * acos(-1) / 180) / (2 * acos(-1) * 500e3)}]
+    if {$tau <= 0} { error [format "summer's current gain leads by %.3g degrees at 500 kHz" [expr {-$phase_deg}]] }
+    set a0 [expr {$gain * $g4}]
+    set a1 [expr {$c + $gain * $g4 * $r_ohm * $y_f - $gain * $y_f}]
+    set a2 [expr {$c * ($tau + $r_ohm * $y_f)}]
+    set a3 [expr {$c * $tau * $r_ohm * $y_f}]
+    if {$a3 > 0} {
+        # ac::cubic_roots takes d1 .. d3 of d3 x^3 + d2 x^2 + d1 x + 1, here in s
+        set poles [ac::cubic_roots [expr {$a1 / $a0}] [expr {$a2 / $a0}] [expr {$a3 / $a0}]]
+    } else {
+        set discriminant [expr {$a1 * $a1 - 4 * $a2 * $a0}]
+        if {$discriminant >= 0} {
+            set poles [list [list [expr {(-$a1 + sqrt($discriminant)) / (2 * $a2)}] 0.0] [list [expr {(-$a1 - sqrt($discriminant)) / (2 * $a2)}] 0.0]]
+        } else {
+            set im [expr {sqrt(-$discriminant) / (2 * $a2)}]
+            set poles [list [list [expr {-$a1 / (2 * $a2)}] $im] [list [expr {-$a1 / (2 * $a2)}] [expr {-$im}]]]
+        }
+    }
+    set pair [ac::pair $poles]
+    return [dict create g4_mhz [expr {[dict get $pair pair_hz] / 1e6}] g4_damping [dict get $pair damping] \
+        c_pf [expr {$c * 1e12}] tau_ns [expr {$tau * 1e9}] gain $gain g4_us [expr {$g4 * 1e6}]]
+}
+
+# The model at a rerun's point: G4 from the report's operating point (model_values.sp in the run's
+# folder), the summer's Cz, current gain and its phase from sizing/tables/cdba.csv, the plate at the
+# kit's MiM ratio of the point, and Y and its resistor as drawn
+proc cdba_loop::g4_hand {row place} {
+    variable g4_hand_limits
+    set corner [dict get $row corner]
+    set temp [dict get $row temp]
+    set path [file join $place model_values.sp]
+    if {![file readable $path]} { error "operating-point conductances $path not readable" }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp {\mg4=(\S+)} $text -> g4] || ![spice::number $g4]} { error "no G4 in $path" }
+    set cell ""
+    foreach candidate [table::read $loop::cdba_table {temp cz_ff gain_p_500k gain_n_500k phase_p_500k phase_n_500k}] {
+        if {[dict get $candidate variant] eq "sum" && [dict get $candidate corner] eq $corner && [dict get $candidate temp] == $temp} { set cell $candidate }
+    }
+    if {$cell eq ""} { error "CDBA table has no summer row for $corner at $temp C" }
+    set gain [expr {([dict get $cell gain_p_500k] + abs([dict get $cell gain_n_500k])) / 2}]
+    set phase [expr {([dict get $cell phase_p_500k] + [dict get $cell phase_n_500k]) / 2}]
+    set ratio [dict get [loop::kit_row $corner $temp] c_ratio]
+    set values [cdba::compensation_values]
+    set model [g4_model $g4 [expr {[dict get $cell cz_ff] * 1e-15}] $gain $phase \
+        [expr {[dict get $values plate] * 1e-12 * $ratio}] [expr {[dict get $values y] * 1e-12 * $ratio}] \
+        [expr {[dict get $values y_resistor] * 1e3}]]
+    set words [against $row $model $g4_hand_limits "G4 loop" "the hand model's"]
+    return [format "G4 loop against the hand model (C %.3f pF, tau %.2f ns, gain %.4f, G4 %.2f uS): %s" \
+        [dict get $model c_pf] [dict get $model tau_ns] $gain [dict get $model g4_us] [join $words ", "]]
 }
 
 proc cdba_loop::main {arguments} {
@@ -432,13 +552,7 @@ proc cdba_loop::main {arguments} {
     variable startup_points
     variable startup_columns
     variable failed_table
-    set reuse 0
-    if {[lindex $arguments end] eq "-reuse"} {
-        set reuse 1
-        set arguments [lrange $arguments 0 end-1]
-    }
-    if {[llength $arguments]} { set jobs [lindex $arguments 0] }
-    if {![string is integer -strict $jobs] || $jobs < 1} { error "jobs $jobs is not a whole number" }
+    lassign [job_arguments $arguments $jobs] jobs reuse
 
     foreach point [points] { nodesets $point }
     set queue {}
@@ -486,7 +600,11 @@ proc cdba_loop::main {arguments} {
         if {[dict get $row reading] ne "ok"} {
             puts "the reading at the final controls fails for [dict get $row attempt] at [dict get $row corner] [dict get $row temp] C: [dict get $row reading]"
         }
+        if {[dict get $row g4_reading] ne "ok"} {
+            puts "the G4 loop reading fails for [dict get $row attempt] at [dict get $row corner] [dict get $row temp] C: [dict get $row g4_reading]"
+        }
     }
+    foreach line [g4_misses $rows] { puts $line }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

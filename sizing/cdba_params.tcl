@@ -11,6 +11,10 @@ dict set cdba(sum) cm_reference 0.375
 dict set cdba(sum) snubber 0 ;# Xp - Xn RC, 0 for none
 dict set cdba(sum) buffer_bias 10
 dict set cdba(sum) buffer_cap 1 ;# follower's drain to ground
+# The integrators' follower of 40 x (4 x 4) um puts a negative conductance on Z1 through its gate
+# capacitance and lowers the G4 loop's damping (sizing/tables/g4_attempts.csv)
+dict set cdba(sum) follower_fingers 10
+dict set cdba(sum) follower_length 1
 dict set cdba(sum) pullup_sinks 3 ;# class-AB rest current of 2.5 uA each
 
 # INTEGRATOR
@@ -24,4 +28,13 @@ dict set cdba(int) snubber 1 ;# 25 kohm and 120 fF
 dict set cdba(int) buffer_bias 12
 # With 1 pF the LP buffer went into a 29 MHz cycle of 300 mV after a 10 mV input step at -40 C
 dict set cdba(int) buffer_cap 2
+dict set cdba(int) follower_fingers 40
+dict set cdba(int) follower_length 4
 dict set cdba(int) pullup_sinks 3
+
+# SUMMER COMPENSATION IN THE LOOP
+# The summer's G4 loop is unstable without the plate at Z1 (sizing/tables/g4_attempts.csv), so Y stays
+# out of the loop until the summer's current path is faster.
+dict set compensation plate 1 ;# pF from Z1 to ground, 0 for none
+dict set compensation y 0 ;# pF from Xp to O in series with the damping resistor, 0 for none
+dict set compensation y_resistor 100 ;# kohm

@@ -42,7 +42,15 @@ namespace eval loop {
     variable cdba_columns {
         idd_rest_ua idd_tone_ua hp_rest_mv bp_rest_mv lp_rest_mv rx1_ohm rx2_ohm rx3_ohm
         quads_uvrms cdba1_uvrms cdba2_uvrms cdba3_uvrms bench_uvrms int_gain f0_model_gain_hz
+        overshoot_pct g4_mhz g4_damping g4_fit_error g4_low_mhz g4_low_damping g4_low_fit_error g4_low_overshoot_pct
+        g4_high_mhz g4_high_damping g4_high_fit_error g4_high_overshoot_pct g4_reading
     }
+    # G4 LOOP
+    # The summer's G4 loop is read from HP over the summer's ideal output, fitted over g4_band; a fit
+    # error past g4_fit_limit fails the reading. The low end of the f0 control is code 0's tap.
+    variable g4_band {0.5e6 30e6}
+    variable g4_fit_limit 0.10
+    variable g4_step_stop 250e-9
     variable cdba_table [file join $spice::root sizing tables cdba.csv]
 }
 
@@ -141,7 +149,7 @@ proc loop::simulate {folder name corner temp params} {
     set extra {}
     if {[llength $loop::netlists]} { set extra [list [operating_point $folder $corner $temp $params]] }
     set deck [deck $folder $name $corner $temp $params $extra]
-    foreach file {khn_loop_ac.txt khn_loop_tran.txt cdba_loop_noise.txt} { file delete [file join $folder $file] }
+    foreach file {khn_loop_ac.txt khn_loop_tran.txt cdba_loop_noise.txt g4_loop_ac.txt} { file delete [file join $folder $file] }
     return [spice::run $deck $loop::tolerated]
 }
 
@@ -457,6 +465,57 @@ proc loop::top {corner temp params vb} {
     return [dict create f0_top_hz [dict get $result f0_hz] q_top [dict get $result q] top_fit_db [dict get $result fit_db]]
 }
 
+# G4 LOOP
+# The dominant pair of the summer's G4 loop from a run's HP over the summer's ideal output, as columns
+# named from prefix
+proc loop::g4_reading {place prefix} {
+    variable g4_band
+    set data [ac::columns [file join $place g4_loop_ac.txt] {frequency g4_real g4_imag}]
+    set fit [ac::poles [dict get $data frequency] [dict get $data g4_real] [dict get $data g4_imag] {*}$g4_band]
+    set pair [ac::pair [dict get $fit poles]]
+    return [dict create ${prefix}_mhz [expr {[dict get $pair pair_hz] / 1e6}] ${prefix}_damping [dict get $pair damping] \
+        ${prefix}_fit_error [dict get $fit fit_error]]
+}
+
+# The f0 control of code 0: its tap over G4's calibrated tap, from the string DAC's table
+proc loop::code0_ratio {} {
+    source [file join $spice::root sizing dac.tcl]
+    set rows [table::read [file join $spice::root sizing tables dac_f0.csv] {code tap_units}]
+    foreach row $rows {
+        if {[dict get $row code] == 0} { return [expr {double([dict get $row tap_units]) / $dac::calibration_units}] }
+    }
+    error "sizing/tables/dac_f0.csv has no code 0"
+}
+
+# The G4 loop at both ends of the f0 control, G4 and the Q quads on their calibrated taps: code 0's
+# tap, and Va of the f0 quads at the supply
+proc loop::g4_ends {corner temp params vb} {
+    variable g4_step_stop
+    set place [place $corner $temp]
+    dict set params g4only 1
+    dict set params step_stop $g4_step_stop
+    set row {}
+    foreach end {low high} dv [list [expr {[dict get $params dv_g4] * [code0_ratio]}] [expr {[dict get $corner vdd] - $vb}]] {
+        dict set params dv_f0 $dv
+        set output [simulate $place khn_g4$end $corner $temp $params]
+        working $output
+        set row [dict merge $row [g4_reading $place g4_$end] \
+            [dict create g4_${end}_overshoot_pct [dict get [spice::figures $output overshoot_pct] overshoot_pct]]]
+    }
+    return $row
+}
+
+# The fit errors of the three G4 readings against the limit: ok, or the failures
+proc loop::g4_gates {row} {
+    variable g4_fit_limit
+    set failures {}
+    foreach prefix {g4 g4_low g4_high} {
+        set error [dict get $row ${prefix}_fit_error]
+        if {$error > $g4_fit_limit} { lappend failures [format "%s fit error %.3g past %g" $prefix $error $g4_fit_limit] }
+    }
+    return [expr {[llength $failures] ? [join $failures "; "] : "ok"}]
+}
+
 # MODEL OF THE SAME POINT
 # f0 and Q of the sympy analysis with ideal CDBAs from the quads' conductances at the report's operating
 # point and the loop's C1 and C2
@@ -547,8 +606,9 @@ proc loop::report {corner temp params check} {
     set model [model $place $output [dict get $params c]]
     set supply {}
     if {[llength $loop::netlists]} {
-        set supply [spice::figures $output {idd_rest_ua hp_rest_mv bp_rest_mv lp_rest_mv rx1_ohm rx2_ohm rx3_ohm}]
+        set supply [spice::figures $output {idd_rest_ua hp_rest_mv bp_rest_mv lp_rest_mv rx1_ohm rx2_ohm rx3_ohm overshoot_pct}]
         set supply [dict merge $supply [noise_shares [file join $place cdba_loop_noise.txt]]]
+        set supply [dict merge $supply [g4_reading $place g4]]
     }
 
     # The tone is set from the fitted gain. The large-signal gain differs from it by up to a few percent,
@@ -613,6 +673,10 @@ proc loop::point {name temp params {tied 0}} {
     set check $loop::last
     set top [top $corner $temp $params [dict get $check vb_v]]
     set row [dict merge [report $corner $temp $params $check] $top]
+    if {[llength $loop::netlists]} {
+        set row [dict merge $row [g4_ends $corner $temp $params [dict get $check vb_v]]]
+        dict set row g4_reading [g4_gates $row]
+    }
 
     set dv [dict get $params dv_f0]
     dict set row va_f0_v [expr {[dict get $row vb_v] + $dv}]
@@ -688,6 +752,19 @@ proc loop::use_cdba {place nodesets {cells ""}} {
         cdba::noise_view $source $view
         lappend netlists $view
     }
+    # The compensation has a resistor only where it holds Y
+    set source [file join $cells cdba_compensation.spice]
+    if {![file readable $source]} { error "compensation netlist $source not readable" }
+    set view [file join $place noise_compensation.spice]
+    set channel [open $source]
+    set text [read $channel]
+    close $channel
+    if {[string match -nocase *res_xhigh_po* $text]} {
+        cdba::noise_view $source $view
+    } else {
+        file copy -force $source $view
+    }
+    lappend netlists $view
     if {![file readable $nodesets]} { error "nodesets $nodesets not readable" }
     variable start [file normalize $nodesets]
     # Where the direct Newton steps fail, gmin stepping reports singular matrices inside the CDBAs'

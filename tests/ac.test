@@ -175,4 +175,86 @@ test ac-parabola {the parabola meets its three points and a hand value between} 
     lmap x {0 1.5 2} { format %.6f [ac::parabola {0 1 2} {1 0 1} $x] }
 } -result {1.000000 0.250000 1.000000}
 
+
+# POLES OF A LOOP RESPONSE
+# A loop response with a pole pair of f_n and damping z, a real pole at f_p and a zero at f_z, at 40
+# points a decade from 100 kHz to 100 MHz
+proc loop_response {f_n z f_p f_z} {
+    set frequency {}
+    set real {}
+    set imag {}
+    for {set i 0} {$i <= 120} {incr i} {
+        set f [expr {1e5 * pow(10, $i / 40.0)}]
+        set x [expr {$f / $f_n}]
+        set y [expr {$f / $f_p}]
+        # denominator (1 - x^2 + j 2 z x)(1 + j y), numerator 1 + j f / f_z
+        set dr [expr {(1 - $x * $x) - 2 * $z * $x * $y}]
+        set di [expr {2 * $z * $x + (1 - $x * $x) * $y}]
+        set nr 1.0
+        set ni [expr {$f / $f_z}]
+        set size [expr {$dr * $dr + $di * $di}]
+        lappend frequency $f
+        lappend real [expr {($nr * $dr + $ni * $di) / $size}]
+        lappend imag [expr {($ni * $dr - $nr * $di) / $size}]
+    }
+    return [list $frequency $real $imag]
+}
+
+test ac-solve-known {a 3 x 3 system that needs a row exchange is solved} -body {
+    lmap value [ac::solve {{0 2 1} {1 1 1} {2 1 0}} {7 6 4}] { format %.9f $value }
+} -result {1.000000000 2.000000000 3.000000000}
+test ac-solve-singular {a singular system is an error} -body {
+    ac::solve {{1 2} {2 4}} {1 2}
+} -returnCodes error -result {singular fit}
+test ac-cubic-roots {the roots of (1 + x)(1 + x + x^2) are -1 and -0.5 +- 0.866j} -body {
+    lmap root [ac::cubic_roots 2 2 1] { lmap part $root { format %.6f $part } }
+} -result {{-1.000000 0.000000} {-0.500000 0.866025} {-0.500000 -0.866025}}
+test ac-cubic-three-real {three real roots come out real} -body {
+    lsort -real [lmap root [ac::cubic_roots [expr {1 + 0.5 + 0.25}] [expr {0.5 + 0.25 + 0.125}] 0.125] { format %.6f [lindex $root 0] }]
+} -result {-4.000000 -2.000000 -1.000000}
+test ac-cubic-not-third {a denominator without its third-order term is an error} -body {
+    ac::cubic_roots 1 1 0
+} -returnCodes error -match glob -result {*not of third order*}
+test ac-poles-pair {a pair at 7 MHz with damping 0.55, a pole at 20 MHz and a zero at 40 MHz are recovered} -body {
+    set fit [ac::poles {*}[loop_response 7e6 0.55 20e6 40e6] 0.5e6 30e6]
+    set pair [ac::pair [dict get $fit poles]]
+    list [near [dict get $pair pair_hz] 7e6 7e3] [near [dict get $pair damping] 0.55 1e-3] [expr {[dict get $fit fit_error] < 1e-6}]
+} -result {1 1 1}
+test ac-poles-right-half {a pair in the right half plane reads as a damping below zero} -body {
+    set pair [ac::pair [dict get [ac::poles {*}[loop_response 8.6e6 -0.25 14e6 18e6] 0.5e6 30e6] poles]]
+    list [near [dict get $pair pair_hz] 8.6e6 9e3] [near [dict get $pair damping] -0.25 1e-3]
+} -result {1 1}
+test ac-poles-damping-step {dampings of 0.59 and 0.61 read apart, in both orders} -body {
+    set low [dict get [ac::pair [dict get [ac::poles {*}[loop_response 7e6 0.59 20e6 40e6] 0.5e6 30e6] poles]] damping]
+    set high [dict get [ac::pair [dict get [ac::poles {*}[loop_response 7e6 0.61 20e6 40e6] 0.5e6 30e6] poles]] damping]
+    list [expr {$low < 0.6}] [expr {$high > 0.6}]
+} -result {1 1}
+test ac-poles-few-samples {a band with fewer than eight samples is an error} -body {
+    ac::poles {*}[loop_response 7e6 0.55 20e6 40e6] 1e6 1.4e6
+} -returnCodes error -match glob -result {*fewer than 8*}
+test ac-poles-empty-band {a band whose top lies below its bottom is an error} -body {
+    ac::poles {*}[loop_response 7e6 0.55 20e6 40e6] 30e6 0.5e6
+} -returnCodes error -match glob -result {*is empty*}
+test ac-poles-zero-response {a response of zero over the band is an error} -body {
+    lassign [loop_response 7e6 0.55 20e6 40e6] frequency real imag
+    ac::poles $frequency [lrepeat [llength $real] 0.0] [lrepeat [llength $imag] 0.0] 0.5e6 30e6
+} -returnCodes error -match glob -result {*}
+test ac-pair-least-complex {of two complex pairs the one of least magnitude is taken, in both orders} -body {
+    set slow {-1e6 2e6}
+    set fast {-1e7 1e7}
+    list [dict get [ac::pair [list $slow {-1e6 -2e6} $fast {-1e7 -1e7}]] pair_hz] \
+        [dict get [ac::pair [list $fast {-1e7 -1e7} $slow {-1e6 -2e6}]] pair_hz]
+} -match glob -result {355881.* 355881.*}
+test ac-pair-real {without a complex pair, the two slowest real poles pair, in any order} -body {
+    set one [ac::pair {{-1e6 0} {-4e6 0} {-1e9 0}}]
+    set two [ac::pair {{-1e9 0} {-4e6 0} {-1e6 0}}]
+    list [format %.4f [dict get $one damping]] [format %.4f [dict get $two damping]]
+} -result {1.2500 1.2500}
+test ac-pair-real-right {a real pole in the right half plane reads as a damping of -1} -body {
+    dict get [ac::pair {{2e6 0} {-4e6 0} {-1e9 0}}] damping
+} -result -1.0
+test ac-pair-too-few {a single real pole cannot pair} -body {
+    ac::pair {{-1e6 0}}
+} -returnCodes error -match glob -result {fewer than two*}
+
 cleanupTests

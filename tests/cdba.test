@@ -215,8 +215,52 @@ test cdba-netlist-missing {a variant without a size is an error} -body {
     cdba::netlist sum {sensor_tail 70}
 } -returnCodes error -match glob -result {*has no pair_fingers*}
 test cdba-netlist-odd-tail {a tail that is not whole fingers of 2 uA is an error} -body {
-    cdba::netlist sum {sensor_tail 71 pair_fingers 50 fold 6 sensor_load 0.3 x_resistor 83 cm_reference 0.375 snubber 0 buffer_bias 10 buffer_cap 1 pullup_sinks 3}
+    cdba::netlist sum {sensor_tail 71 pair_fingers 50 fold 6 sensor_load 0.3 x_resistor 83 cm_reference 0.375 snubber 0 buffer_bias 10 buffer_cap 1 follower_fingers 10 follower_length 1 pullup_sinks 3}
 } -returnCodes error -match glob -result {*even*}
+test cdba-netlist-follower {the follower's fingers and length set its devices} -body {
+    set values [dict merge [cdba::values sum] {follower_fingers 3 follower_length 2}]
+    regexp -all -line {^XMF_\d+ d Z O O sky130_fd_pr__nfet_01v8_lvt W=4 L=2$} [cdba::netlist sum $values]
+} -result 3
+test cdba-netlist-follower-count {a follower of no fingers is an error} -body {
+    cdba::netlist sum [dict merge [cdba::values sum] {follower_fingers 0}]
+} -returnCodes error -match glob -result {*follower_fingers 0 is not a whole number*}
+
+# SUMMER COMPENSATION
+test cdba-compensation-plate {a plate alone is one MiM from Z to ground} -body {
+    string trim [cdba::compensation {plate 1 y 0 y_resistor 100}]
+} -result ".subckt cdba_compensation Z XP O VSS\nXCZ Z VSS sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21\n.ends"
+test cdba-compensation-y {Y is a MiM from Xp with its damping resistor to O} -body {
+    set text [cdba::compensation {plate 0 y 0.5 y_resistor 100}]
+    list [regexp -line {^XCY XP ny sky130_fd_pr__cap_mim_m3_1 } $text] [regexp -all -line {^XRY_\d+ \S+ \S+ VSS sky130_fd_pr__res_xhigh_po } $text] \
+        [regexp -line {^XRY_1 \S+ O VSS } $text] [regexp {XCZ} $text]
+} -result {1 2 1 0}
+test cdba-compensation-empty {neither plate nor Y leaves an empty subcircuit} -body {
+    string trim [cdba::compensation {plate 0 y 0 y_resistor 100}]
+} -result ".subckt cdba_compensation Z XP O VSS\n.ends"
+test cdba-compensation-y-without-resistor {Y without a damping resistor is an error} -body {
+    cdba::compensation {plate 0 y 0.5 y_resistor 0}
+} -returnCodes error -result {Y needs a damping resistor}
+test cdba-compensation-negative {a value below zero is an error} -body {
+    cdba::compensation {plate -1 y 0 y_resistor 100}
+} -returnCodes error -match glob -result {compensation plate -1 is not*}
+test cdba-compensation-garbled {a value that is not a number is an error} -body {
+    cdba::compensation {plate 1 y 1p y_resistor 100}
+} -returnCodes error -match glob -result {compensation y 1p is not*}
+test cdba-compensation-missing {a missing value is an error} -body {
+    cdba::compensation {plate 1 y 0}
+} -returnCodes error -result {compensation has no y_resistor}
+test cdba-compensation-committed {the committed compensation is the parameter file's} -body {
+    set channel [open [file join $root cells cdba_compensation.spice]]
+    set text [read $channel]
+    close $channel
+    expr {$text eq [cdba::text compensation]}
+} -result 1
+test cdba-tolerated-source-stepping {the res_xhigh_po body's -inf in source stepping is accepted} -body {
+    spice::check "Error: 0, -inf out of range for -\n" deck $bench::tolerated
+} -result "Error: 0, -inf out of range for -\n"
+test cdba-tolerated-other-range {another value out of range for a subtraction still fails} -body {
+    spice::check "Error: 0, 5 out of range for -\n" deck $bench::tolerated
+} -returnCodes error -match glob -result {*out of range*}
 test cdba-netlist-short-length {a finger below L = 0.35 um is an error} -body {
     set cdba::lines {}
     cdba::mos M0 d g s b n 1 0.3 1

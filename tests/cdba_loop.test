@@ -283,4 +283,111 @@ test loop-attempt-bad-value {a cell value that the circuit does not have is an e
     cdba_loop::cells $scratch {sum {sensor_gain 3}}
 } -returnCodes error -result {cdba(sum) has no sensor_gain}
 
+# G4 LOOP
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance * abs($expected)}
+}
+proc g4_figures {low high overshoot {low_over 0} {high_over 0}} {
+    return [dict create attempt design corner tt temp 27 g4_low_damping $low g4_high_damping $high \
+        overshoot_pct $overshoot g4_low_overshoot_pct $low_over g4_high_overshoot_pct $high_over]
+}
+test loop-g4-misses-none {damping at 0.6 and overshoot at 10% pass} -body {
+    cdba_loop::g4_misses [list [g4_figures 0.6 0.61 10.0 10.0 9.0]]
+} -result {}
+test loop-g4-misses-damping {a damping just below 0.6 at either end is listed, in both orders} -body {
+    list [cdba_loop::g4_misses [list [g4_figures 0.599 0.7 5]]] [cdba_loop::g4_misses [list [g4_figures 0.7 0.599 5]]]
+} -result {{{design tt 27 C: G4 loop damping 0.599 at the low end, below 0.6}} {{design tt 27 C: G4 loop damping 0.599 at the high end, below 0.6}}}
+test loop-g4-misses-overshoot {an overshoot just past 10% after the report's step is listed, the ends' overshoot is not judged} -body {
+    list [cdba_loop::g4_misses [list [g4_figures 0.7 0.7 10.1]]] [cdba_loop::g4_misses [list [g4_figures 0.7 0.7 5 250 250]]]
+} -result {{{design tt 27 C: overshoot 10.1% after the summer step, past 10%}} {}}
+test loop-g4-misses-rows {each row is judged, a passing row before or after a failing one} -body {
+    set pass [g4_figures 0.7 0.7 5]
+    set fail [dict merge [g4_figures 0.5 0.7 5] {corner fs temp 85}]
+    list [cdba_loop::g4_misses [list $pass $fail]] [cdba_loop::g4_misses [list $fail $pass]]
+} -result {{{design fs 85 C: G4 loop damping 0.500 at the low end, below 0.6}} {{design fs 85 C: G4 loop damping 0.500 at the low end, below 0.6}}}
+test loop-g4-misses-missing {a row without the damping columns is an error} -body {
+    cdba_loop::g4_misses [list [dict create attempt design corner tt temp 27 overshoot_pct 5]]
+} -returnCodes error -match glob -result {*g4_low_damping*}
+test loop-g4-model-two-pole {without Y the model is s^2 C tau + s C + a G4} -body {
+    set tau [expr {tan(3.0 * acos(-1) / 180) / (2 * acos(-1) * 500e3)}]
+    set model [cdba_loop::g4_model 34e-6 80e-15 0.92 -3.0 1e-12 0 100e3]
+    set c 1.08e-12
+    set wn [expr {sqrt(0.92 * 34e-6 / ($c * $tau))}]
+    list [near [dict get $model g4_mhz] [expr {$wn / (2 * acos(-1)) / 1e6}] 1e-6] \
+        [near [dict get $model g4_damping] [expr {0.5 * sqrt($c / (0.92 * 34e-6 * $tau))}] 1e-9]
+} -result {1 1}
+test loop-g4-model-y {Y equal to the plate with its resistor raises the damping of the model's pair} -body {
+    set plain [cdba_loop::g4_model 34e-6 80e-15 0.92 -3.0 1e-12 0 100e3]
+    set with [cdba_loop::g4_model 34e-6 80e-15 0.92 -3.0 1e-12 1.08e-12 100e3]
+    expr {[dict get $with g4_damping] > [dict get $plain g4_damping] && [dict get $with g4_mhz] < [dict get $plain g4_mhz]}
+} -result 1
+test loop-g4-model-lead {a current gain that leads is an error} -body {
+    cdba_loop::g4_model 34e-6 80e-15 0.92 1.0 1e-12 0 100e3
+} -returnCodes error -match glob -result {*leads*}
+
+proc g4_hand_case {name g4 row} {
+    set place [file join $::scratch $name]
+    file mkdir $place
+    if {$g4 ne ""} { write_file [file join $place model_values.sp] "* test\n.param g1=5e-05 g2=3.4e-05 g3=3.4e-05 g4=$g4 g5=5e-05 g6=3.4e-05 c1=1e-11 c2=1e-11\n" }
+    set saved $loop::cdba_table
+    set loop::cdba_table [file join $::root tests cases g4_hand_cdba.csv]
+    set code [catch {cdba_loop::g4_hand $row $place} result]
+    set loop::cdba_table $saved
+    return [list $code $result]
+}
+test loop-g4-hand-within {a rerun's pair within 35% of the hand model passes and is printed} -body {
+    lassign [g4_hand_case hand_a 34e-6 [dict create corner tt temp 27 g4_mhz 6.9 g4_damping 0.70]] code result
+    list $code [string match "G4 loop against the hand model*g4_mhz 6.9 against*g4_damping 0.7 against*" $result]
+} -result {0 1}
+test loop-g4-hand-factor-two {a damping read at twice or half the model's fails} -body {
+    lassign [g4_hand_case hand_b 34e-6 [dict create corner tt temp 27 g4_mhz 6.9 g4_damping 1.5]] high
+    lassign [g4_hand_case hand_c 34e-6 [dict create corner tt temp 27 g4_mhz 6.9 g4_damping 0.37]] low
+    list $high $low
+} -result {1 1}
+test loop-g4-hand-frequency {a pair frequency just past 35% from the model fails} -body {
+    lassign [g4_hand_case hand_d 34e-6 [dict create corner tt temp 27 g4_mhz 6.9 g4_damping 0.70]] code result
+    regexp {g4_mhz 6.9 against (\S+)} $result -> expected
+    lassign [g4_hand_case hand_e 34e-6 [dict create corner tt temp 27 g4_mhz [expr {$expected * 1.36}] g4_damping 0.70]] past
+    lassign [g4_hand_case hand_f 34e-6 [dict create corner tt temp 27 g4_mhz [expr {$expected * 1.34}] g4_damping 0.70]] within
+    list $past $within
+} -result {1 0}
+test loop-g4-hand-no-values {a run without its conductances is an error} -body {
+    g4_hand_case hand_g "" [dict create corner tt temp 27 g4_mhz 6.9 g4_damping 0.70]
+} -match glob -result {1 {operating-point conductances * not readable}}
+test loop-g4-hand-garbled-g4 {a G4 that is not a number is an error} -body {
+    g4_hand_case hand_h 34u [dict create corner tt temp 27 g4_mhz 6.9 g4_damping 0.70]
+} -match glob -result {1 {no G4 in *}}
+test loop-g4-hand-no-cell {a point without the summer's cell row is an error} -body {
+    g4_hand_case hand_i 34e-6 [dict create corner fs temp 85 g4_mhz 6.9 g4_damping 0.70]
+} -match glob -result {1 {CDBA table has no summer row for fs at 85 C}}
+
+# ATTEMPTS ON THE G4 LOOP
+source [file join $root sizing g4_attempts.tcl]
+test g4-attempts-unknown {an attempt that the list lacks is an error} -body {
+    g4_attempts::attempt nokit
+} -returnCodes error -result {no attempt nokit}
+test g4-attempts-values {every attempt's values name keys that the summer or the compensation has} -body {
+    set unknown {}
+    foreach attempt $g4_attempts::attempts {
+        set values [lindex $attempt 2]
+        dict for {part changes} $values {
+            set known [expr {$part eq "compensation" ? [cdba::compensation_values] : [cdba::values $part]}]
+            dict for {key value} $changes {
+                if {![dict exists $known $key]} { lappend unknown "[lindex $attempt 0] $part $key" }
+            }
+        }
+    }
+    set unknown
+} -result {}
+test g4-attempts-no-row {a point that the loop table lacks is an error} -body {
+    g4_attempts::run design nokit 27 [file join $scratch attempt.csv]
+} -returnCodes error -result {no design row at nokit 27 C}
+
+test loop-job-arguments {the workers and -reuse are read, with the default where none is given} -body {
+    list [cdba_loop::job_arguments {} 2] [cdba_loop::job_arguments {8} 2] [cdba_loop::job_arguments {8 -reuse} 2] [cdba_loop::job_arguments {-reuse} 2]
+} -result {{2 0} {8 0} {8 1} {2 1}}
+test loop-job-arguments-garbled {a count of workers that is not a whole number above zero is an error} -body {
+    list [catch {cdba_loop::job_arguments {0} 2} zero] [catch {cdba_loop::job_arguments {two} 2} word] $word
+} -result {1 1 {jobs two is not a whole number}}
+
 cleanupTests

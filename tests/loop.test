@@ -424,4 +424,48 @@ test loop-use-cdba-cells {a CDBA netlist folder without the netlists is an error
     loop::use_cdba $place [file join $root tests cases cdba_loop_noise.txt] $place
 } -returnCodes error -match glob -result {CDBA netlist */cdba_sum.spice not readable}
 
+# G4 LOOP
+proc g4_row {low high cal} {
+    return [dict create g4_fit_error $cal g4_low_fit_error $low g4_high_fit_error $high]
+}
+test loop-g4-gates-within {fit errors at the limit pass} -body {
+    loop::g4_gates [g4_row 0.10 0.05 0.0999]
+} -result ok
+test loop-g4-gates-past {a fit error just past the limit fails at each control} -body {
+    list [loop::g4_gates [g4_row 0.1001 0.05 0.05]] [loop::g4_gates [g4_row 0.05 0.1001 0.05]] [loop::g4_gates [g4_row 0.05 0.05 0.1001]]
+} -result {{g4_low fit error 0.1 past 0.1} {g4_high fit error 0.1 past 0.1} {g4 fit error 0.1 past 0.1}}
+test loop-g4-gates-missing {a row without a fit error is an error} -body {
+    loop::g4_gates [dict create g4_fit_error 0.01 g4_low_fit_error 0.01]
+} -returnCodes error -match glob -result {*g4_high_fit_error*}
+test loop-g4-reading-file {a G4 response with a pair at 7 MHz and damping 0.6 reads as such under its prefix} -body {
+    set place [file join $scratch g4]
+    file mkdir $place
+    set lines [list "frequency g4_real g4_imag"]
+    for {set i 0} {$i <= 120} {incr i} {
+        set f [expr {1e5 * pow(10, $i / 40.0)}]
+        set x [expr {$f / 7e6}]
+        set dr [expr {1 - $x * $x}]
+        set di [expr {1.2 * $x}]
+        set size [expr {$dr * $dr + $di * $di}]
+        lappend lines "$f [expr {$dr / $size}] [expr {-$di / $size}]"
+    }
+    write_file [file join $place g4_loop_ac.txt] [join $lines \n]\n
+    set row [loop::g4_reading $place g4_low]
+    list [format %.3f [dict get $row g4_low_mhz]] [format %.3f [dict get $row g4_low_damping]] [expr {[dict get $row g4_low_fit_error] < 1e-6}]
+} -result {7.000 0.600 1}
+test loop-g4-reading-missing {a run without the G4 response is an error} -body {
+    set place [file join $scratch g4_missing]
+    file mkdir $place
+    loop::g4_reading $place g4
+} -returnCodes error -match glob -result {*g4_loop_ac.txt not readable}
+test loop-g4-reading-garbled {a garbled G4 response is an error} -body {
+    set place [file join $scratch g4_garbled]
+    file mkdir $place
+    write_file [file join $place g4_loop_ac.txt] "frequency g4_real g4_imag\n1e6 1 x\n"
+    loop::g4_reading $place g4
+} -returnCodes error -match glob -result {*not a number*}
+test loop-code0-ratio {code 0's tap over G4's calibrated tap is 330 of 800 units} -body {
+    loop::code0_ratio
+} -result 0.4125
+
 cleanupTests

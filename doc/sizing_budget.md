@@ -20,23 +20,23 @@ The loop bench supplies only the three CDBAs and their 1 uA reference currents f
 
 | Corner | T (C) | Three CDBAs at rest | Under the tone | Master quad | Reference resistor | Others | Shaper under the tone |
 |---|---|---|---|---|---|---|---|
-| tt | -40 | 215.8 | 215.8 | 9.6 | 3.5 | 14.2 | 243.1 |
-| tt | 27 | 217.6 | 217.6 | 8.0 | 3.5 | 14.2 | 243.3 |
+| tt | -40 | 215.8 | 215.9 | 9.7 | 3.5 | 14.2 | 243.2 |
+| tt | 27 | 217.7 | 217.7 | 8.0 | 3.5 | 14.2 | 243.4 |
 | tt | 85 | 219.1 | 219.1 | 7.2 | 3.5 | 14.2 | 243.9 |
-| ss, 1.235 V, high RC | -40 | 196.8 | 196.9 | 9.9 | 4.0 | 14.2 | 224.9 |
-| ss, 1.235 V, high RC | 27 | 210.1 | 210.1 | 8.3 | 4.0 | 14.2 | 236.6 |
-| ss, 1.235 V, high RC | 85 | 214.9 | 214.9 | 7.5 | 4.0 | 14.2 | 240.6 |
-| ff, 1.365 V, low RC | -40 | 217.3 | 217.3 | 9.4 | 3.1 | 14.2 | 244.0 |
-| ff, 1.365 V, low RC | 27 | 218.6 | 218.6 | 7.7 | 3.1 | 14.2 | 243.6 |
-| ff, 1.365 V, low RC | 85 | 220.1 | 220.0 | 6.9 | 3.1 | 14.2 | 244.1 |
-| sf | -40 | 209.2 | 209.5 | 9.6 | 3.5 | 14.2 | 236.7 |
-| sf | 27 | 215.9 | 216.0 | 8.0 | 3.5 | 14.2 | 241.7 |
-| sf | 85 | 218.3 | 218.4 | 7.2 | 3.5 | 14.2 | 243.2 |
-| fs | -40 | 216.1 | 216.1 | 9.7 | 3.5 | 14.2 | 243.4 |
-| fs | 27 | 217.7 | 217.6 | 8.1 | 3.5 | 14.2 | 243.3 |
-| fs | 85 | 219.3 | 219.2 | 7.2 | 3.5 | 14.2 | 244.0 |
+| ss, 1.235 V, high RC | -40 | 196.9 | 197.0 | 9.9 | 4.0 | 14.2 | 225.0 |
+| ss, 1.235 V, high RC | 27 | 210.1 | 210.2 | 8.3 | 4.0 | 14.2 | 236.7 |
+| ss, 1.235 V, high RC | 85 | 214.9 | 215.0 | 7.5 | 4.0 | 14.2 | 240.6 |
+| ff, 1.365 V, low RC | -40 | 217.3 | 217.4 | 9.4 | 3.1 | 14.2 | 244.0 |
+| ff, 1.365 V, low RC | 27 | 218.7 | 218.7 | 7.8 | 3.1 | 14.2 | 243.6 |
+| ff, 1.365 V, low RC | 85 | 220.2 | 220.1 | 6.9 | 3.1 | 14.2 | 244.1 |
+| sf | -40 | 209.2 | 209.5 | 9.6 | 3.5 | 14.2 | 236.8 |
+| sf | 27 | 216.0 | 216.0 | 8.0 | 3.5 | 14.2 | 241.7 |
+| sf | 85 | 218.4 | 218.4 | 7.2 | 3.5 | 14.2 | 243.3 |
+| fs | -40 | 216.1 | 216.2 | 9.7 | 3.5 | 14.2 | 243.5 |
+| fs | 27 | 217.7 | 217.7 | 8.0 | 3.5 | 14.2 | 243.4 |
+| fs | 85 | 219.4 | 219.2 | 7.2 | 3.5 | 14.2 | 244.1 |
 
-Currents in uA. The shaper takes 224.9 to 244.1 uA under the tone, within the 250 uA target and the 300 uA limit at every point, with the estimates as they stand. The three CDBAs take 196.8 to 220.1 uA at rest and pass the plan's 210 uA at 13 of the 15 points. The tone adds 0.3 uA at most, because the class-AB pull-ups of the buffers carry the peaks from a rest current that the tone hardly moves. The second review's case DR20 took 70 uA for the servo, string and bias; with that figure the shaper would take 290.1 uA at ff, 1.365 V, 85 C, still within the limit. The servo, string and bias are estimates until their cells exist.
+Currents in uA. The shaper takes 225.0 to 244.1 uA under the tone, within the 250 uA target and the 300 uA limit at every point, with the estimates as they stand. The three CDBAs take 196.9 to 220.2 uA at rest and pass the plan's 210 uA at 13 of the 15 points. The tone adds 0.3 uA at most, because the class-AB pull-ups of the buffers carry the peaks from a rest current that the tone hardly moves. The second review's case DR20 took 70 uA for the servo, string and bias; with that figure the shaper would take 290.1 uA at ff, 1.365 V, 85 C, still within the limit. The servo, string and bias are estimates until their cells exist.
 
 ## Noise
 
@@ -44,23 +44,23 @@ The loop's `.noise` at BP from 10 kHz to 10 MHz at every point, with each device
 
 | Corner | T (C) | Total | Quads | CDBA1 | CDBA2 | CDBA3 | Bench bias |
 |---|---|---|---|---|---|---|---|
-| tt | -40 | 157.4 | 86.9 | 94.2 | 70.4 | 57.9 | 3.7 |
-| tt | 27 | 174.6 | 91.5 | 104.5 | 83.3 | 64.8 | 5.5 |
-| tt | 85 | 191.5 | 96.2 | 115.3 | 94.7 | 71.4 | 7.5 |
-| ss, 1.235 V, high RC | -40 | 143.1 | 77.6 | 88.1 | 64.1 | 50.5 | 5.0 |
-| ss, 1.235 V, high RC | 27 | 155.6 | 82.5 | 95.1 | 73.2 | 54.5 | 7.0 |
-| ss, 1.235 V, high RC | 85 | 170.8 | 87.0 | 104.1 | 83.7 | 60.5 | 9.1 |
-| ff, 1.365 V, low RC | -40 | 188.7 | 98.5 | 113.8 | 86.4 | 74.0 | 2.9 |
-| ff, 1.365 V, low RC | 27 | 208.5 | 103.9 | 125.8 | 100.7 | 81.9 | 4.4 |
-| ff, 1.365 V, low RC | 85 | 229.4 | 109.2 | 139.8 | 114.0 | 90.0 | 6.1 |
-| sf | -40 | 157.5 | 86.5 | 93.9 | 70.4 | 59.7 | 3.4 |
-| sf | 27 | 171.1 | 90.9 | 101.4 | 81.3 | 64.1 | 5.2 |
-| sf | 85 | 186.1 | 95.7 | 110.2 | 91.7 | 69.7 | 7.3 |
-| fs | -40 | 161.5 | 87.4 | 98.6 | 72.6 | 58.6 | 4.1 |
-| fs | 27 | 181.1 | 92.1 | 111.2 | 86.4 | 66.7 | 5.8 |
-| fs | 85 | 211.3 | 97.3 | 137.7 | 101.2 | 77.0 | 7.5 |
+| tt | -40 | 154.6 | 85.3 | 91.8 | 69.9 | 57.5 | 3.7 |
+| tt | 27 | 171.2 | 89.6 | 101.3 | 82.7 | 64.4 | 5.7 |
+| tt | 85 | 186.6 | 93.3 | 110.9 | 93.7 | 70.6 | 7.7 |
+| ss, 1.235 V, high RC | -40 | 140.4 | 76.2 | 85.5 | 63.7 | 50.2 | 5.0 |
+| ss, 1.235 V, high RC | 27 | 152.4 | 80.7 | 92.0 | 72.7 | 54.0 | 7.2 |
+| ss, 1.235 V, high RC | 85 | 166.7 | 84.6 | 100.3 | 83.1 | 59.8 | 9.5 |
+| ff, 1.365 V, low RC | -40 | 185.1 | 96.4 | 110.6 | 85.5 | 73.4 | 2.9 |
+| ff, 1.365 V, low RC | 27 | 203.8 | 101.2 | 121.7 | 99.5 | 81.1 | 4.5 |
+| ff, 1.365 V, low RC | 85 | 222.7 | 105.4 | 134.0 | 112.1 | 88.9 | 6.3 |
+| sf | -40 | 154.5 | 84.7 | 91.2 | 69.7 | 59.2 | 3.4 |
+| sf | 27 | 167.5 | 88.8 | 98.1 | 80.5 | 63.6 | 5.4 |
+| sf | 85 | 180.8 | 92.3 | 105.7 | 90.4 | 68.9 | 7.6 |
+| fs | -40 | 158.7 | 85.8 | 96.0 | 72.1 | 58.2 | 4.1 |
+| fs | 27 | 177.4 | 90.0 | 107.7 | 85.7 | 66.1 | 5.9 |
+| fs | 85 | 206.3 | 94.7 | 132.9 | 100.3 | 76.2 | 7.7 |
 
-Noise in uVrms at BP, at the controls calibrated on the fitted f0 and Q. The total is 143.1 to 229.4 uVrms. It meets the 150 uVrms target at ss, 1.235 V, -40 C alone and passes the 200 uVrms limit at ff, 1.365 V, 27 C and 85 C and at fs, 85 C. The summer alone gives more than all six quads at every point, and at tt, 27 C each CDBA gives more than the quads that feed it (`checks/hand_cdba.tcl`). The noise rises by 28 to 50 uVrms from -40 C to 85 C at each corner, most of it in the CDBAs. The quads give 78 to 109 uVrms, more than the 72 to 97 uVrms of the ideal loop (`sizing/tables/loop.csv`). On the phase zero the same loop gave 146.6 to 237.6 uVrms, at controls 10% to 13% higher in dV_f0, where f0 itself was 13% high. The noise fallbacks at the three points past the limit are in `doc/cdba.md`.
+Noise in uVrms at BP, at the controls calibrated on the fitted f0 and Q. The total is 140.4 to 222.7 uVrms. It meets the 150 uVrms target at ss, 1.235 V, -40 C alone and passes the 200 uVrms limit at ff, 1.365 V, 27 C and 85 C and at fs, 85 C. The summer alone gives more than all six quads at every point, and at tt, 27 C each CDBA gives more than the quads that feed it (`checks/hand_cdba.tcl`). The noise rises by 26 to 48 uVrms from -40 C to 85 C at each corner, most of it in the CDBAs. The quads give 76 to 105 uVrms, more than the 72 to 97 uVrms of the ideal loop (`sizing/tables/loop.csv`). With the summer's follower at 40 x (4 x 4) um the same loop gave 143.1 to 229.4 uVrms, and on the phase zero 146.6 to 237.6 uVrms, at controls 10% to 13% higher in dV_f0, where f0 itself was 13% high. The noise fallbacks at the three points past the limit are in `doc/cdba.md`.
 
 ## Checks
 
