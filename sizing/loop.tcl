@@ -672,11 +672,10 @@ proc loop::point {name temp params {tied 0}} {
     set params [calibrate $corner $temp $params $tied]
     set check $loop::last
     set top [top $corner $temp $params [dict get $check vb_v]]
+    # The ends' runs go before the report, whose AC data the CI check reads again afterwards
+    if {[llength $loop::netlists]} { set top [dict merge $top [g4_ends $corner $temp $params [dict get $check vb_v]]] }
     set row [dict merge [report $corner $temp $params $check] $top]
-    if {[llength $loop::netlists]} {
-        set row [dict merge $row [g4_ends $corner $temp $params [dict get $check vb_v]]]
-        dict set row g4_reading [g4_gates $row]
-    }
+    if {[llength $loop::netlists]} { dict set row g4_reading [g4_gates $row] }
 
     set dv [dict get $params dv_f0]
     dict set row va_f0_v [expr {[dict get $row vb_v] + $dv}]
