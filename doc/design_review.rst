@@ -51,7 +51,7 @@ The figures below name the run that made each. The signed-off cells are the size
      - open, predicted miss
    * - DR10
      - About 100 cal runs and the layout faults exceed the 60 minute CI limit on 2 cores.
-     - CI time of a clean-clone run with its run count. Today CI builds and signs off the quad and the primitives, runs the CDBA benches at the 15 points with their hand checks, and reruns one calibrated point of the loop with the transistor CDBAs beside the tests: 1593 s on a clean clone pinned to two cores (``.ci/run``) with the rerun on the fitted reading, against 1212 s before it and 1153 to 1362 s before the loop rerun.
+     - CI time of a clean-clone run with its run count. Today CI builds and signs off the quad and the primitives, runs the CDBA benches at the 15 points with their hand checks, and reruns one calibrated point of the loop with the transistor CDBAs beside the tests: 1593 s on a clean clone pinned to two cores (``.ci/run``) with the rerun on the fitted reading, against 1212 s before it and 1153 to 1362 s before the loop rerun. With the G4 loop's two runs at the ends of the f0 control added to the rerun, a clean clone on eight cores took 1001 s against 835 s before them; the two-core figure was not measured again.
      - open
    * - DR11
      - HP and LP swing up to 116 mV while BP is at 100 mV.

@@ -77,7 +77,7 @@ Against a hand-computed second-order bandpass (`tests/ac.test` and, from a numpy
 
 ### Second reading of the fit
 
-`analysis/poles.py` fits the complex response over f/2 to 2 f about its magnitude peak with a pole pair and one real pole, b s/(a3 s³ + a2 s² + a1 s + 1), by Levy's linearisation with Sanathanan-Koerner reweighting, and prints the pair's f0 and Q and the real pole. It recovers a 500 kHz, Q = 0.707 pair and a 4 MHz pole to 1e-6 (`tests/analysis/test_poles.py`). Below Q = 0.5 the pair splits into two real poles, which it does not name, and that is an error. `make cdba-loop-check` runs it on the AC response of its rerun at tt, 27 C and fails where the fitted f0 or Q differ from the pair's by more than 10%, so a factor of 2 or an inverted Q is caught. On the committed circuit the rerun's fitted 500.0 kHz and 0.705 lie 3.2% below and 4.2% above the complex fit's pair of 516.4 kHz and 0.677, with its real pole at 2.18 MHz. The two readings differ by that much because the magnitude fit over f0/sqrt(2) to sqrt(2) f0 folds the real pole's slope into its pair, as it does by 0.9% in the third-order case above with the pole at 4 MHz.
+`analysis/poles.py` fits the complex response over f/2 to 2 f about its magnitude peak with a pole pair and one real pole, b s/(a3 s³ + a2 s² + a1 s + 1), by Levy's linearisation with Sanathanan-Koerner reweighting, and prints the pair's f0 and Q and the real pole. It recovers a 500 kHz, Q = 0.707 pair and a 4 MHz pole to 1e-6 (`tests/analysis/test_poles.py`). Below Q = 0.5 the pair splits into two real poles, which it does not name, and that is an error. `make cdba-loop-check` runs it on the AC response of its rerun at tt, 27 C and fails where the fitted f0 or Q differ from the pair's by more than 10%, so a factor of 2 or an inverted Q is caught. On the committed circuit the rerun's fitted 499.7 kHz and 0.707 lie 2.6% below and 3.7% above the complex fit's pair of 512.9 kHz and 0.681, with its real pole at 2.39 MHz. The two readings differ by that much because the magnitude fit over f0/sqrt(2) to sqrt(2) f0 folds the real pole's slope into its pair, as it does by 0.9% in the third-order case above with the pole at 4 MHz.
 
 ## Not covered
 
