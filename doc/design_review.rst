@@ -117,6 +117,10 @@ The figures below name the run that made each. The signed-off cells are the size
      - A probe of the search can fail the fit's gates, and a calibration stopped when a half-power point left the sweep.
      - Each probe steers on ``ac::fit`` alone, and the gates judge only the final controls, whose ``reading`` column is ``ok`` at every point of the loop tables. ``tests/loop.test`` has a search whose every probe fails the peak gate and still converges, and a probe whose band leaves the sweep.
      - fixed in the loop study
+   * - DR33
+     - The loop oscillates at f0 code 31, at code 30 at ff, 1.365 V, -40 C, and at the Q = 10 tap.
+     - Stated in ``doc/cdba.md`` (Reach) and the pending rows ``f0_range_high``, ``excess_phase`` and ``q10``.
+     - open
    * - SR1
      - A detector step that gives a 100 mV bandpass pulse needs LP 219 mV from Vcm, which G6 cannot carry.
      - ``make swing`` (``benches/quad_swing.sp`` on the extracted ``quad`` at the sizing point, tt, 27 C) gives 5.07 uA at +219 mV and at most 5.19 uA up to +250 mV, against 6.21 uA that G1 (1.414 times G6 in small signal) delivers at +155 mV. The case holds for the positive step. At -219 mV the quad gives 7.63 uA against 7.69 uA, so the negative step is marginal. The step bench with both polarities at the lowest and calibrated f0 codes is pending (``plan:bench:step``, ``plan:headroom:lp_step``).

@@ -121,7 +121,7 @@ The reading of the response at the final controls. The peak column gives the pea
 
 - Reading. The fit is within 0.0014 dB and the peak within 0.09% of the fitted f0 at every point, but the peak's Q lies 0.9% to 1.1% above the fitted Q, past the 1% gate at tt, -40 C and 27 C, ff, 1.365 V, -40 C and fs, -40 C and 27 C, so those rows' f0 and Q are not read within the gates (`reading`). The phase at f0 is -8.7 to -11.1 degrees, against 1 degree, and the phase zero lies 9.4% to 11.6% below the fitted f0. The earlier table of this loop was calibrated on the phase zero, so its f0 was 13% high (DR26).
 - Model agreement. The fitted f0 lies 0.3% to 4.7% above the sympy model of the same quads' conductances with ideal CDBAs, and Q 3.3% to 4.1% above it. The integrators' current gain of 0.930 to 0.940 alone would put f0 7% to 10% below the fit, so the summer's G4 loop with its plate and the excess phase more than make up for it. `checks/hand_cdba.tcl` (Hand checks below) gives the part that the plate and the cells' figures explain. The plan gives all CDBA errors together 2% (DR30), which this loop misses at every point.
-- Reach. With Va of the f0 quads at the supply f0 reaches 1.253 MHz at ss, 1.235 V, 85 C, above the 1 MHz of the range row, and 1.64 to 4.28 MHz elsewhere (DR22). The fit there is unjudged; its error reaches 0.237 dB, and its Q reaches 3.1 to 26.0 at ss, 1.235 V, -40 C, tt, 27 C and 85 C, sf, 85 C and fs, 27 C and 85 C, where the G4 loop's pole pair comes close to the band as the f0 quads' conductance rises.
+- Reach. With Va of the f0 quads at the supply the loop oscillates after a step, so the column "f0 at Va = VDD" is an AC reading and not a reach. That reading is 1.253 MHz at ss, 1.235 V, 85 C, above the 1 MHz of the range row, and 1.64 to 4.28 MHz elsewhere (DR22). The fit there is unjudged; its error reaches 0.237 dB, and its Q reaches 3.1 to 26.0 at ss, 1.235 V, -40 C, tt, 27 C and 85 C, sf, 85 C and fs, 27 C and 85 C, where the G4 loop's pole pair comes close to the band as the f0 quads' conductance rises.
 - Tone. BP's fundamental is 99.64 to 100.47 mV at every point, after one to three transients.
 - Noise. 140.4 to 222.7 uVrms. The 200 uVrms limit is passed at ff, 1.365 V, 27 C (203.8) and 85 C (222.7) and at fs, 85 C (206.3), and the 150 uVrms target is met at ss, 1.235 V, -40 C alone. The split is in `doc/sizing_budget.md`.
 - HD3. -55.7 to -37.9 dBc. The -45 dBc limit is passed at three points, ff, 1.365 V at -40 C (-43.2) and 85 C (-41.0) and sf, 85 C (-37.9), and the -50 dBc target is met at tt, 27 C, ss, 1.235 V, 27 C, and fs, 27 C and 85 C. With the summer's follower at 40 x (4 x 4) um the same loop gave -49.9 to -39.2 dBc, past the limit at nine points; sf, 85 C is the one point that got worse (-43.1 dBc then).
@@ -139,7 +139,7 @@ The peaks at the integrators' X terminals are 0.87 to 6.0 uA, largest at ss, 1.2
 
 The summer's Z1 integrates the difference of its X currents on its own Cz and the 1 pF plate of `cells/cdba_compensation.spice`, and G4 from HP closes the loop that sets HP. The loop bench reads this loop from HP over the summer's ideal output (G1 Vin - G5 BP - G6 LP)/G4, with the quads' conductances at the operating point. In AC the ratio is the G4 loop's closed-loop response with every other loop of the biquad closed, and `ac::poles` fits it from 0.5 to 30 MHz with a pole pair, a real pole and two zeros (Levy's linear start and 20 rounds reweighted by the last denominator). `ac::pair` takes the complex pair of least magnitude, or the two slowest real poles where there is none, and its damping is below zero for a pair in the right half plane. In the report's summer step the same ratio gives the overshoot: the largest excess of HP over the ideal output in the first 200 ns after the 10 mV step, per the ideal output's step. Two more runs per point hold G4 and the Q quads on their calibrated taps and put the f0 quads at code 0's tap (330 of G4's 800 units, `sizing/tables/dac_f0.csv`) and at Va = VDD, the two ends of the f0 control.
 
-We judge the damping at both ends against 0.6 (the plan) and the report's overshoot against 10%, which is what a pole pair alone at a damping of 0.6 gives (9.5%). A fit error past 0.10 of the response's rms fails the reading (`g4_reading`). The overshoot at the ends is recorded and not judged, because at Va = VDD the biquad itself rings within 200 ns (Q up to 26 there), so the ratio's error follows the biquad's ringing and not only the G4 loop.
+We judge the damping at both ends against 0.6 (the plan) and the report's overshoot against 10%, which is what a pole pair alone at a damping of 0.6 gives (9.5%). A fit error past 0.10 of the response's rms fails the reading (`g4_reading`). The overshoot at the ends is recorded and not judged, because at Va = VDD the biquad itself oscillates, so the ratio's error follows the biquad's ringing and not only the G4 loop.
 
 | Corner | T (C) | Code 0: pair (MHz) / damping | Calibrated | Va = VDD | Fit error, code 0 / calibrated / VDD | Overshoot, code 0 / report / VDD (%) | HP settling 1.9 to 2 us (mV) | Reading |
 |---|---|---|---|---|---|---|---|---|

@@ -60,4 +60,4 @@ The tap positions do not depend on the nominal point, since every tap below the 
 
 ## Open points
 
-The corner figures rest on the ideal law G = K dV. The string, its two multiplexers and the servo have not been simulated, and neither mismatch nor the leakage of the multiplexer switches into a string that carries only 83 nA has been estimated. The limits file pairs high R with high C. Worked by hand from the same tables, ss at 1.235 V and 85 C with low R and high C gave 1.003 MHz at code 31 and 79 mV above the master tap at the earlier point. The string's bottom returns 83 nA into Vb, which is about 40% of the 0.2 uA replica current of the quad bench, so Vb needs a buffer or a replica sized for it. The coarse steps are 27% and about 60%, wider than the 23% that the second review suggested, because code 31 must be VDD and the fine window needs 24 steps.
+The corner figures rest on the ideal law G = K dV. The string, its two multiplexers and the servo have not been simulated, and neither mismatch nor the leakage of the multiplexer switches into a string that carries only 83 nA has been estimated. The limits file pairs high R with high C. Worked by hand from the same tables, ss at 1.235 V and 85 C with low R and high C gave 1.003 MHz at code 31 and 79 mV above the master tap at the earlier point. The string's bottom returns 83 nA into Vb, which is about 40% of the 0.2 uA replica current of the quad bench, so Vb needs a buffer or a replica sized for it. The coarse steps are 27% and about 60%, wider than the 23% that the second review suggested, because code 31 must be VDD and the fine window needs 24 steps. With the transistor CDBAs the loop oscillates at f0 code 31, at code 30 at ff, 1.365 V, -40 C, and at Q code 0.
