@@ -3,7 +3,7 @@ CONFIG = signoff/shaper.toml
 LEAVES = $(wildcard leaf/*.mag)
 TILERS = tiles/lib.tcl tiles/guard.tcl
 
-.PHONY: all layout extract checks test signoff lock clean swing sizing resistor-tc budget analysis cdba cdba-loop cdba-loop-check g4-attempts
+.PHONY: all layout extract checks test signoff lock clean swing sizing resistor-tc budget analysis cdba cdba-loop cdba-loop-check cdba-powerup g4-attempts
 
 # Hand analysis in its own environment; the checks call it through PYTHON
 VENV = build/venv
@@ -91,6 +91,13 @@ cdba-loop: $(CDBA_CELLS) $(VENV)/ready
 # against the hand model; CI runs it
 cdba-loop-check: $(CDBA_CELLS) $(VENV)/ready
 	tclsh sizing/cdba_loop.tcl -check tt 27
+
+# The loop's power-up to 80 us in steps of 1 ns, or 0.5 ns at the two points of the fault report, at the
+# 15 points and two RC crossings, and the forced start at tt, 27 C, from the committed loop table's
+# controls (tclsh sizing/cdba_loop.tcl -powerups 8 for eight workers). Not part of make or CI: a run of
+# 0.5 ns steps takes about an hour on one core.
+cdba-powerup: $(CDBA_CELLS) $(VENV)/ready
+	tclsh sizing/cdba_loop.tcl -powerups 2
 
 # The summer's G4 loop with other compensations and summer values at four points of the loop table's
 # controls, in two workers (tclsh sizing/g4_attempts.tcl 8 for eight). Not part of make or CI.

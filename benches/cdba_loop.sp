@@ -9,11 +9,13 @@
 .param g4only=0 step_amp=10m step_stop=2u
 .param ac_start=10k ac_stop=10meg
 .param startup=0 tramp=10u tstart=20m
+.param powerup=0 forced=0 powerup_step=0.5n powerup_stop=80u powerup_window=20u
 .param ac_z1=0 ac_z2=0 ac_z3=0 ac_out1=0 ac_out2=0 ac_out3=0
 .csparam report={report} toneonly={toneonly} summary={summary} oponly={oponly} vos_test={vos_test} vcm={vcm}
 .csparam g4only={g4only} step_amp={step_amp} step_stop={step_stop}
 .csparam ac_start={ac_start} ac_stop={ac_stop}
 .csparam startup={startup} tstart={tstart} tmeasure={tstart*0.9}
+.csparam powerup={powerup} forced={forced} pstep={powerup_step} pstop={powerup_stop} pfrom={powerup_stop-powerup_window}
 .csparam tstep={1/(ftone*samples)} tstop={periods/ftone} tsettle={10/ftone}
 
 * STUDY QUAD
@@ -95,6 +97,39 @@ xg6 lp cm xn1 xp1 vaf vb 0 khn_quad w={w_loop*g6_scale} l={l_loop} nf={nf_loop} 
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
+
+* POWER-UP
+* A follower cycle near 30 MHz hides under steps of 1 us, so this run takes steps of powerup_step to
+* powerup_stop. With startup set it starts from zero supply with every node at zero, as the start-up run
+* does; with forced set the supplies stand at their values and the caller's .ic lines hold some nodes for
+* the operating point that the run starts from. It gives the peak-to-peak of HP, BP and LP, their means and
+* the mean supply current over the last powerup_window. Only those four vectors are kept, and KLU solves
+* the matrix, a quarter faster than the default solver on this loop. It comes before the start-up run,
+* whose ramps it shares.
+if powerup > 0
+  save hp bp lp vsup#branch
+  option method=gear klu
+  if forced > 0
+    tran $&pstep $&pstop 0 $&pstep
+  else
+    tran $&pstep $&pstop 0 $&pstep uic
+  end
+  foreach node hp bp lp
+    meas tran up_high_$node max v($node) from=$&pfrom to=$&pstop
+    meas tran up_low_$node min v($node) from=$&pfrom to=$&pstop
+    meas tran up_mean_$node avg v($node) from=$&pfrom to=$&pstop
+  end
+  let up_hp_pp_mv = (up_high_hp - up_low_hp) * 1e3
+  let up_bp_pp_mv = (up_high_bp - up_low_bp) * 1e3
+  let up_lp_pp_mv = (up_high_lp - up_low_lp) * 1e3
+  let up_hp_mv = (up_mean_hp - vcm) * 1e3
+  let up_bp_mv = (up_mean_bp - vcm) * 1e3
+  let up_lp_mv = (up_mean_lp - vcm) * 1e3
+  meas tran up_idd_a avg i(vsup) from=$&pfrom to=$&pstop
+  let up_idd_ua = -up_idd_a * 1e6
+  print up_hp_pp_mv up_bp_pp_mv up_lp_pp_mv up_hp_mv up_bp_mv up_lp_mv up_idd_ua
+  quit
+end
 
 * START-UP
 * From zero supply with every node at zero, the supply and biases ramp over tramp and the run ends at

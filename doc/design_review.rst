@@ -43,7 +43,7 @@ The figures below name the run that made each. The signed-off cells are the size
      - measurement tested; cal bench open
    * - DR8
      - Y = Cz removes the summer's dominant pole and the loop oscillates near 100 MHz.
-     - Step and start-up benches at ss, 85 C, 1.235 V, low R, MiM high, with a ringing row. The loop with the transistor CDBAs keeps 1 pF at Z1, because the summer's G4 loop without it has a pair in the right half plane at every point of ``sizing/tables/g4_attempts.csv`` (DR29). With the plate it settles within 0.058 mV from 1.9 to 2 us after a 10 mV input step at all 15 points, once the integrators' buffers had 2 pF at the follower's drain; with 1 pF LP went into a 29 MHz cycle after the step at -40 C (``doc/cdba.md``). Its G4 loop (``g4_*`` columns of ``sizing/tables/cdba_loop.csv``) has a damping of 0.525 to 0.776 over both ends of the f0 control, below 0.6 at Va = VDD at seven points, and HP overshoots the summer's ideal output by 13.9% to 20.8% in the first 200 ns after the step, against 10%. Start-up from zero supply reaches the DC levels at ss, 1.235 V, -40 C and 85 C and ff, 1.365 V, 85 C (``sizing/tables/cdba_startup.csv``).
+     - Step and start-up benches at ss, 85 C, 1.235 V, low R, MiM high, with a ringing row. The loop with the transistor CDBAs keeps 1 pF at Z1, because the summer's G4 loop without it has a pair in the right half plane at every point of ``sizing/tables/g4_attempts.csv`` (DR29). With the plate it settles within 0.058 mV from 1.9 to 2 us after a 10 mV input step at all 15 points, once the integrators' buffers had 2 pF at the follower's drain; with 1 pF LP went into a 29 MHz cycle after the step at -40 C (``doc/cdba.md``). Its G4 loop (``g4_*`` columns of ``sizing/tables/cdba_loop.csv``) has a damping of 0.525 to 0.776 over both ends of the f0 control, below 0.6 at Va = VDD at seven points, and HP overshoots the summer's ideal output by 13.9% to 20.8% in the first 200 ns after the step, against 10%. Start-up from zero supply in steps of up to 1 us reaches the DC levels at ss, 1.235 V, -40 C and 85 C and ff, 1.365 V, 85 C (``sizing/tables/cdba_startup.csv``); in steps of 1 ns the loop does not come up at most points (DR34).
      - open
    * - DR9
      - Halving M3, M4 or M1 of a quad does not test the distortion row.
@@ -79,7 +79,7 @@ The figures below name the run that made each. The signed-off cells are the size
      - open (met at the calibrated gate voltages; code 0 not run)
    * - DR18
      - A slow loop that holds the X common mode at Vcm saturates under the tone and at start-up and can turn the shunts off.
-     - The CDBA leaves the X common mode to the quads, and its bias balance fixes the X devices' current within the range set by 1 Mohm at E (``doc/cdba.md``). CMRR and common-mode Z current at Vcm - 70 mV, Vcm and Vcm + 55 mV (``benches/cdba_ac.sp``). Loop with the transistor CDBAs at the 15 points (``sizing/tables/cdba_loop.csv``): HP, BP and LP at rest within 12.8 mV of Vcm, the X common mode from -63 to +63 mV under the tone (past +55 mV at ss, 1.235 V, 27 C and 85 C), the working point reached and checked at every run. Start-up from zero supply at ss, 1.235 V, -40 C and 85 C and ff, 1.365 V, 85 C reaches the DC levels within 100 us without latching on the second operating point, but the supply current stays 10.2 uA below its operating point for 20 ms at ss, -40 C and 4.9 uA above it after 20 ms at ss, 85 C (``sizing/tables/cdba_startup.csv``). The summer's X stage sized from the CSA step waits.
+     - The CDBA leaves the X common mode to the quads, and its bias balance fixes the X devices' current within the range set by 1 Mohm at E (``doc/cdba.md``). CMRR and common-mode Z current at Vcm - 70 mV, Vcm and Vcm + 55 mV (``benches/cdba_ac.sp``). Loop with the transistor CDBAs at the 15 points (``sizing/tables/cdba_loop.csv``): HP, BP and LP at rest within 12.8 mV of Vcm, the X common mode from -63 to +63 mV under the tone (past +55 mV at ss, 1.235 V, 27 C and 85 C), the working point reached and checked at every run. Start-up from zero supply at ss, 1.235 V, -40 C and 85 C and ff, 1.365 V, 85 C, in steps of up to 1 us, reaches the DC levels within 100 us without latching on the second operating point, but the supply current stays 10.2 uA below its operating point for 20 ms at ss, -40 C and 4.9 uA above it after 20 ms at ss, 85 C (``sizing/tables/cdba_startup.csv``). The summer's X stage sized from the CSA step waits.
      - open
    * - DR19
      - Common mode converted into Xp - Xn moves each conductance by r/(2 CMRR), 8.5 to 12% of the centre gain at Q = 10.
@@ -120,6 +120,10 @@ The figures below name the run that made each. The signed-off cells are the size
    * - DR33
      - The loop oscillates at f0 code 31, at code 30 at ff, 1.365 V, -40 C, and at the Q = 10 tap.
      - Stated in ``doc/cdba.md`` (Reach) and the pending rows ``f0_range_high``, ``excess_phase`` and ``q10``.
+     - open
+   * - DR34
+     - After power-up the loop holds a follower cycle near 30 MHz at several points.
+     - ``make cdba-powerup`` (``sizing/tables/cdba_powerup.csv``): up at 2 of 16 finished runs; no fix built (``plan:loop:powerup``).
      - open
    * - SR1
      - A detector step that gives a 100 mV bandpass pulse needs LP 219 mV from Vcm, which G6 cannot carry.

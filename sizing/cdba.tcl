@@ -191,13 +191,13 @@ proc cdba::compensation {values} {
 # MESSAGES OF THE OPERATING POINT
 # Where the direct Newton steps fail, ngspice's gmin stepping reports singular matrices at the nodes
 # inside a res_xhigh_po chain, at a segment's heads and at the snubber node, and a failed step can
-# overflow the body expression, or in source stepping reach its subtraction with -inf. The benches that
-# accept these messages check the solution that follows.
+# overflow the body expression, or in source stepping reach its subtraction with 0 or inf and -inf. The
+# benches that accept these messages check the solution that follows.
 # The instance is a regular expression of the CDBA's instance names.
 proc cdba::tolerated {instance} {
     set node "${instance}\\.(?:r\[a-z0-9\]+_n\\d+|x\[a-z0-9\]+_\\d+\\.t\[12\]|nsn)"
     return [list "Warning: singular matrix:\\s+check nodes? ${node}(?: and ${node})?" \
-        {Error: [-+]?[0-9.]+e[-+][0-9]+, 2 out of range for \^} {Error: 0, -inf out of range for -}]
+        {Error: [-+]?[0-9.]+e[-+][0-9]+, 2 out of range for \^} {Error: (?:0|inf), -inf out of range for -}]
 }
 
 # NODESETS FROM AN OPERATING POINT

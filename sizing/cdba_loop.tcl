@@ -36,6 +36,29 @@ namespace eval cdba_loop {
         rest_hp_mv rest_bp_mv rest_lp_mv early_reach_mv reach_mv start_hp_move_mv start_bp_move_mv start_lp_move_mv
         start_xcm_mv early_idd_ua start_idd_ua rest_idd_ua reached current_settled}
 
+    # POWER-UP
+    # Runs from zero supply at every point and at two RC crossings, and, with HP, BP, LP and the Z nodes
+    # held at the supply for the operating point the run starts from, at tt, 27 C. The points of the
+    # power-up fault report (fine_points) run to 80 us in 0.5 ns steps, the others to 50 us in 1 ns
+    # steps, 33 steps to a period of the 30 MHz follower cycle. Over the last 20 us the largest
+    # peak-to-peak of HP, BP and LP must be within still_pp_mv, their means within reach_mv of the
+    # operating point, and the supply current within settle of its value there. A crossing pairs the RC
+    # corners that no locked corner pairs, with its process corner's controls: the plan's slow crossing
+    # (ss, 1.235 V, 85 C, low R, MiM high) and its mirror at the fast end.
+    variable still_pp_mv 1.0
+    variable crossings {
+        {ss_low_supply_low_r_high_c ss_low_supply_high_rc low high 85}
+        {ff_high_supply_high_r_low_c ff_high_supply_low_rc high low -40}
+    }
+    variable forced_points {{tt 27}}
+    variable fine_points {{ff_high_supply_low_rc -40 ramp} {tt 27 forced}}
+    variable fine_run {0.5 80}
+    variable run {1.0 50}
+    variable powerup_table [file join $spice::root sizing tables cdba_powerup.csv]
+    variable powerup_failed_table [file join $spice::root sizing tables cdba_powerup_failed.csv]
+    variable powerup_columns {corner base temp start step_ns stop_us c_pf dv_f0_v dv_q_v up_hp_pp_mv up_bp_pp_mv up_lp_pp_mv up_pp_mv up_hp_mv up_bp_mv
+        up_lp_mv op_hp_mv op_bp_mv op_lp_mv up_reach_mv up_idd_ua op_idd_ua came_up current_settled}
+
     # CHECK OF ONE COMMITTED ROW
     # Each column of the committed row against a rerun: {pattern relative absolute}, the first pattern
     # that matches the column's name decides, and a value passes within the larger of the two.
@@ -390,6 +413,226 @@ proc cdba_loop::show_startups {starts} {
     }
 }
 
+# POWER-UP RUNS
+# The corner of a power-up point: a locked corner, or a crossing of one with other RC corners
+proc cdba_loop::powerup_corner {name} {
+    variable crossings
+    foreach crossing $crossings {
+        lassign $crossing crossed base res cap temp
+        if {$crossed eq $name} {
+            set corner [spice::corner $base]
+            dict set corner name $crossed
+            dict set corner res $res
+            dict set corner cap $cap
+            return [list $corner $base]
+        }
+    }
+    return [list [spice::corner $name] $name]
+}
+
+# Every point from zero supply, the crossings, and the forced starts, each with its step in ns and its
+# end in us
+proc cdba_loop::powerup_points {} {
+    variable crossings
+    variable forced_points
+    variable fine_points
+    variable fine_run
+    variable run
+    set found {}
+    foreach point [points] { lappend found [list {*}$point ramp] }
+    foreach crossing $crossings { lappend found [list [lindex $crossing 0] [lindex $crossing 4] ramp] }
+    foreach point $forced_points { lappend found [list {*}$point forced] }
+    return [lmap point $found { list {*}$point {*}[expr {$point in $fine_points ? $fine_run : $run}] }]
+}
+
+proc cdba_loop::powerup_job {point rows {under ""}} {
+    variable folder
+    if {$under eq ""} { set under $folder }
+    lassign $point name temp start step stop
+    if {$start ni {ramp forced}} { error "power-up start $start is neither ramp nor forced" }
+    set base [lindex [powerup_corner $name] 1]
+    set row [row_at $rows design $base $temp]
+    set place [file join $under powerup $name$temp$start]
+    file mkdir $place
+    set out [file join $place powerup.csv]
+    set words [list [info nameofexecutable] [file join $spice::root sizing cdba_loop.tcl] -powerup $name $temp $start $step $stop \
+        [dict get $row c_pf] [dict get $row dv_f0_v] [dict get $row dv_q_v] $place $out]
+    return [list [list powerup [list $name $temp $start]] $out $words]
+}
+
+# Names and values of an operating point printed by ngspice's print all
+proc cdba_loop::op_values {path names} {
+    if {![file readable $path]} { error "operating point $path not readable" }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set found {}
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} { continue }
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value]} { error "unreadable operating point line: $line" }
+        if {$name in $names} {
+            if {![spice::number $value]} { error "operating point $name is not a number: $value" }
+            dict set found $name $value
+        }
+    }
+    foreach name $names {
+        if {![dict exists $found $name]} { error "operating point $path has no $name" }
+    }
+    return $found
+}
+
+proc cdba_loop::powerup {name temp start step stop c_pf dv_f0 dv_q place out} {
+    variable folder
+    variable powerup_columns
+    foreach value [list $step $stop $c_pf $dv_f0 $dv_q] {
+        if {![spice::number $value]} { error "power-up value $value is not a number" }
+    }
+    if {$step <= 0 || $step > 1} { error "power-up step $step ns is outside 0 to 1 ns" }
+    if {$stop < 40} { error "power-up end $stop us starts the 20 us window less than 10 us after the ramp" }
+    if {$start ni {ramp forced}} { error "power-up start $start is neither ramp nor forced" }
+    lassign [powerup_corner $name] corner base
+    loop::use_cdba $place [file join $folder nodesets $base$temp.spice]
+    set params [dict merge [loop::defaults] [loop::chosen] \
+        [dict create c [expr {$c_pf * 1e-12}] dv_f0 $dv_f0 dv_g4 $dv_f0 dv_q $dv_q tone 0]]
+    # The operating point of the same controls, for the levels and the current that the run must reach.
+    # From the cells' levels alone the search ended on the second operating point at tt, -40 C, so it
+    # first solves at the ideal loop's controls (sizing/tables/loop.csv), whose solution starts the next.
+    set ideal [dict merge $params [bench::controls $base $temp]]
+    if {[catch {loop::operating_point $place $corner $temp $ideal} message]} { puts "ideal controls: $message" }
+    loop::operating_point $place $corner $temp $params
+    set op [op_values [file join $place khn_loop_op.txt] {hp bp lp cm vsup#branch}]
+    set extra {}
+    if {$start eq "ramp"} {
+        dict set params startup 1
+    } else {
+        dict set params forced 1
+        set held [file join $place forced.spice]
+        set channel [open $held w]
+        puts $channel "* the nodes held at the supply for the operating point of the forced start"
+        puts $channel {.ic v(hp)={vdd} v(bp)={vdd} v(lp)={vdd} v(z1)={vdd} v(z2)={vdd} v(z3)={vdd}}
+        close $channel
+        set extra [list $held]
+    }
+    dict set params powerup 1
+    dict set params powerup_step [expr {$step * 1e-9}]
+    dict set params powerup_stop [expr {$stop * 1e-6}]
+    set output [spice::run [loop::deck $place khn_powerup $corner $temp $params $extra] $loop::tolerated]
+    set row [spice::figures $output {up_hp_pp_mv up_bp_pp_mv up_lp_pp_mv up_hp_mv up_bp_mv up_lp_mv up_idd_ua}]
+    dict set row corner $name
+    dict set row base $base
+    dict set row temp $temp
+    dict set row start $start
+    dict set row step_ns $step
+    dict set row stop_us $stop
+    dict set row c_pf $c_pf
+    dict set row dv_f0_v $dv_f0
+    dict set row dv_q_v $dv_q
+    foreach node {hp bp lp} { dict set row op_${node}_mv [expr {([dict get $op $node] - [dict get $op cm]) * 1e3}] }
+    dict set row op_idd_ua [expr {-[dict get $op vsup#branch] * 1e6}]
+    set row [judge_powerup $row]
+    table::write $out $powerup_columns [list $row] "sizing/cdba_loop.tcl -powerup"
+    return $row
+}
+
+# The loop came up when the largest peak-to-peak over the last window is within still_pp_mv and the means
+# are within reach_mv of the operating point; the current has settled within settle of its value there.
+proc cdba_loop::judge_powerup {row} {
+    variable still_pp_mv
+    variable reach_mv
+    variable settle
+    foreach node {hp bp lp} {
+        foreach name [list up_${node}_pp_mv up_${node}_mv op_${node}_mv] {
+            if {![dict exists $row $name] || ![spice::number [dict get $row $name]]} { error "power-up row has no number for $name" }
+        }
+    }
+    foreach name {up_idd_ua op_idd_ua} {
+        if {![dict exists $row $name] || ![spice::number [dict get $row $name]]} { error "power-up row has no number for $name" }
+    }
+    set pp 0.0
+    set reach 0.0
+    foreach node {hp bp lp} {
+        set pp [expr {max($pp, [dict get $row up_${node}_pp_mv])}]
+        set reach [expr {max($reach, abs([dict get $row up_${node}_mv] - [dict get $row op_${node}_mv]))}]
+    }
+    dict set row up_pp_mv $pp
+    dict set row up_reach_mv $reach
+    dict set row came_up [expr {$pp <= $still_pp_mv && $reach <= $reach_mv ? "yes" : "no"}]
+    set rest [dict get $row op_idd_ua]
+    if {$rest <= 0} { error "operating point current $rest is not positive" }
+    dict set row current_settled [expr {abs([dict get $row up_idd_ua] / $rest - 1) <= $settle ? "yes" : "no"}]
+    return $row
+}
+
+# The power-up runs alone, from the committed table's design rows, in the order of powerup_points. A run
+# that ends without a row is listed with its message in the failed table, and the command then fails.
+proc cdba_loop::powerups {args} {
+    variable table
+    variable powerup_table
+    variable powerup_failed_table
+    variable powerup_columns
+    lassign [job_arguments $args 2] jobs reuse
+    set rows [table::read $table {temp c_pf dv_f0_v dv_q_v}]
+    set queue {}
+    set bases {}
+    foreach point [powerup_points] {
+        set base [list [lindex [powerup_corner [lindex $point 0]] 1] [lindex $point 1]]
+        if {$base ni $bases} { lappend bases $base; nodesets $base }
+        lappend queue [powerup_job $point $rows]
+    }
+    set found [dict create]
+    foreach result [run_jobs $queue $jobs $reuse failed] { dict set found [lindex $result 0] [lindex $result 1] }
+    set ups {}
+    foreach job $queue {
+        if {[dict exists $found [lindex $job 0]]} { lappend ups [dict get $found [lindex $job 0]] }
+    }
+    set failures [powerup_failures $failed]
+    set problems [powerup_second $ups $rows]
+    table::write $powerup_table $powerup_columns $ups "sizing/cdba_loop.tcl from benches/cdba_loop.sp with powerup set"
+    table::write $powerup_failed_table {corner temp start message} $failures "sizing/cdba_loop.tcl, the power-up runs that ended without a row"
+    show_powerups $ups
+    foreach failure $failures { puts "power-up [dict get $failure start] at [dict get $failure corner] [dict get $failure temp] C ended without a row: [dict get $failure message]" }
+    if {[llength $problems]} { error [join $problems "; "] }
+    if {[llength $failures]} { error "[llength $failures] power-up runs ended without a row" }
+}
+
+# The operating point of each run at a locked corner is a second simulation of the design row's rest:
+# the current within 0.5% and HP, BP and LP within 0.5 mV of the loop table.
+proc cdba_loop::powerup_second {ups rows} {
+    set problems {}
+    foreach up $ups {
+        if {[dict get $up corner] ne [dict get $up base]} { continue }
+        set row [row_at $rows design [dict get $up corner] [dict get $up temp]]
+        foreach {name rest} {op_idd_ua idd_rest_ua op_hp_mv hp_rest_mv op_bp_mv bp_rest_mv op_lp_mv lp_rest_mv} {
+            foreach value [list [dict get $up $name] [dict get $row $rest]] {
+                if {![spice::number $value]} { error "power-up check value $value of $name is not a number" }
+            }
+            set limit [expr {$name eq "op_idd_ua" ? 0.005 * abs([dict get $row $rest]) : 0.5}]
+            if {abs([dict get $up $name] - [dict get $row $rest]) > $limit} {
+                lappend problems "power-up $name at [dict get $up corner] [dict get $up temp] C is [dict get $up $name] against $rest [dict get $row $rest] of the loop table"
+            }
+        }
+    }
+    return $problems
+}
+
+proc cdba_loop::powerup_failures {failed} {
+    set rows {}
+    foreach failure $failed {
+        if {![regexp {^powerup \{(\S+) (\S+) (\S+)\}: (.*)$} $failure -> corner temp start message]} { error "unreadable power-up failure: $failure" }
+        lappend rows [dict create corner $corner temp $temp start $start message [string map {, ";"} $message]]
+    }
+    return $rows
+}
+
+proc cdba_loop::show_powerups {ups} {
+    foreach row $ups {
+        puts [format "power-up %s in %s ns steps to %s us at %s %s C: largest peak-to-peak %.3f mV over the last 20 us, levels within %.3f mV of the operating point, came up %s; %.1f uA against %.1f there, settled %s" \
+            [dict get $row start] [dict get $row step_ns] [dict get $row stop_us] [dict get $row corner] [dict get $row temp] [dict get $row up_pp_mv] \
+            [dict get $row up_reach_mv] [dict get $row came_up] [dict get $row up_idd_ua] [dict get $row op_idd_ua] \
+            [dict get $row current_settled]]
+    }
+}
+
 # CHECK OF ONE POINT AGAINST THE COMMITTED TABLE
 proc cdba_loop::tolerance {column} {
     variable tolerances
@@ -611,6 +854,10 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set mode [lindex $argv 0]
     if {$mode eq "-startup"} {
         set code [catch {cdba_loop::startup {*}[lrange $argv 1 end]} message]
+    } elseif {$mode eq "-powerup"} {
+        set code [catch {cdba_loop::powerup {*}[lrange $argv 1 end]} message]
+    } elseif {$mode eq "-powerups"} {
+        set code [catch {cdba_loop::powerups {*}[lrange $argv 1 end]} message]
     } elseif {$mode eq "-startups"} {
         set code [catch {cdba_loop::startups {*}[lrange $argv 1 end]} message]
     } elseif {$mode eq "-check"} {

@@ -258,9 +258,14 @@ test cdba-compensation-committed {the committed compensation is the parameter fi
 test cdba-tolerated-source-stepping {the res_xhigh_po body's -inf in source stepping is accepted} -body {
     spice::check "Error: 0, -inf out of range for -\n" deck $bench::tolerated
 } -result "Error: 0, -inf out of range for -\n"
+test cdba-tolerated-inf {inf less -inf in the res_xhigh_po body is accepted} -body {
+    spice::check "Error: inf, -inf out of range for -\n" deck $bench::tolerated
+} -result "Error: inf, -inf out of range for -\n"
 test cdba-tolerated-other-range {another value out of range for a subtraction still fails} -body {
-    spice::check "Error: 0, 5 out of range for -\n" deck $bench::tolerated
-} -returnCodes error -match glob -result {*out of range*}
+    list [catch {spice::check "Error: 0, 5 out of range for -\n" deck $bench::tolerated}] \
+        [catch {spice::check "Error: -inf, -inf out of range for -\n" deck $bench::tolerated}] \
+        [catch {spice::check "Error: inf, 5 out of range for -\n" deck $bench::tolerated}]
+} -result {1 1 1}
 test cdba-netlist-short-length {a finger below L = 0.35 um is an error} -body {
     set cdba::lines {}
     cdba::mos M0 d g s b n 1 0.3 1

@@ -132,6 +132,112 @@ test loop-startups-jobs {a garbled worker count for the start-up runs is an erro
     cdba_loop::startups many
 } -returnCodes error -match glob -result {jobs many*}
 
+# POWER-UP
+proc up_row {hp bp lp {level 0.3} {idd 217.7}} {
+    return [dict create up_hp_pp_mv $hp up_bp_pp_mv $bp up_lp_pp_mv $lp up_hp_mv $level up_bp_mv 0.3 up_lp_mv -0.6 \
+        op_hp_mv 0.3 op_bp_mv 0.3 op_lp_mv -0.6 up_idd_ua $idd op_idd_ua 217.6]
+}
+test loop-powerup-came-up {peak-to-peak within 1 mV and levels within 1 mV of the operating point have come up} -body {
+    set row [cdba_loop::judge_powerup [up_row 0.99 0.2 0.1 1.29]]
+    list [format %.2f [dict get $row up_pp_mv]] [format %.2f [dict get $row up_reach_mv]] [dict get $row came_up]
+} -result {0.99 0.99 yes}
+test loop-powerup-pp-just-past {a peak-to-peak just past 1 mV at any output has not come up} -body {
+    list [dict get [cdba_loop::judge_powerup [up_row 1.01 0.2 0.1]] came_up] \
+        [dict get [cdba_loop::judge_powerup [up_row 0.2 0.1 1.01]] came_up]
+} -result {no no}
+test loop-powerup-level-just-past {a level just past 1 mV from the operating point has not come up} -body {
+    dict get [cdba_loop::judge_powerup [up_row 0.2 0.2 0.1 1.31]] came_up
+} -result no
+test loop-powerup-largest {the peak-to-peak is the largest of the three, in both orders} -body {
+    list [format %.2f [dict get [cdba_loop::judge_powerup [up_row 0.4 0.2 336.0]] up_pp_mv]] \
+        [format %.2f [dict get [cdba_loop::judge_powerup [up_row 336.0 0.2 0.4]] up_pp_mv]]
+} -result {336.00 336.00}
+test loop-powerup-current {a current 1% and a little above or below the operating point's has not settled} -body {
+    list [dict get [cdba_loop::judge_powerup [up_row 0.2 0.2 0.1 0.3 219.8]] current_settled] \
+        [dict get [cdba_loop::judge_powerup [up_row 0.2 0.2 0.1 0.3 215.4]] current_settled] \
+        [dict get [cdba_loop::judge_powerup [up_row 0.2 0.2 0.1 0.3 219.7]] current_settled]
+} -result {no no yes}
+test loop-powerup-missing {a row without a peak-to-peak or the operating point's current is an error} -body {
+    list [catch {cdba_loop::judge_powerup [dict remove [up_row 0.2 0.2 0.1] up_lp_pp_mv]} one] $one \
+        [catch {cdba_loop::judge_powerup [dict remove [up_row 0.2 0.2 0.1] op_idd_ua]} two] $two
+} -result {1 {power-up row has no number for up_lp_pp_mv} 1 {power-up row has no number for op_idd_ua}}
+test loop-powerup-garbled {a power-up figure that is not a number is an error} -body {
+    cdba_loop::judge_powerup [dict replace [up_row 0.2 0.2 0.1] up_bp_pp_mv nan?]
+} -returnCodes error -result {power-up row has no number for up_bp_pp_mv}
+test loop-powerup-garbled-value {a control that is not a number is an error} -body {
+    cdba_loop::powerup tt 27 ramp 1 50 11.157 x 0.14 $scratch [file join $scratch u.csv]
+} -returnCodes error -match glob -result {*x is not a number}
+test loop-powerup-start {a start that is neither ramp nor forced is an error} -body {
+    cdba_loop::powerup tt 27 slow 1 50 11.157 0.142 0.14 $scratch [file join $scratch u.csv]
+} -returnCodes error -result {power-up start slow is neither ramp nor forced}
+test loop-powerup-crossing {a crossing is its process corner with the other RC corners} -body {
+    lassign [cdba_loop::powerup_corner ss_low_supply_low_r_high_c] corner base
+    list $base [dict get $corner name] [dict get $corner process] [dict get $corner vdd] [dict get $corner res] [dict get $corner cap]
+} -result {ss_low_supply_high_rc ss_low_supply_low_r_high_c ss 1.235 low high}
+test loop-powerup-locked {a locked corner is its own base} -body {
+    lassign [cdba_loop::powerup_corner ff_high_supply_low_rc] corner base
+    list $base [dict get $corner res] [dict get $corner cap]
+} -result {ff_high_supply_low_rc low low}
+test loop-powerup-unknown {a corner that is neither locked nor a crossing is an error} -body {
+    cdba_loop::powerup_corner nokit_fast
+} -returnCodes error -result {no corner nokit_fast}
+test loop-powerup-points {every point from zero supply, the two crossings and the forced start} -body {
+    set points [cdba_loop::powerup_points]
+    list [llength $points] [lindex $points 0] [lrange $points 15 end]
+} -result {18 {tt -40 ramp 1.0 50} {{ss_low_supply_low_r_high_c 85 ramp 1.0 50} {ff_high_supply_high_r_low_c -40 ramp 1.0 50} {tt 27 forced 0.5 80}}}
+test loop-powerup-fine {the points of the fault report take 0.5 ns steps, and only they} -body {
+    lmap point [cdba_loop::powerup_points] { expr {[lindex $point 3] == 0.5 ? [lrange $point 0 2] : [continue]} }
+} -result {{ff_high_supply_low_rc -40 ramp} {tt 27 forced}}
+test loop-powerup-stop {an end that starts the window less than 10 us after the ramp is an error} -body {
+    cdba_loop::powerup tt 27 ramp 1 39.9 11.157 0.142 0.14 $scratch [file join $scratch u.csv]
+} -returnCodes error -result {power-up end 39.9 us starts the 20 us window less than 10 us after the ramp}
+test loop-powerup-step {a step past 1 ns or not a number is an error} -body {
+    list [catch {cdba_loop::powerup tt 27 ramp 1.01 50 11.157 0.142 0.14 $scratch [file join $scratch u.csv]} one] $one \
+        [catch {cdba_loop::powerup tt 27 ramp 0.5ns 50 11.157 0.142 0.14 $scratch [file join $scratch u.csv]} two] $two
+} -result {1 {power-up step 1.01 ns is outside 0 to 1 ns} 1 {power-up value 0.5ns is not a number}}
+test loop-powerups-jobs {a garbled worker count for the power-up runs is an error} -body {
+    cdba_loop::powerups many
+} -returnCodes error -match glob -result {jobs many*}
+proc second_up {corner base idd hp} {
+    return [dict create corner $corner base $base temp 27 op_idd_ua $idd op_hp_mv $hp op_bp_mv 0.3 op_lp_mv -1.1]
+}
+set second_rows [list [dict create attempt design corner tt temp 27 idd_rest_ua 217.665 hp_rest_mv 0.3 bp_rest_mv 0.3 lp_rest_mv -1.1]]
+test loop-powerup-second {the operating point's current within 0.5% and levels within 0.5 mV of the loop table pass} -body {
+    cdba_loop::powerup_second [list [second_up tt tt 218.7 0.79]] $second_rows
+} -result {}
+test loop-powerup-second-past {a current just past 0.5% either way or a level just past 0.5 mV is a problem} -body {
+    list [llength [cdba_loop::powerup_second [list [second_up tt tt 218.76 0.3]] $second_rows]] \
+        [llength [cdba_loop::powerup_second [list [second_up tt tt 216.57 0.3]] $second_rows]] \
+        [llength [cdba_loop::powerup_second [list [second_up tt tt 217.665 0.81]] $second_rows]]
+} -result {1 1 1}
+test loop-powerup-second-crossing {a crossing has no row of its own and is not compared} -body {
+    cdba_loop::powerup_second [list [second_up ss_low_supply_low_r_high_c tt 100 50]] $second_rows
+} -result {}
+test loop-powerup-second-missing {a point without its design row, or a garbled value, is an error} -body {
+    list [catch {cdba_loop::powerup_second [list [second_up fs fs 217 0.3]] $second_rows} one] $one \
+        [catch {cdba_loop::powerup_second [list [second_up tt tt 21x 0.3]] $second_rows} two] $two
+} -result {1 {no design row at fs 27 C} 1 {power-up check value 21x of op_idd_ua is not a number}}
+test loop-powerup-failures {a power-up run without a row becomes a failure row, commas taken out} -body {
+    cdba_loop::powerup_failures {{powerup {tt 27 forced}: ngspice failed, killed}}
+} -result {{corner tt temp 27 start forced message {ngspice failed; killed}}}
+test loop-powerup-failures-garbled {a failure without its label is an error} -body {
+    cdba_loop::powerup_failures {{tt 27 forced: killed}}
+} -returnCodes error -result {unreadable power-up failure: tt 27 forced: killed}
+test loop-op-values {an operating point's values are read by name} -body {
+    set path [write_file [file join $scratch op.txt] "hp = 2.5e-01\nvsup#branch = -2.176e-04\n\ncm = 2.5e-01\n"]
+    cdba_loop::op_values $path {hp vsup#branch}
+} -result {hp 2.5e-01 vsup#branch -2.176e-04}
+test loop-op-values-missing {a missing file or a missing name is an error} -body {
+    set path [write_file [file join $scratch op2.txt] "hp = 2.5e-01\n"]
+    list [catch {cdba_loop::op_values [file join $scratch none.txt] hp} one] $one \
+        [catch {cdba_loop::op_values $path {hp cm}} two] [string match {*has no cm} $two]
+} -result [list 1 "operating point [file join $scratch none.txt] not readable" 1 1]
+test loop-op-values-garbled {a garbled line or value is an error} -body {
+    set one [write_file [file join $scratch op3.txt] "hp 2.5e-01\n"]
+    set two [write_file [file join $scratch op4.txt] "hp = high\n"]
+    list [catch {cdba_loop::op_values $one hp} a] $a [catch {cdba_loop::op_values $two hp} b] $b
+} -result {1 {unreadable operating point line: hp 2.5e-01} 1 {operating point hp is not a number: high}}
+
 # REUSE OF EARLIER RESULTS
 set writer [write_file [file join $scratch writer.tcl] {
     set channel [open [lindex $argv 0] w]

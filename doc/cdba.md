@@ -264,7 +264,32 @@ We keep the committed schematics and C of 11.16 pF for now. C at 15 pF changes t
 | ss, 1.235 V, 85 C | 0.95, 0.91, -3.30 | 10.4 uV / 1.5 uV | 257.8 / 219.8 / 214.9 | yes | no |
 | ff, 1.365 V, 85 C | -3.19, -3.06, 11.03 | 0.6 uV / 0.02 uV | 229.0 / 220.2 / 220.2 | yes | yes |
 
-The outputs reach their DC levels within 100 us at all three points, nothing latches on the second operating point, and over the last 2 ms HP, BP and LP move by 0.3 uV at most. The supply current does not settle at ss, 1.235 V, -40 C, where it stays 10.2 uA below the operating point's value for the whole 20 ms, nor at ss, 1.235 V, 85 C, where it starts 42.9 uA above and still stands 4.9 uA above after 20 ms. At ff, 1.365 V, 85 C it starts 8.8 uA above and settles. The class-AB pull-ups of the buffers take their gate bias through the reverse-biased PMOS devices MR1 and MR2, whose resistance is far too high for the node to follow the supply ramp, so the pull-ups' rest current after start-up depends on the charge that the ramp leaves on their 1 pF, and recovers only as fast as those devices leak. At tt, 27 C with the earlier netlists the current was 281 uA at 100 us and 228 uA after 20 ms against 217.6 uA at rest. A start-up reset of that node, or a lower resistance in its bias, is the fix; neither is built.
+In these steps the outputs reach their DC levels within 100 us at all three points, nothing latches on the second operating point, and over the last 2 ms HP, BP and LP move by 0.3 uV at most. Steps of up to 1 us cannot show a cycle near 30 MHz, and the power-up runs below, in steps of 1 ns or less, find one at most points. The supply current does not settle at ss, 1.235 V, -40 C, where it stays 10.2 uA below the operating point's value for the whole 20 ms, nor at ss, 1.235 V, 85 C, where it starts 42.9 uA above and still stands 4.9 uA above after 20 ms. At ff, 1.365 V, 85 C it starts 8.8 uA above and settles. The class-AB pull-ups of the buffers take their gate bias through the reverse-biased PMOS devices MR1 and MR2, whose resistance is far too high for the node to follow the supply ramp, so the pull-ups' rest current after start-up depends on the charge that the ramp leaves on their 1 pF, and recovers only as fast as those devices leak. At tt, 27 C with the earlier netlists the current was 281 uA at 100 us and 228 uA after 20 ms against 217.6 uA at rest. A start-up reset of that node, or a lower resistance in its bias, is the fix; neither is built (Power-up, below).
+
+### Power-up
+
+`make cdba-powerup` (`tclsh sizing/cdba_loop.tcl -powerups`) runs `benches/cdba_loop.sp` with powerup set at the controls of each point's design row in `sizing/tables/cdba_loop.csv`. From zero supply with every node at zero, the supply, Vcm, the bias currents and the gate controls ramp over 10 us, as in the start-up run. The forced start at tt, 27 C holds HP, BP, LP and the three Z nodes at the supply for the operating point that the run starts from, with the sources at their values. The two cases of the power-up fault report, ff, 1.365 V, -40 C from zero supply and the forced start, run to 80 us in steps of 0.5 ns, and every other point to 50 us in steps of 1 ns, 33 steps to a period of a 30 MHz cycle, with gear integration and KLU. Two crossings pair the RC corners that no locked corner pairs, at their process corner's controls: ss, 1.235 V, 85 C with low R and high C (the plan's slow crossing) and ff, 1.365 V, -40 C with high R and low C. Each run first solves the operating point of its controls, reached through the ideal loop's controls of `sizing/tables/loop.csv` because from the cells' levels alone the search ended on the second operating point at tt, -40 C. Over the last 20 us, the largest peak-to-peak of HP, BP and LP must be within 1 mV and their means within 1 mV of that operating point for the loop to have come up, and the mean supply current within 1% of its value there for the current to have settled. At the locked corners the operating point's current and levels must also agree with the design row's rest figures within 0.5% and 0.5 mV, a second simulation of the same point. The table is `sizing/tables/cdba_powerup.csv`.
+
+| Point | T (C) | Start | Steps (ns) / end (us) | Peak-to-peak HP, BP, LP (mV) | Levels from the operating point, largest (mV) | Current / at the operating point (uA) | Came up | Current settled |
+|---|---|---|---|---|---|---|---|---|
+| tt | -40 | ramp | 1 / 50 | 0.46, 0.55, 1.56 | 0.45 | 233.0 / 215.8 | no | no |
+| tt | 27 | ramp | 1 / 50 | 40.27, 42.25, 268.46 | 1.80 | 274.2 / 217.7 | no | no |
+| tt | 85 | ramp | 1 / 50 | 9.30, 17.27, 143.33 | 0.89 | 271.2 / 219.1 | no | no |
+| ss, 1.235 V | -40 | ramp | 1 / 50 | 253.12, 246.80, 124.78 | 3.78 | 173.2 / 196.9 | no | no |
+| ss, 1.235 V | 27 | ramp | 1 / 50 | 0.52, 0.66, 1.73 | 0.29 | 213.8 / 210.1 | no | no |
+| ss, 1.235 V | 85 | ramp | 1 / 50 | 0.40, 0.50, 1.19 | 0.25 | 243.1 / 214.9 | no | no |
+| ff, 1.365 V | 27 | ramp | 1 / 50 | 24.77, 21.84, 337.42 | 2.01 | 291.9 / 218.7 | no | no |
+| ff, 1.365 V | 85 | ramp | 1 / 50 | 0.14, 0.18, 0.42 | 0.13 | 247.2 / 220.2 | yes | no |
+| sf | -40 | ramp | 1 / 50 | 3.76, 2.77, 6.18 | 0.86 | 201.9 / 209.2 | no | no |
+| sf | 27 | ramp | 1 / 50 | 0.50, 0.59, 1.65 | 0.58 | 245.9 / 216.0 | no | no |
+| sf | 85 | ramp | 1 / 50 | 1.71, 3.77, 27.64 | 0.48 | 281.0 / 218.4 | no | no |
+| fs | -40 | ramp | 1 / 50 | 137.19, 82.71, 520.23 | 3.82 | 260.9 / 216.1 | no | no |
+| fs | 27 | ramp | 1 / 50 | 1.91, 3.49, 29.44 | 0.27 | 249.3 / 217.7 | no | no |
+| fs | 85 | ramp | 1 / 50 | 0.25, 0.29, 0.73 | 0.26 | 225.6 / 219.4 | yes | no |
+| ss, 1.235 V, low R, high C | 85 | ramp | 1 / 50 | 0.42, 0.50, 1.34 | 0.43 | 267.7 / 219.6 | no | no |
+| ff, 1.365 V, high R, low C | -40 | ramp | 1 / 50 | 28.14, 21.03, 323.14 | 3.14 | 275.3 / 215.8 | no | no |
+
+The loop comes up at 2 of the 16 finished runs (ff, 1.365 V, 85 C; fs, 85 C), and its supply current is within 1% of the operating point's at none of them by the end (173.2 to 291.9 uA against 196.9 to 220.2 uA there). At 6 runs the outputs hold a cycle of 143.3 to 520.2 mV peak to peak over the last 20 us (tt, 27 C; tt, 85 C; ss, 1.235 V, -40 C; ff, 1.365 V, 27 C; fs, -40 C; ff, 1.365 V, high R, low C, -40 C); at the other 8 that did not come up the largest peak-to-peak is 1.19 to 29.44 mV, a smaller cycle or a level that still moves, which the table does not tell apart. The two runs of 0.5 ns steps to 80 us, at ff, 1.365 V, -40 C from zero supply and the forced start at tt, 27 C, ended without a row: they were stopped after about 95 and 57 minutes of a core, before their end (`sizing/tables/cdba_powerup_failed.csv`). The pull-ups' gate bias through MR1 and MR2 keeps the charge of the ramp (Start-up, above); no fix is built (`plan:loop:powerup`). In probes of `make cdba` on copies of the cells, a bias path with a time constant of a few microseconds (1 Mohm of res_xhigh_po with 3 pF, or a PMOS of 0.42 x 20 um in triode with 1 pF) moved the buffer error at 1.5 times its loop peak (`o_clip`) past its limit at points where it holds, because the gate no longer follows the mean of the follower's drain over the load tone. Whether such a path brings the loop up was not run to the end. A fix must hold both.
 
 ### Distortion
 
