@@ -64,7 +64,7 @@ proc bench::fixture {variant} {
         lappend lines "xo$index o cm ox${index}p ox${index}n $gate vb vdd 0 $cell" "vo${index}p ox${index}p cm 0" "vo${index}n ox${index}n cm 0"
     }
     # Levels at tt, 27 C. Without them, the first Newton steps overflowed the res_xhigh_po expression.
-    set nodes {gp 0.75 gn 0.75 a 0.33 b 0.33 e 0.63 eb 0.63 ks 0.81 vc 0.93 d 0.51 u 0.82 ur 0.82 vur 0.82 pbq 0.43 pbd 0.43 nbf 0.69}
+    set nodes {gp 0.75 gn 0.75 a 0.33 b 0.33 e 0.63 eb 0.63 ks 0.81 vc 0.93 d 0.51 u 0.82 vur 0.82 pbq 0.43 pbd 0.43 nbf 0.69}
     lappend nodes {*}[dict get {sum {s 0.736 k 0.69} int {s 0.80 k 0.656}} $variant]
     set words {}
     foreach {node level} $nodes { lappend words "v(xd.$node)=$level" }
@@ -278,7 +278,7 @@ proc bench::offset_sigma {variant} {
 # the derived ones below, points is all or one corner and temperature, and bound is min or max.
 namespace eval bench {
     # Open CDBA items of the pending list that no limit here measures
-    variable open_items {csa_step damping_code0 loop_noise loop_hd3 loop_startup loop_x_cm hand_checks}
+    variable open_items {csa_step damping_code0 loop_noise loop_hd3 loop_x_cm hand_checks}
     variable limits {
         {rx rx_ohm {sum int} {ss_low_supply_high_rc -40} max 50 "Rx at Xp and Xn from 1 kHz to 1 MHz"}
         {damping damping {sum int} {ss_low_supply_high_rc -40} min 0.6 "X loop damping from a current step at X"}

@@ -15,7 +15,7 @@ The figures below name the run that made each. The signed-off cells are the size
      - State
    * - DR1
      - A large Vov_b gives r of 7 and more, and the r-weighted class-A current exceeds 300 uA.
-     - Sizing study (``make sizing``): r of 1.87 to 3.14 over the 15 points in ``sizing/tables/quad.csv`` and 1.89 to 3.08 in the loop (``sizing/tables/loop.csv``). The current budget (``tclsh sizing/budget.tcl``, ``doc/sizing_budget.md``) on the loop with the transistor CDBAs at the 15 points gives 224.9 to 244.1 uA for the shaper under the tone, with estimates for the servo, string and bias. The ``idd`` and ``idd_mc`` rows wait for the shaper.
+     - Sizing study (``make sizing``): r of 1.87 to 3.14 over the 15 points in ``sizing/tables/quad.csv`` and 1.89 to 3.08 in the loop (``sizing/tables/loop.csv``). The current budget (``tclsh sizing/budget.tcl``, ``doc/sizing_budget.md``) on the loop with the transistor CDBAs at the 15 points gives 222.8 to 245.6 uA for the shaper under the tone, with estimates for the servo, string and bias. The ``idd`` and ``idd_mc`` rows wait for the shaper.
      - open (r met in the study; the budget within 300 uA)
    * - DR2
      - A quad's noise current is 2r times a resistor's, so r near 7 breaks the noise budget.
@@ -43,7 +43,7 @@ The figures below name the run that made each. The signed-off cells are the size
      - measurement tested; cal bench open
    * - DR8
      - Y = Cz removes the summer's dominant pole and the loop oscillates near 100 MHz.
-     - Step and start-up benches at ss, 85 C, 1.235 V, low R, MiM high, with a ringing row. The loop with the transistor CDBAs keeps 1 pF at Z1, because the summer's G4 loop without it has a pair in the right half plane at every point of ``sizing/tables/g4_attempts.csv`` (DR29). With the plate it settles within 0.058 mV from 1.9 to 2 us after a 10 mV input step at all 15 points, once the integrators' buffers had 2 pF at the follower's drain; with 1 pF LP went into a 29 MHz cycle after the step at -40 C (``doc/cdba.md``). Its G4 loop (``g4_*`` columns of ``sizing/tables/cdba_loop.csv``) has a damping of 0.525 to 0.776 over both ends of the f0 control, below 0.6 at Va = VDD at seven points, and HP overshoots the summer's ideal output by 13.9% to 20.8% in the first 200 ns after the step, against 10%. Start-up from zero supply in steps of up to 1 us reaches the DC levels at ss, 1.235 V, -40 C and 85 C and ff, 1.365 V, 85 C (``sizing/tables/cdba_startup.csv``); in steps of 1 ns the loop does not come up at most points (DR34).
+     - Step and start-up benches at ss, 85 C, 1.235 V, low R, MiM high, with a ringing row. The loop with the transistor CDBAs keeps 1 pF at Z1, because the summer's G4 loop without it has a pair in the right half plane at every point of ``sizing/tables/g4_attempts.csv`` (DR29). With the plate it settles within 0.058 mV from 1.9 to 2 us after a 10 mV input step at all 15 points, once the integrators' buffers had 2 pF at the follower's drain; with 1 pF LP went into a 29 MHz cycle after the step at -40 C (``doc/cdba.md``). Its G4 loop (``g4_*`` columns of ``sizing/tables/cdba_loop.csv``) has a damping of 0.528 to 0.776 over both ends of the f0 control, below 0.6 at Va = VDD at seven points, and HP overshoots the summer's ideal output by 13.9% to 20.7% in the first 200 ns after the step, against 10%. Start-up from zero supply in steps of up to 1 us reaches the DC levels at ss, 1.235 V, -40 C and 85 C and ff, 1.365 V, 85 C (``sizing/tables/cdba_startup.csv``), and in steps of 1 ns or less the loop comes up after power-up at the 15 points and two RC crossings (``sizing/tables/cdba_powerup.csv``, DR34).
      - open
    * - DR9
      - Halving M3, M4 or M1 of a quad does not test the distortion row.
@@ -59,19 +59,19 @@ The figures below name the run that made each. The signed-off cells are the size
      - open (120 mV headroom missed at every point with the transistor CDBAs)
    * - DR12
      - The input transconductance that the Xp to Xn noise path needs costs most of the current budget in flipped voltage followers, and CDBA1 gives 4 times its quads' noise power.
-     - CDBA schematics (``cells/cdba_sum.spice``, ``cells/cdba_int.spice``, ``doc/cdba.md``) with one PMOS pair that senses Xp - Xn and drives the X devices, and a slow loop that balances their bias. Cell noise (``make cdba``): e_x 8.0 to 14.9 nV/rtHz at the summer and 20 to 35 at the integrators at 500 kHz. Loop with the transistor CDBAs at the 15 points (``make cdba-loop``, ``sizing/tables/cdba_loop.csv``): 140.4 to 222.7 uVrms for 196.9 to 220.2 uA at rest, past 200 uVrms at ff, 1.365 V, 27 C and 85 C and fs, 85 C, where the best fallback (C at 15 pF and G1, G5 of 4 fingers) gives 158.8 to 176.5 uVrms. The summer alone gives more than all six quads at every point (``doc/sizing_budget.md``). ``checks/hand_cdba.tcl``: the summer's sensing path gives 94.2 uVrms at BP against 85.8 by hand, and the loop's noise at tt, 27 C is 171.2 against 151.3 uVrms from the cells' densities through the hand transfer functions.
+     - CDBA schematics (``cells/cdba_sum.spice``, ``cells/cdba_int.spice``, ``doc/cdba.md``) with one PMOS pair that senses Xp - Xn and drives the X devices, and a slow loop that balances their bias. Cell noise (``make cdba``): e_x 8.0 to 14.9 nV/rtHz at the summer and 20 to 35 at the integrators at 500 kHz. Loop with the transistor CDBAs at the 15 points (``make cdba-loop``, ``sizing/tables/cdba_loop.csv``): 140.3 to 222.4 uVrms for 194.5 to 220.6 uA at rest, past 200 uVrms at ff, 1.365 V, 27 C and 85 C and fs, 85 C, where the best fallback (C at 15 pF and G1, G5 of 4 fingers) gives 158.6 to 176.3 uVrms. The summer alone gives more than all six quads at every point (``doc/sizing_budget.md``). ``checks/hand_cdba.tcl``: the summer's sensing path gives 94.2 uVrms at BP against 85.8 by hand, and the loop's noise at tt, 27 C is 171.0 against 151.3 uVrms from the cells' densities through the hand transfer functions.
      - open (200 uVrms missed at three points; the CDBAs exceed their quads)
    * - DR13
      - An NMOS pull device at X with its drain at 0.25 V has a peak-to-rest ratio of 6.7 at ss, 1.235 V, -40 C, so CDBA2's Xp either clips below the loop peak or costs noise.
-     - The X devices are common-gate NMOS devices whose drains sit at Z (about 0.69 V), not at X, and the X common mode floats with the quads. In the loop at the 15 points the integrators' X peaks are 0.87 to 6.0 uA, largest at ss, 1.235 V, -40 C, where the cell's X range within 1% is 2.6 uA (0.44 times the peak), and HD3 there is -48.6 dBc. HD3 is -55.7 to -37.9 dBc over the 15 points on the fitted reading, past -45 dBc at three points, since the summer's follower is 10 x (4 x 1) um (-49.9 to -39.2 dBc and nine points with the integrators' 40 x (4 x 4) um). Probes on the earlier phase-zero controls traced most of the distortion at ff, 1.365 V, 85 C to the buffers' followers rather than to the X devices (``doc/cdba.md``, Distortion).
-     - open (X range short at ss, -40 C; HD3 past its limit at nine points)
+     - The X devices are common-gate NMOS devices whose drains sit at Z (about 0.69 V), not at X, and the X common mode floats with the quads. In the loop at the 15 points the integrators' X peaks are 0.87 to 6.0 uA, largest at ss, 1.235 V, -40 C, where the cell's X range within 1% is 2.6 uA (0.44 times the peak), and HD3 there is -48.7 dBc. HD3 is -55.9 to -38.1 dBc over the 15 points on the fitted reading, past -45 dBc at three points, since the summer's follower is 10 x (4 x 1) um (-49.9 to -39.2 dBc and nine points with the integrators' 40 x (4 x 4) um). Probes on the earlier phase-zero controls traced most of the distortion at ff, 1.365 V, 85 C to the buffers' followers rather than to the X devices (``doc/cdba.md``, Distortion).
+     - open (X range short at ss, -40 C; HD3 past its limit at three points)
    * - DR14
      - Rx of about 420 ohm against 50 ohm takes each integrator's gain by 3.4% and breaks the 3% agreement.
      - CDBA Rx row (``make cdba``, ``sizing/tables/cdba_limits.csv``): 190 to 418 ohm at the integrators and 97 to 234 at the summer up to 1 MHz, 265.8 ohm at ss, 1.235 V, -40 C. ``checks/hand_cdba.tcl``: 136.9 ohm at 1 MHz at tt, 27 C against 133.2 ohm from the open-loop Rx and the X loop's gain. The agreement proof on the extracted biquad waits for the layout.
      - open (Rx missed)
    * - DR16
      - If the noise is still above 150 uVrms at C = 15 pF, fallback B and the balanced drive do not address a noise miss.
-     - Noise fallbacks in the plan's order at the three points past 200 uVrms (``make cdba-loop``, ``doc/cdba.md``, Noise fallbacks): the quieter sensor and BP buffer 195.2 to 213.1 uVrms for 26 uA more, G1 and G5 of 4 fingers 193.7 to 212.9, C at 15 pF 166.0 to 183.8, both 158.8 to 176.5 uVrms. The 150 uVrms target is met by none. C at 15 pF is not adopted yet, because it changes the sizing point.
+     - Noise fallbacks in the plan's order at the three points past 200 uVrms (``make cdba-loop``, ``doc/cdba.md``, Noise fallbacks): the quieter sensor and BP buffer 195.1 to 213.0 uVrms for 26 uA more, G1 and G5 of 4 fingers 193.7 to 212.6, C at 15 pF 165.8 to 183.6, both 158.6 to 176.3 uVrms. The 150 uVrms target is met by none. C at 15 pF is not adopted yet, because it changes the sizing point.
      - open (limit met only with C at 15 pF, not adopted; target missed)
    * - DR17
      - The X node's own pole is near 120 MHz, and the X loop has a damping of 0.34, 0.27 at code 0, before the sensing pair's load.
@@ -79,15 +79,15 @@ The figures below name the run that made each. The signed-off cells are the size
      - open (met at the calibrated gate voltages; code 0 not run)
    * - DR18
      - A slow loop that holds the X common mode at Vcm saturates under the tone and at start-up and can turn the shunts off.
-     - The CDBA leaves the X common mode to the quads, and its bias balance fixes the X devices' current within the range set by 1 Mohm at E (``doc/cdba.md``). CMRR and common-mode Z current at Vcm - 70 mV, Vcm and Vcm + 55 mV (``benches/cdba_ac.sp``). Loop with the transistor CDBAs at the 15 points (``sizing/tables/cdba_loop.csv``): HP, BP and LP at rest within 12.8 mV of Vcm, the X common mode from -63 to +63 mV under the tone (past +55 mV at ss, 1.235 V, 27 C and 85 C), the working point reached and checked at every run. Start-up from zero supply at ss, 1.235 V, -40 C and 85 C and ff, 1.365 V, 85 C, in steps of up to 1 us, reaches the DC levels within 100 us without latching on the second operating point, but the supply current stays 10.2 uA below its operating point for 20 ms at ss, -40 C and 4.9 uA above it after 20 ms at ss, 85 C (``sizing/tables/cdba_startup.csv``). The summer's X stage sized from the CSA step waits.
+     - The CDBA leaves the X common mode to the quads, and its bias balance fixes the X devices' current within the range set by 1 Mohm at E (``doc/cdba.md``). CMRR and common-mode Z current at Vcm - 70 mV, Vcm and Vcm + 55 mV (``benches/cdba_ac.sp``). Loop with the transistor CDBAs at the 15 points (``sizing/tables/cdba_loop.csv``): HP, BP and LP at rest within 12.8 mV of Vcm, the X common mode from -63 to +63 mV under the tone (past +55 mV at ss, 1.235 V, 27 C and 85 C), the working point reached and checked at every run. Start-up from zero supply at ss, 1.235 V, -40 C and 85 C and ff, 1.365 V, 85 C, in steps of up to 1 us, reaches the DC levels within 100 us without latching on the second operating point, with the supply current within 0.03 uA of its operating point from 100 us on (``sizing/tables/cdba_startup.csv``). The summer's X stage sized from the CSA step waits.
      - open
    * - DR19
      - Common mode converted into Xp - Xn moves each conductance by r/(2 CMRR), 8.5 to 12% of the centre gain at Q = 10.
-     - CMRR row at 500 kHz and 1.5 MHz over Vcm -70 mV to +55 mV (``benches/cdba_ac.sp``, ``make cdba``): 39.3 dB at the integrator at ss, 1.235 V, -40 C and Vcm + 55 mV, 51.0 dB at the summer, against 58 and 63 dB.
+     - CMRR row at 500 kHz and 1.5 MHz over Vcm -70 mV to +55 mV (``benches/cdba_ac.sp``, ``make cdba``): 39.3 dB at the integrator at ss, 1.235 V, -40 C and Vcm + 55 mV, 50.7 dB at the summer, against 58 and 63 dB.
      - open (CMRR missed)
    * - DR20
      - With the CDBAs at 220 uA at rest, the buffers' class-AB peaks add 17.6 uA under the tone, which with 70 uA of servo, string and bias gives 307.6 uA against the 300 uA limit.
-     - Supply current of the loop with the transistor CDBAs at the 15 points (``make cdba-loop``): the three CDBAs take 196.9 to 220.2 uA at rest and within 0.3 uA of that under the tone, past 210 uA at 13 points. With the budget's estimates for the servo, string and bias the shaper takes 225.0 to 244.1 uA under the tone (``tclsh sizing/budget.tcl``), and 290.1 uA at most with the review's 70 uA. The ``idd`` rows wait for the shaper.
+     - Supply current of the loop with the transistor CDBAs at the 15 points (``make cdba-loop``): the three CDBAs take 194.5 to 220.6 uA at rest and within 0.5 uA of that under the tone, past 210 uA at 12 points. With the budget's estimates for the servo, string and bias the shaper takes 222.8 to 245.6 uA under the tone (``tclsh sizing/budget.tcl``), and 290.8 uA at most with the review's 70 uA. The ``idd`` rows wait for the shaper.
      - open (within 300 uA under the tone; the CDBAs past 210 uA at rest)
    * - DR26
      - On the phase zero the loop calibrated to 500 kHz and Q = 0.707 peaks at 564 kHz with a Q of 0.83, so the f0 and Q rows would pass while the response is 13% and 17% off.
@@ -95,7 +95,7 @@ The figures below name the run that made each. The signed-off cells are the size
      - measurement built; loop restated; Y open
    * - DR27
      - The tone set from the AC gain gave 98.1 to 98.6 mV at BP, and HD2 at sf, 85 C moves by 5 dB between 98.1 and 100.4 mV.
-     - The tone is rescaled and the transient run again until BP's fundamental is within 0.5% of 100 mV, up to four transients (``loop::rescale``, ``tests/loop.test`` just past 0.5% on either side). Every row of ``sizing/tables/loop.csv`` and of ``sizing/tables/cdba_loop.csv`` at the 15 points holds 99.6 to 100.4 mV, after two to four transients with the transistor CDBAs.
+     - The tone is rescaled and the transient run again until BP's fundamental is within 0.5% of 100 mV, up to four transients (``loop::rescale``, ``tests/loop.test`` just past 0.5% on either side). Every row of ``sizing/tables/loop.csv`` at the 15 points holds 99.90 to 100.34 mV after one or two transients, and every design row of ``sizing/tables/cdba_loop.csv`` 99.64 to 100.46 mV after one to three.
      - fixed in the loop study
    * - DR28
      - A search for the code whose phase crosses zero nearest 500 kHz repeats DR26 in the cal bench.
@@ -123,8 +123,8 @@ The figures below name the run that made each. The signed-off cells are the size
      - open
    * - DR34
      - After power-up the loop holds a follower cycle near 30 MHz at several points.
-     - ``make cdba-powerup`` (``sizing/tables/cdba_powerup.csv``): up at 2 of 16 finished runs; no fix built (``plan:loop:powerup``).
-     - open
+     - The pull-ups' gate bias through two reverse-biased PMOS devices kept the ramp's charge. It is now 3 Mohm of res_xhigh_po, and ``make cdba-powerup`` (``sizing/tables/cdba_powerup.csv``) comes up at all 18 runs.
+     - fixed
    * - SR1
      - A detector step that gives a 100 mV bandpass pulse needs LP 219 mV from Vcm, which G6 cannot carry.
      - ``make swing`` (``benches/quad_swing.sp`` on the extracted ``quad`` at the sizing point, tt, 27 C) gives 5.07 uA at +219 mV and at most 5.19 uA up to +250 mV, against 6.21 uA that G1 (1.414 times G6 in small signal) delivers at +155 mV. The case holds for the positive step. At -219 mV the quad gives 7.63 uA against 7.69 uA, so the negative step is marginal. The step bench with both polarities at the lowest and calibrated f0 codes is pending (``plan:bench:step``, ``plan:headroom:lp_step``).

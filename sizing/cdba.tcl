@@ -71,14 +71,17 @@ proc cdba::netlist {variant values} {
     variable lines
     variable ports
     set lines {}
-    foreach key {sensor_tail pair_fingers fold sensor_load x_resistor cm_reference snubber buffer_bias buffer_cap follower_fingers follower_length pullup_sinks} {
+    foreach key {sensor_tail pair_fingers fold sensor_load x_resistor cm_reference snubber buffer_bias buffer_cap follower_fingers follower_length pullup_sinks pullup_fingers pullup_replica pullup_resistor pullup_bias} {
         if {![dict exists $values $key]} { error "cdba($variant) has no $key" }
         set $key [dict get $values $key]
     }
-    foreach key {sensor_tail fold pair_fingers buffer_bias follower_fingers pullup_sinks} {
+    foreach key {sensor_tail fold pair_fingers buffer_bias follower_fingers pullup_sinks pullup_fingers pullup_replica} {
         if {![string is integer -strict [set $key]] || [set $key] < 1} { error "cdba($variant) $key [set $key] is not a whole number" }
     }
     if {$sensor_tail % 2 || $buffer_bias % 2} { error "cdba($variant) tail and buffer bias must be even, in fingers of 2 uA" }
+    foreach key {pullup_resistor pullup_bias} {
+        if {![string is double -strict [set $key]] || [set $key] <= 0} { error "cdba($variant) $key [set $key] is not a value above zero" }
+    }
     emit ".subckt cdba_$variant $ports"
 
     emit "* BIAS"
@@ -153,13 +156,14 @@ proc cdba::netlist {variant values} {
     res RBF VDD pbf [expr {200.0 / $buffer_bias}]
     mos MS O d VSS VSS n 4 0.5 10
     cap CDD d VSS $buffer_cap
-    mos MU O u pu VDD p 4 0.5 5
-    res RPU VDD pu 5
+    # The pull-up's gate follows the replica through a linear resistor, so the supply ramp leaves no
+    # charge on CB. The replica's degeneration scales with its share of the pull-up's fingers.
+    mos MU O u pu VDD p 4 0.5 $pullup_fingers
+    res RPU VDD pu $pullup_resistor
     cap CB d u 1
-    mos MR1 u u ur ur p 0.42 1 1
-    mos MR2 vur ur ur ur p 0.42 1 1
-    mos MUD vur vur pud VDD p 4 0.5 1
-    res RPUD VDD pud 25
+    res RBU u vur $pullup_bias
+    mos MUD vur vur pud VDD p 4 0.5 $pullup_replica
+    res RPUD VDD pud [expr {double($pullup_fingers) / $pullup_replica * $pullup_resistor}]
     mos MUS vur nbf nus VSS n 1 4 $pullup_sinks
     res RUS nus VSS [expr {200.0 / $pullup_sinks}]
     emit ".ends"

@@ -39,8 +39,10 @@ namespace eval cdba_loop {
     # POWER-UP
     # Runs from zero supply at every point and at two RC crossings, and, with HP, BP, LP and the Z nodes
     # held at the supply for the operating point the run starts from, at tt, 27 C. The points of the
-    # power-up fault report (fine_points) run to 80 us in 0.5 ns steps, the others to 50 us in 1 ns
-    # steps, 33 steps to a period of the 30 MHz follower cycle. Over the last 20 us the largest
+    # power-up fault report (fine_points) run in 0.5 ns steps and the others in 1 ns steps, 33 steps to
+    # a period of the 30 MHz follower cycle, all to 80 us. A run ends at shortest_stop or later,
+    # since a loop that passes through its second operating point after the ramp may leave it only
+    # some 25 us after the start and settle some 10 us later. Over the last 20 us the largest
     # peak-to-peak of HP, BP and LP must be within still_pp_mv, their means within reach_mv of the
     # operating point, and the supply current within settle of its value there. A crossing pairs the RC
     # corners that no locked corner pairs, with its process corner's controls: the plan's slow crossing
@@ -53,7 +55,8 @@ namespace eval cdba_loop {
     variable forced_points {{tt 27}}
     variable fine_points {{ff_high_supply_low_rc -40 ramp} {tt 27 forced}}
     variable fine_run {0.5 80}
-    variable run {1.0 50}
+    variable run {1.0 80}
+    variable shortest_stop 80
     variable powerup_table [file join $spice::root sizing tables cdba_powerup.csv]
     variable powerup_failed_table [file join $spice::root sizing tables cdba_powerup_failed.csv]
     variable powerup_columns {corner base temp start step_ns stop_us c_pf dv_f0_v dv_q_v up_hp_pp_mv up_bp_pp_mv up_lp_pp_mv up_pp_mv up_hp_mv up_bp_mv
@@ -488,7 +491,8 @@ proc cdba_loop::powerup {name temp start step stop c_pf dv_f0 dv_q place out} {
         if {![spice::number $value]} { error "power-up value $value is not a number" }
     }
     if {$step <= 0 || $step > 1} { error "power-up step $step ns is outside 0 to 1 ns" }
-    if {$stop < 40} { error "power-up end $stop us starts the 20 us window less than 10 us after the ramp" }
+    variable shortest_stop
+    if {$stop < $shortest_stop} { error "power-up end $stop us is before $shortest_stop us" }
     if {$start ni {ramp forced}} { error "power-up start $start is neither ramp nor forced" }
     lassign [powerup_corner $name] corner base
     loop::use_cdba $place [file join $folder nodesets $base$temp.spice]

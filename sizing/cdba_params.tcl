@@ -15,7 +15,11 @@ dict set cdba(sum) buffer_cap 1 ;# follower's drain to ground
 # capacitance and lowers the G4 loop's damping (sizing/tables/g4_attempts.csv)
 dict set cdba(sum) follower_fingers 10
 dict set cdba(sum) follower_length 1
-dict set cdba(sum) pullup_sinks 3 ;# class-AB rest current of 2.5 uA each
+dict set cdba(sum) pullup_sinks 3 ;# sinks of the replica diode, which set the pull-up's rest current
+dict set cdba(sum) pullup_fingers 8 ;# of 4 x 0.5, the class-AB pull-up
+dict set cdba(sum) pullup_replica 2 ;# fingers of its replica
+dict set cdba(sum) pullup_resistor 1.25 ;# pull-up's degeneration
+dict set cdba(sum) pullup_bias 3000 ;# from the replica to the pull-up's gate, 3 us with CB
 
 # INTEGRATOR
 dict set cdba(int) sensor_tail 16
@@ -31,6 +35,10 @@ dict set cdba(int) buffer_cap 2
 dict set cdba(int) follower_fingers 40
 dict set cdba(int) follower_length 4
 dict set cdba(int) pullup_sinks 3
+dict set cdba(int) pullup_fingers 8
+dict set cdba(int) pullup_replica 2
+dict set cdba(int) pullup_resistor 1.25
+dict set cdba(int) pullup_bias 3000
 
 # SUMMER COMPENSATION IN THE LOOP
 # The summer's G4 loop is unstable without the plate at Z1 (sizing/tables/g4_attempts.csv), so Y stays

@@ -215,7 +215,7 @@ test cdba-netlist-missing {a variant without a size is an error} -body {
     cdba::netlist sum {sensor_tail 70}
 } -returnCodes error -match glob -result {*has no pair_fingers*}
 test cdba-netlist-odd-tail {a tail that is not whole fingers of 2 uA is an error} -body {
-    cdba::netlist sum {sensor_tail 71 pair_fingers 50 fold 6 sensor_load 0.3 x_resistor 83 cm_reference 0.375 snubber 0 buffer_bias 10 buffer_cap 1 follower_fingers 10 follower_length 1 pullup_sinks 3}
+    cdba::netlist sum {sensor_tail 71 pair_fingers 50 fold 6 sensor_load 0.3 x_resistor 83 cm_reference 0.375 snubber 0 buffer_bias 10 buffer_cap 1 follower_fingers 10 follower_length 1 pullup_sinks 3 pullup_fingers 8 pullup_replica 2 pullup_resistor 1.25 pullup_bias 3000}
 } -returnCodes error -match glob -result {*even*}
 test cdba-netlist-follower {the follower's fingers and length set its devices} -body {
     set values [dict merge [cdba::values sum] {follower_fingers 3 follower_length 2}]
@@ -224,6 +224,26 @@ test cdba-netlist-follower {the follower's fingers and length set its devices} -
 test cdba-netlist-follower-count {a follower of no fingers is an error} -body {
     cdba::netlist sum [dict merge [cdba::values sum] {follower_fingers 0}]
 } -returnCodes error -match glob -result {*follower_fingers 0 is not a whole number*}
+
+test cdba-netlist-pullup {the pull-up's fingers are repeated and its replica's degeneration scales with their ratio} -body {
+    set values [dict merge [cdba::values sum] {pullup_fingers 6 pullup_replica 3 pullup_resistor 2}]
+    set text [cdba::netlist sum $values]
+    list [regexp -all -line {^XMU_\d+ O u pu VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5$} $text] \
+        [regexp -all -line {^XMUD_\d+ vur vur pud VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5$} $text] \
+        [string equal [lindex [regexp -inline -line {^XRPUD_0 VDD pud VSS \S+ W=\S+ L=(\S+)$} $text] 1] [cdba::resistance_length 4.0]] \
+        [string equal [lindex [regexp -inline -line {^XRPU_0 VDD pu VSS \S+ W=\S+ L=(\S+)$} $text] 1] [cdba::resistance_length 2]]
+} -result {6 3 1 1}
+test cdba-netlist-pullup-bias {the gate bias is a chain of resistor segments from the replica, and u meets only the pull-up's gates, CB and that chain} -body {
+    set text [cdba::netlist int [dict merge [cdba::values int] {pullup_bias 120}]]
+    set others [lsearch -all -inline -regexp [split $text \n] {^X(?!MU_|CB |RBU_0 )\S+ (?:\S+ )*u(?: |$)}]
+    list [regexp -all -line {^XRBU_\d+ } $text] [regexp -line {^XRBU_0 u } $text] [regexp -line {^XRBU_1 \S+ vur } $text] $others
+} -result {2 1 1 {}}
+test cdba-netlist-pullup-garbled {a pull-up bias of zero, a garbled degeneration or a replica of no fingers is an error} -body {
+    set base [cdba::values sum]
+    list [catch {cdba::netlist sum [dict merge $base {pullup_bias 0}]} a] $a \
+        [catch {cdba::netlist sum [dict merge $base {pullup_resistor x}]} b] $b \
+        [catch {cdba::netlist sum [dict merge $base {pullup_replica 0}]} c] $c
+} -match glob -result {1 {*pullup_bias 0 is not a value above zero} 1 {*pullup_resistor x is not a value above zero} 1 {*pullup_replica 0 is not a whole number}}
 
 # SUMMER COMPENSATION
 test cdba-compensation-plate {a plate alone is one MiM from Z to ground} -body {

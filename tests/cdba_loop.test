@@ -165,10 +165,10 @@ test loop-powerup-garbled {a power-up figure that is not a number is an error} -
     cdba_loop::judge_powerup [dict replace [up_row 0.2 0.2 0.1] up_bp_pp_mv nan?]
 } -returnCodes error -result {power-up row has no number for up_bp_pp_mv}
 test loop-powerup-garbled-value {a control that is not a number is an error} -body {
-    cdba_loop::powerup tt 27 ramp 1 50 11.157 x 0.14 $scratch [file join $scratch u.csv]
+    cdba_loop::powerup tt 27 ramp 1 80 11.157 x 0.14 $scratch [file join $scratch u.csv]
 } -returnCodes error -match glob -result {*x is not a number}
 test loop-powerup-start {a start that is neither ramp nor forced is an error} -body {
-    cdba_loop::powerup tt 27 slow 1 50 11.157 0.142 0.14 $scratch [file join $scratch u.csv]
+    cdba_loop::powerup tt 27 slow 1 80 11.157 0.142 0.14 $scratch [file join $scratch u.csv]
 } -returnCodes error -result {power-up start slow is neither ramp nor forced}
 test loop-powerup-crossing {a crossing is its process corner with the other RC corners} -body {
     lassign [cdba_loop::powerup_corner ss_low_supply_low_r_high_c] corner base
@@ -184,16 +184,16 @@ test loop-powerup-unknown {a corner that is neither locked nor a crossing is an 
 test loop-powerup-points {every point from zero supply, the two crossings and the forced start} -body {
     set points [cdba_loop::powerup_points]
     list [llength $points] [lindex $points 0] [lrange $points 15 end]
-} -result {18 {tt -40 ramp 1.0 50} {{ss_low_supply_low_r_high_c 85 ramp 1.0 50} {ff_high_supply_high_r_low_c -40 ramp 1.0 50} {tt 27 forced 0.5 80}}}
+} -result {18 {tt -40 ramp 1.0 80} {{ss_low_supply_low_r_high_c 85 ramp 1.0 80} {ff_high_supply_high_r_low_c -40 ramp 1.0 80} {tt 27 forced 0.5 80}}}
 test loop-powerup-fine {the points of the fault report take 0.5 ns steps, and only they} -body {
     lmap point [cdba_loop::powerup_points] { expr {[lindex $point 3] == 0.5 ? [lrange $point 0 2] : [continue]} }
 } -result {{ff_high_supply_low_rc -40 ramp} {tt 27 forced}}
-test loop-powerup-stop {an end that starts the window less than 10 us after the ramp is an error} -body {
-    cdba_loop::powerup tt 27 ramp 1 39.9 11.157 0.142 0.14 $scratch [file join $scratch u.csv]
-} -returnCodes error -result {power-up end 39.9 us starts the 20 us window less than 10 us after the ramp}
+test loop-powerup-stop {an end just before 80 us is an error} -body {
+    cdba_loop::powerup tt 27 ramp 1 79.9 11.157 0.142 0.14 $scratch [file join $scratch u.csv]
+} -returnCodes error -result {power-up end 79.9 us is before 80 us}
 test loop-powerup-step {a step past 1 ns or not a number is an error} -body {
-    list [catch {cdba_loop::powerup tt 27 ramp 1.01 50 11.157 0.142 0.14 $scratch [file join $scratch u.csv]} one] $one \
-        [catch {cdba_loop::powerup tt 27 ramp 0.5ns 50 11.157 0.142 0.14 $scratch [file join $scratch u.csv]} two] $two
+    list [catch {cdba_loop::powerup tt 27 ramp 1.01 80 11.157 0.142 0.14 $scratch [file join $scratch u.csv]} one] $one \
+        [catch {cdba_loop::powerup tt 27 ramp 0.5ns 80 11.157 0.142 0.14 $scratch [file join $scratch u.csv]} two] $two
 } -result {1 {power-up step 1.01 ns is outside 0 to 1 ns} 1 {power-up value 0.5ns is not a number}}
 test loop-powerups-jobs {a garbled worker count for the power-up runs is an error} -body {
     cdba_loop::powerups many

@@ -21,7 +21,7 @@ The primitives of the layout library are signed off as cells too, at provisional
 | mirror_n, mirror_p | nfet or pfet 1:4 mirror, 2 diode and 8 output fingers, interdigitated |
 | mimarray | C1 and C2 of 53 cap_mim_m3_1 units and a trim unit each, in columns ABBABABAABAB inside a ring of 46 dummy units |
 
-The CDBA exists as a schematic in two variants, the summer (`cells/cdba_sum.spice`) and the integrator (`cells/cdba_int.spice`), written by `sizing/cdba.tcl` from `sizing/cdba_params.tcl`. `make cdba` runs its benches at the 15 points and writes `sizing/tables/cdba.csv` and the CDBA limits in `sizing/tables/cdba_limits.csv`. `make cdba-loop` calibrates the loop with the transistor CDBAs at the 15 points, runs the noise fallbacks where a point passes the noise limit and two start-up runs (`sizing/tables/cdba_loop.csv`, `cdba_startup.csv`; 83 minutes with seven workers through `tclsh sizing/cdba_loop.tcl 7`, while `make cdba-loop` runs two), and CI reruns its point at tt, 27 C (`make cdba-loop-check`). Every loop study reads f0 and Q from a second-order fit of the bandpass magnitude over f0/sqrt(2) to sqrt(2) f0, with the peak reading and the phase at f0 beside it (`checks/ac.tcl`, `doc/analysis.md`), and sets the HD3 tone for 100 mV at BP within 0.5% in the transient. On that reading the loop gives 140.4 to 222.7 uVrms at BP and HD3 of -55.7 to -37.9 dBc for 196.9 to 220.2 uA in the three CDBAs, with 8.7 to 11.1 degrees of excess phase at f0, most of it from the summer's G4 loop with its 1 pF plate at Z1, and `tclsh sizing/budget.tcl` puts the shaper at 244.1 uA at most under the tone (`doc/sizing_budget.md`). The loop table also reads the summer's G4 loop (its pole pair and damping at both ends of the f0 control, and the overshoot after a step); without the plate that loop is unstable, so the Y compensation is not in the loop yet (`make g4-attempts`, `sizing/tables/g4_attempts.csv`). `make cdba-powerup` runs the loop's power-up from zero supply in steps of 1 ns or less at the 15 points and two RC crossings, and a start with the outputs and Z nodes held at the supply (`sizing/tables/cdba_powerup.csv`, not in CI). Most CDBA limits and the loop's noise, HD3, headroom, excess phase and power-up are not met yet, each with a row in `signoff/pending`, and the cell has no layout (`doc/cdba.md`).
+The CDBA exists as a schematic in two variants, the summer (`cells/cdba_sum.spice`) and the integrator (`cells/cdba_int.spice`), written by `sizing/cdba.tcl` from `sizing/cdba_params.tcl`. `make cdba` runs its benches at the 15 points and writes `sizing/tables/cdba.csv` and the CDBA limits in `sizing/tables/cdba_limits.csv`. `make cdba-loop` calibrates the loop with the transistor CDBAs at the 15 points, runs the noise fallbacks where a point passes the noise limit and three start-up runs (`sizing/tables/cdba_loop.csv`, `cdba_startup.csv`; a design point takes 20 to 45 minutes of a core, and `tclsh sizing/cdba_loop.tcl 8` runs eight workers where `make cdba-loop` runs two), and CI reruns its point at tt, 27 C (`make cdba-loop-check`). Every loop study reads f0 and Q from a second-order fit of the bandpass magnitude over f0/sqrt(2) to sqrt(2) f0, with the peak reading and the phase at f0 beside it (`checks/ac.tcl`, `doc/analysis.md`), and sets the HD3 tone for 100 mV at BP within 0.5% in the transient. On that reading the loop gives 140.3 to 222.4 uVrms at BP and HD3 of -55.9 to -38.1 dBc for 194.5 to 220.6 uA in the three CDBAs, with 8.7 to 11.0 degrees of excess phase at f0, most of it from the summer's G4 loop with its 1 pF plate at Z1, and `tclsh sizing/budget.tcl` puts the shaper at 245.6 uA at most under the tone (`doc/sizing_budget.md`). The loop table also reads the summer's G4 loop (its pole pair and damping at both ends of the f0 control, and the overshoot after a step); without the plate that loop is unstable, so the Y compensation is not in the loop yet (`make g4-attempts`, `sizing/tables/g4_attempts.csv`). `make cdba-powerup` runs the loop's power-up from zero supply in steps of 1 ns or less to 80 us at the 15 points and two RC crossings, and a start with the outputs and Z nodes held at the supply, and the loop comes up at all 18 runs (`sizing/tables/cdba_powerup.csv`, not in CI). Most CDBA limits and the loop's noise, HD3, headroom and excess phase are not met yet, each with a row in `signoff/pending`, and the cell has no layout (`doc/cdba.md`).
 
 The independent hand analysis (`analysis/`, Python with sympy and lcapy) derives D(s) and the three outputs from the CDBA port relations, and `doc/analysis.md` gives its results beside the paper's. The polarity study (`doc/polarity.md`) rebuilds all eight rows of Table 1 in ngspice with ideal elements. Everything else of the plan is listed in `signoff/pending`.
 

@@ -112,7 +112,7 @@ Two cross-checks tie the study to the signed-off cell. The extracted `quad` at t
 | r of 3.5 or less at every point | 3.14 at ff, 1.365 V, -40 C in the quad study, 3.08 in the loop | yes |
 | Closed-loop HD3 of -50 dBc or less | -57.2 to -59.4 dBc (`sizing/tables/loop.csv`); -48.2 dBc at ff, -40 C with G4 at a fixed dV (`sizing/tables/loop_fixed_g4.csv`) | yes in the baseline, with ideal CDBAs |
 | Noise within 150 uVrms with the CDBA share estimated | 72 to 97 uVrms from the quads; 229 to 312 uVrms with the assumed CDBAs and buffers of the first budget, and 146.6 to 237.6 uVrms with the transistor CDBAs (`tclsh sizing/budget.tcl`, `doc/sizing_budget.md`) | no, at 14 of the 15 points; the limit of 200 uVrms is missed at three |
-| Supply current of 300 uA (limit), 250 uA (target) | 390 uA with class-A CDBAs and 218 uA with class AB in the first budget, 244.1 uA under the tone with the transistor CDBAs (`tclsh sizing/budget.tcl`) | yes, with estimates for the servo, string and bias |
+| Supply current of 300 uA (limit), 250 uA (target) | 390 uA with class-A CDBAs and 218 uA with class AB in the first budget, 245.6 uA under the tone with the transistor CDBAs (`tclsh sizing/budget.tcl`) | yes, with estimates for the servo, string and bias |
 | DC levels within 20 mV of Vcm for 0.9 mV offsets in all CDBAs | LP at -20.1 mV at ff, 1.365 V, -40 C; HP and BP within 2.8 mV | no, by 0.06 mV at one point |
 | Headroom of 120 mV at HP and LP | HP peaks at 133 mV at ff, 1.365 V, -40 C | no |
 | DAC steps: f0 3% or less from 350 to 690 kHz, Q 5% or less near 0.707, ends at 133 kHz and 1.41 MHz | 2.77% to 2.98%, 4.08% to 4.20%, 132.5 kHz and VDD at code 31 | yes on the ideal law |
